@@ -1,0 +1,13 @@
+* Micora resonator: one I node and one Q node shifted to w0 = gmx/C
+* Q lags I at positive frequency, so the I node takes -gmx VQ and the Q node +gmx VI.
+.subckt resonator ip in qp qn vtune vcm vbn vbs vbnc vbp vbpc vdd vss units=5
+
+* node capacitors, units of 30 um x 30 um (1.84 pF)
+* The length keeps the area an exact multiple of the unit, edge bias included.
+XCi ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={30.15*units-0.15}
+XCq qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={30.15*units-0.15}
+
+* cross-coupling
+Xq2i qp qn in ip vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units={units}
+Xi2q ip in qp qn vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units={units}
+.ends

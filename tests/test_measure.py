@@ -1,0 +1,366 @@
+import math
+
+import numpy as np
+import pytest
+
+from micora import MeasurementError
+from micora import measure as M
+
+
+def jittered_time(t_end, step, seed=1):
+    """Strictly increasing, non-uniform time grid from 0 to t_end."""
+    rng = np.random.default_rng(seed)
+    dt = rng.uniform(0.2, 1.8, int(1.2 * t_end / step) + 10) * step
+    t = np.concatenate(([0.0], np.cumsum(dt)))
+    t = t[t < t_end]
+    return np.append(t, t_end)
+
+
+# phasor
+
+def test_phasor_known_sine_on_non_uniform_grid():
+    f = 2e6
+    t = jittered_time(40 / f, 1 / f / 200)
+    amp = 0.3 * np.exp(1j * 0.7)
+    x = np.real(amp * np.exp(2j * np.pi * f * t)) + 0.05 + 0.02 * np.cos(2 * np.pi * 3 * f * t)
+    got = M.phasor(t, x, f, 5 / f, 35.3 / f)
+    assert abs(got - amp) < 1e-3 * abs(amp)
+
+
+def test_phasor_sign_convention_sine_is_minus_j():
+    f = 1e6
+    t = jittered_time(10 / f, 1 / f / 300)
+    got = M.phasor(t, 2.0 * np.sin(2 * np.pi * f * t), f, 0.0, 10 / f)
+    assert abs(got - (-2.0j)) < 2e-3
+
+
+def test_phasor_rejects_bad_input():
+    f = 1e6
+    t = np.linspace(0, 10 / f, 2001)
+    x = np.cos(2 * np.pi * f * t)
+    with pytest.raises(MeasurementError):
+        M.phasor(t, x, f, -1e-7, 5 / f)            # window starts before data
+    with pytest.raises(MeasurementError):
+        M.phasor(t, x, f, 0.0, 11 / f)             # window ends after data
+    with pytest.raises(MeasurementError):
+        M.phasor(t, x, f, 0.0, 0.5 / f)            # under one period
+    with pytest.raises(MeasurementError):
+        M.phasor(t, x[:-1], f, 0.0, 5 / f)         # length mismatch
+    bad = x.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasurementError):
+        M.phasor(t, bad, f, 0.0, 5 / f)
+    with pytest.raises(MeasurementError):
+        M.phasor([], [], f, 0.0, 5 / f)
+    with pytest.raises(MeasurementError):
+        M.phasor(t[::-1], x, f, 0.0, 5 / f)        # time not increasing
+    with pytest.raises(MeasurementError):
+        M.phasor(t, x, None, 0.0, 5 / f)
+    with pytest.raises(MeasurementError):
+        M.phasor(t, ["a"] * t.size, f, 0.0, 5 / f)
+
+
+# image rejection and spur
+
+def test_image_rejection_subtracts_quiet_and_sign_follows_order():
+    quiet = 0.004 + 0.003j
+    pos = quiet + 0.5j
+    neg = quiet + 0.005 * np.exp(1j * 2.0)
+    assert M.image_rejection_db(pos, neg, quiet) == pytest.approx(40.0, abs=1e-9)
+    assert M.image_rejection_db(neg, pos, quiet) == pytest.approx(-40.0, abs=1e-9)
+
+
+def test_image_rejection_raises():
+    with pytest.raises(MeasurementError):
+        M.image_rejection_db(1.0, 0.1, 0.1)        # image equals quiet
+    with pytest.raises(MeasurementError):
+        M.image_rejection_db(None, 0.1, 0.0)
+    with pytest.raises(MeasurementError):
+        M.image_rejection_db(1.0, complex(np.nan, 0), 0.0)
+    with pytest.raises(MeasurementError):
+        M.image_rejection_db("1", 0.1, 0.0)
+
+
+def test_spur_dbc():
+    quiet = 1e-3 * np.exp(1j * 0.4)
+    pos = quiet + 1.0j
+    assert M.spur_dbc(quiet, pos) == pytest.approx(-60.0, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        M.spur_dbc(quiet, quiet)
+    with pytest.raises(MeasurementError):
+        M.spur_dbc(np.nan, 1.0)
+
+
+# lock time
+
+def test_lock_time_known_exponential():
+    tau, ref = 5e-6, 1e-6
+    t = np.linspace(0, 100e-6, 20001)
+    v = 1.0 + 0.5 * np.exp(-t / tau)
+    got = M.lock_time(t, v, ref, 0.25e-6)
+    exact = tau * math.log(0.5 / 0.01)             # leaves the 1% band at 19.56 us
+    assert exact - ref < got <= exact
+    assert got == pytest.approx(19.25e-6, rel=1e-9)
+
+
+def test_lock_time_from_below_and_t0():
+    tau, ref, t0 = 4e-6, 0.5e-6, 10e-6
+    t = np.linspace(0, 100e-6, 40001)
+    v = np.where(t < t0, 0.0, 0.8 * (1 - np.exp(-(t - t0) / tau)))
+    got = M.lock_time(t, v, ref, 0.1e-6, band=0.01, t0=t0)
+    exact = tau * math.log(100)                    # 18.42 us after t0
+    assert exact - ref < got <= exact
+
+
+def test_lock_time_settled_is_zero_and_short_raises():
+    t = np.linspace(0, 20e-6, 2001)
+    assert M.lock_time(t, np.full(t.size, 0.9), 1e-6, 0.0) == 0.0
+    with pytest.raises(MeasurementError):
+        M.lock_time(t, np.full(t.size, 0.9), 3e-6, 0.0)    # 7 samples
+    with pytest.raises(MeasurementError):
+        M.lock_time(t, np.zeros(t.size), 1e-6, 0.0)        # final value zero
+    with pytest.raises(MeasurementError):
+        M.lock_time(t, np.full(t.size - 1, 0.9), 1e-6, 0.0)
+    with pytest.raises(MeasurementError):
+        M.lock_time(t, np.full(t.size, np.nan), 1e-6, 0.0)
+
+
+# start-up
+
+def test_startup_time_known_growing_sine():
+    f, tau = 10e6, 2e-6
+    t = jittered_time(30e-6, 1 / f / 40)
+    v = (1 - np.exp(-t / tau)) * np.sin(2 * np.pi * f * t)
+    assert M.startup_time(t, v) == pytest.approx(tau * math.log(10), rel=0.01)
+    assert M.startup_time(t, v, level=0.5, period_hint=1 / f) == pytest.approx(
+        tau * math.log(2), rel=0.02)
+
+
+def test_startup_time_from_t0_with_exponential_growth():
+    f, tau, t0 = 5e6, 1e-6, 3e-6
+    t = jittered_time(30e-6, 1 / f / 50, seed=3)
+    s = np.clip(t - t0, 0, None)
+    env = 1e-3 * np.exp(s / tau) / (1 + 1e-3 * np.exp(s / tau))
+    v = env * np.sin(2 * np.pi * f * t)
+    exact = tau * math.log(0.9 / 0.1 / 1e-3)       # logistic envelope reaches 0.9
+    assert M.startup_time(t, v, t0=t0) == pytest.approx(exact, rel=0.01)
+
+
+def test_startup_time_raises_without_oscillation():
+    t = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(MeasurementError):
+        M.startup_time(t, 1 - np.exp(-t / 1e-6))
+    with pytest.raises(MeasurementError):
+        M.startup_time(t, np.sin(2 * np.pi * 0.2e6 * t))    # 2 cycles only
+    with pytest.raises(MeasurementError):
+        M.startup_time(t, np.sin(2 * np.pi * 1e6 * t), period_hint=-1.0)
+    with pytest.raises(MeasurementError):
+        M.startup_time(t, None)
+
+
+# frequency
+
+def test_frequency_non_uniform_grid():
+    f = 1.234e6
+    t = jittered_time(50 / f, 1 / f / 100, seed=5)
+    v = 0.7 * np.sin(2 * np.pi * f * t + 0.3)
+    assert M.frequency(t, v, 2 / f, 48 / f) == pytest.approx(f, rel=1e-4)
+
+
+def test_frequency_raises_on_few_crossings():
+    f = 1e6
+    t = np.linspace(0, 10 / f, 5001)
+    v = np.sin(2 * np.pi * f * t + 0.1)
+    with pytest.raises(MeasurementError):
+        M.frequency(t, v, 0.0, 2.5 / f)
+    with pytest.raises(MeasurementError):
+        M.frequency(t, np.ones(t.size), 0.0, 10 / f)
+    with pytest.raises(MeasurementError):
+        M.frequency(t, v, 0.0, 20 / f)
+
+
+# centre and ripple
+
+def triangle_db(f, fc, w_low, w_high):
+    return np.where(f < fc, -3.0 * (fc - f) / w_low, -3.0 * (f - fc) / w_high)
+
+
+def test_centre_and_ripple_symmetric():
+    f = np.arange(0.05e6, 5e6, 0.1e6)              # band edges fall between points
+    g = triangle_db(f, 2.05e6, 1.5e6, 1.5e6)
+    centre, ripple, lower, upper = M.centre_and_ripple(f, g)
+    assert centre == pytest.approx(2.05e6, rel=1e-9)
+    assert lower == pytest.approx(0.55e6, rel=1e-9)
+    assert upper == pytest.approx(3.55e6, rel=1e-9)
+    assert ripple == pytest.approx(3.0 * 1.05 / 1.5, abs=1e-9)
+
+
+def test_centre_and_ripple_shifted_and_asymmetric():
+    f = np.arange(0.05e6, 5e6, 0.1e6)
+    g = triangle_db(f, 2.25e6, 1.0e6, 2.0e6) + 7.0
+    centre, ripple, lower, upper = M.centre_and_ripple(f, g)
+    assert lower == pytest.approx(1.25e6, rel=1e-9)
+    assert upper == pytest.approx(4.25e6, rel=1e-9)
+    assert centre == pytest.approx(2.75e6, rel=1e-9)
+    assert ripple == pytest.approx(3.0 * 1.25 / 1.0, abs=1e-9)
+
+
+def test_centre_and_ripple_raises():
+    f = np.arange(0.05e6, 5e6, 0.1e6)
+    g = triangle_db(f, 2.0e6, 1.5e6, 1.5e6)
+    with pytest.raises(MeasurementError):
+        M.centre_and_ripple(f, g + np.where(f > 4e6, 10.0, 0.0))   # no upper crossing
+    with pytest.raises(MeasurementError):
+        M.centre_and_ripple(f[f > 1.0e6], g[f > 1.0e6])            # no lower crossing
+    with pytest.raises(MeasurementError):
+        M.centre_and_ripple(f, g[:-1])
+    with pytest.raises(MeasurementError):
+        M.centre_and_ripple(f, g, band=(0.01e6, 3e6))               # band outside sweep
+    with pytest.raises(MeasurementError):
+        M.centre_and_ripple(f[::-1], g)
+
+
+# noise
+
+KT4_2K = math.sqrt(4 * 1.380649e-23 * 300 * 2000)  # 5.75 nV/sqrt(Hz)
+
+
+def test_input_noise_flat_density():
+    f = np.arange(0.55e6, 3.5e6, 0.1e6)
+    gain = 4.0
+    out = np.full(f.size, KT4_2K * gain / math.sqrt(2))
+    got = M.input_noise_uvrms(f, out, np.full(f.size, gain))
+    assert KT4_2K == pytest.approx(5.75e-9, rel=2e-3)
+    assert got == pytest.approx(KT4_2K * math.sqrt(2.4e6) * 1e6, rel=1e-9)
+    assert got == pytest.approx(8.9, abs=0.05)
+
+
+def test_input_noise_sqrt2_and_both_gains():
+    f = np.arange(0.55e6, 3.5e6, 0.1e6)
+    gp, gn = 4.0, 2.0
+    out = np.full(f.size, 5.75e-9)
+    # per-port density sqrt(2)*5.75n/g with g = sqrt((16 + 4) / 2)
+    expect = math.sqrt(2) * 5.75e-9 / math.sqrt(10) * math.sqrt(2.4e6) * 1e6
+    assert M.input_noise_uvrms(f, out, gp, gn) == pytest.approx(expect, rel=1e-9)
+    assert M.input_noise_uvrms(f, out, gn, gp) == pytest.approx(expect, rel=1e-9)
+    assert M.input_noise_uvrms(f, out, gp) == pytest.approx(
+        math.sqrt(2) * 5.75e-9 / gp * math.sqrt(2.4e6) * 1e6, rel=1e-9)
+
+
+def test_input_noise_sloped_density_end_points():
+    f = np.arange(0.55e6, 3.5e6, 0.1e6)
+    a = 1e-23                                      # input PSD = a*f in V^2/Hz
+    out = np.sqrt(a * f / 2)
+    expect = math.sqrt(a / 2 * (3.2e6 ** 2 - 0.8e6 ** 2)) * 1e6
+    assert M.input_noise_uvrms(f, out, 1.0) == pytest.approx(expect, rel=1e-9)
+
+
+def test_input_noise_raises():
+    f = np.arange(0.55e6, 3.5e6, 0.1e6)
+    out = np.full(f.size, 5e-9)
+    with pytest.raises(MeasurementError):
+        M.input_noise_uvrms(f, out, 0.0)
+    with pytest.raises(MeasurementError):
+        M.input_noise_uvrms(f, out, None)
+    with pytest.raises(MeasurementError):
+        M.input_noise_uvrms(f, out, np.ones(f.size - 1))
+    with pytest.raises(MeasurementError):
+        M.input_noise_uvrms(f[f > 1e6], out[f > 1e6], 1.0)       # f_lo outside sweep
+    with pytest.raises(MeasurementError):
+        M.input_noise_uvrms(f, np.where(f > 2e6, np.nan, out), 1.0)
+    with pytest.raises(MeasurementError):
+        M.input_noise_uvrms(f, np.zeros(f.size), 1.0)
+
+
+# IM3
+
+def two_tone_cubic(a1, a3, amp, f1=1.9e6, f2=2.1e6, t_end=10e-6, seed=7):
+    t = jittered_time(t_end, 1 / f2 / 300, seed)
+    u = amp * np.cos(2 * np.pi * f1 * t) + amp * np.cos(2 * np.pi * f2 * t + 0.3)
+    return t, a1 * u + a3 * u ** 3
+
+
+def test_im3_cubic_against_textbook():
+    a1, a3 = 2.0, -0.2
+    for amp in (0.1, 0.05):
+        t, y = two_tone_cubic(a1, a3, amp)
+        textbook = 20 * math.log10(0.75 * abs(a3) * amp ** 2 / a1)
+        assert M.im3_dbc(t, y, 1.9e6, 2.1e6, 0.0, 10e-6) == pytest.approx(textbook, abs=0.1)
+
+
+def test_im3_raises():
+    t, y = two_tone_cubic(1.0, -0.1, 0.1)
+    with pytest.raises(MeasurementError):
+        M.im3_dbc(t, y, 1.9e6, 2.1e6, 0.0, 3e-6)        # shorter than 1/(f2-f1)
+    with pytest.raises(MeasurementError):
+        M.im3_dbc(t, y, 2e6, 2e6, 0.0, 10e-6)
+    with pytest.raises(MeasurementError):
+        M.im3_dbc(t, y, 1e6, 3e6, 0.0, 10e-6)           # 2*f1 - f2 not positive
+    with pytest.raises(MeasurementError):
+        M.im3_dbc(t, np.zeros(t.size), 1.9e6, 2.1e6, 0.0, 10e-6)
+
+
+# phase margin
+
+def test_phase_margin_two_pole_loop():
+    f = np.logspace(3, 10, 2000)
+    s = 2j * np.pi * f
+    t0, p1, p2 = 1000.0, 2 * np.pi * 1e4, 2 * np.pi * 1e7
+    loop = t0 / ((1 + s / p1) * (1 + s / p2))
+    # unity crossing from |T|^2 = 1 with w >> p1: w^2 (1 + w^2/p2^2) = (t0 p1)^2
+    w = math.sqrt((-1 + math.sqrt(1 + 4 * (t0 * p1 / p2) ** 2)) / 2) * p2
+    expect = 180 - math.degrees(math.atan(w / p1) + math.atan(w / p2))
+    assert M.phase_margin_deg(f, loop) == pytest.approx(expect, abs=0.2)
+    assert 50 < expect < 54
+    single = t0 / (1 + s / p1)
+    assert M.phase_margin_deg(f, single) == pytest.approx(90.0, abs=0.2)
+
+
+def test_phase_margin_three_pole_unwraps_below_minus_180():
+    f = np.logspace(3, 9, 3000)
+    s = 2j * np.pi * f
+    p = 2 * np.pi * 1e5
+    loop = 100.0 / (1 + s / p) ** 3
+    w = p * math.sqrt(100 ** (2 / 3) - 1)
+    expect = 180 - 3 * math.degrees(math.atan(w / p))
+    assert expect < 0
+    assert M.phase_margin_deg(f, loop) == pytest.approx(expect, abs=0.3)
+
+
+def test_phase_margin_raises():
+    f = np.logspace(3, 10, 500)
+    s = 2j * np.pi * f
+    loop = 1000.0 / ((1 + s / 6e4) * (1 + s / 6e7))
+    with pytest.raises(MeasurementError):
+        M.phase_margin_deg(f, -loop)                     # wrong sign convention
+    with pytest.raises(MeasurementError):
+        M.phase_margin_deg(f, 0.5 * loop / 1000.0)       # never reaches unity
+    with pytest.raises(MeasurementError):
+        M.phase_margin_deg(f, loop[:-1])
+    with pytest.raises(MeasurementError):
+        M.phase_margin_deg(f, np.where(f > 1e8, np.nan, loop))
+
+
+# worst
+
+def test_worst_both_orders():
+    assert M.worst([31.0, 36.5], min) == 31.0
+    assert M.worst([36.5, 31.0], min) == 31.0
+    assert M.worst([12.0, 48.0], max) == 48.0
+    assert M.worst([48.0, 12.0], max) == 48.0
+    assert M.worst(np.array([-3.0, 2.0, 1.0]), min) == -3.0
+
+
+def test_worst_raises():
+    with pytest.raises(MeasurementError):
+        M.worst([], min)
+    with pytest.raises(MeasurementError):
+        M.worst([1.0, float("nan")], min)
+    with pytest.raises(MeasurementError):
+        M.worst([1.0, None], max)
+    with pytest.raises(MeasurementError):
+        M.worst(["1.0", 2.0], max)
+    with pytest.raises(MeasurementError):
+        M.worst([1.0, 2.0], sorted)
+    with pytest.raises(MeasurementError):
+        M.worst(None, min)
