@@ -8,20 +8,20 @@ Xres3 outp_i outn_i outp_q outn_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss resona
 
 * I ladder
 * Input cell of 6 units is twice the ladder G, for 0 dB in the passband.
-Xin_i inp_i inn_i n1p_i n1n_i vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=6
-Xt1_i n1p_i n1n_i n1n_i n1p_i vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
-X21_i n2p_i n2n_i n1n_i n1p_i vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
-X12_i n1p_i n1n_i n2p_i n2n_i vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
-X32_i outp_i outn_i n2n_i n2p_i vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
-X23_i n2p_i n2n_i outp_i outn_i vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
-Xt3_i outp_i outn_i outn_i outp_i vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
+Xin_i inp_i inn_i n1p_i n1n_i n1p_i n1n_i vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=6
+Xt1_i n1p_i n1n_i n1n_i n1p_i n1n_i n1p_i vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
+X21_i n2p_i n2n_i n1n_i n1p_i n1n_i n1p_i vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
+X12_i n1p_i n1n_i n2p_i n2n_i n2p_i n2n_i vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
+X32_i outp_i outn_i n2n_i n2p_i n2n_i n2p_i vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
+X23_i n2p_i n2n_i outp_i outn_i outp_i outn_i vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
+Xt3_i outp_i outn_i outn_i outp_i outn_i outp_i vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
 
 * Q ladder
-Xin_q inp_q inn_q n1p_q n1n_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=6
-Xt1_q n1p_q n1n_q n1n_q n1p_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
-X21_q n2p_q n2n_q n1n_q n1p_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
-X12_q n1p_q n1n_q n2p_q n2n_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
-X32_q outp_q outn_q n2n_q n2p_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
-X23_q n2p_q n2n_q outp_q outn_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
-Xt3_q outp_q outn_q outn_q outp_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
+Xin_q inp_q inn_q n1p_q n1n_q n1p_q n1n_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=6
+Xt1_q n1p_q n1n_q n1n_q n1p_q n1n_q n1p_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
+X21_q n2p_q n2n_q n1n_q n1p_q n1n_q n1p_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
+X12_q n1p_q n1n_q n2p_q n2n_q n2p_q n2n_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
+X32_q outp_q outn_q n2n_q n2p_q n2n_q n2p_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
+X23_q n2p_q n2n_q outp_q outn_q outp_q outn_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
+Xt3_q outp_q outn_q outn_q outp_q outn_q outp_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
 .ends

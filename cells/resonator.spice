@@ -8,6 +8,6 @@ XCi ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={30.15*units-0.15}
 XCq qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={30.15*units-0.15}
 
 * cross-coupling
-Xq2i qp qn in ip vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units={units}
-Xi2q ip in qp qn vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units={units}
+Xq2i qp qn in ip in ip vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units={units}
+Xi2q ip in qp qn qp qn vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units={units}
 .ends

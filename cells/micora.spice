@@ -1,0 +1,31 @@
+* Micora top: complex band-pass filter with master-slave tuning
+.subckt micora inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q vcm ref en trim0 trim1 trim2 trim3 vdd vss
+
+* bias and levels
+Xbias en vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
+
+* filter, with resonator 2 in the core
+Xfilter inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q n2p_i n2n_i n2p_q n2n_q vtune_f vcm vbn vbs vbnc vbp vbpc vdd vss complex_filter
+Xcore n2p_i n2n_i n2p_q n2n_q vco_ip vco_in vco_qp vco_qn vtune vtune_f en trim0 trim1 trim2 trim3 vcm vbn vbs vbnc vbp vbpc vdd vss micora_core
+
+* tuning loop
+Xslicer vco_ip vco_in fb vbn vdd vss slicer
+Xpfd ref fb en up dn vdd vss pfd
+Xpump up dn vtune vbn vbp vdd vss charge_pump
+Xloop vtune vtune_f en vpre vdd vss loop_filter
+
+* estimated wire loads
+* Bias lines and vtune_f run about 1.5 mm across the filter in metal 2 (0.13 fF/um).
+Cw_vtune_f vtune_f vss 0.2p
+Cw_vbn vbn vss 0.2p
+Cw_vbs vbs vss 0.2p
+Cw_vbnc vbnc vss 0.2p
+Cw_vbp vbp vss 0.2p
+Cw_vbpc vbpc vss 0.2p
+Cw_vcm vcm vss 0.2p
+* The loop nets stay within the core, about 300 um each.
+Cw_vtune vtune vss 40f
+Cw_fb fb vss 40f
+Cw_up up vss 20f
+Cw_dn dn vss 20f
+.ends
