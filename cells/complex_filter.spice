@@ -3,8 +3,11 @@
 .subckt complex_filter inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q n2p_i n2n_i n2p_q n2n_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss
 
 * resonators 1 and 3
-Xres1 n1p_i n1n_i n1p_q n1n_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss resonator units=10
-Xres3 outp_i outn_i outp_q outn_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss resonator units=10
+* Parasitics per unit cell: 6.8 fF at the outputs and 17.3 fF at the inputs, differential, and
+* 50 fF of wiring per node. Node 1 carries 22 output and 16 input units. Node 3 carries 16 and 16,
+* plus the next stage (one input unit and 0.5 pF per side).
+Xres1 n1p_i n1n_i n1p_q n1n_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss resonator units=10 parasitic=477
+Xres3 outp_i outn_i outp_q outn_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss resonator units=10 parasitic=703
 
 * I ladder
 * Input cell of 6 units is twice the ladder G, for 0 dB in the passband.

@@ -51,6 +51,6 @@ XM9c sense senn cm_b vss sky130_fd_pr__nfet_01v8 w={0.5*units} l=4 nf={units} ad
 XM9d cmfb vcm cm_b vss sky130_fd_pr__nfet_01v8 w={0.5*units} l=4 nf={units} ad={0.145*units} as={0.145*units} pd={1.58*units} ps={1.58*units}
 XM10a cm_a vbn vss vss sky130_fd_pr__nfet_01v8 w={1.5*units} l=2 nf={units} ad={0.44*units} as={0.44*units} pd={3.58*units} ps={3.58*units}
 XM10b cm_b vbn vss vss sky130_fd_pr__nfet_01v8 w={1.5*units} l=2 nf={units} ad={0.44*units} as={0.44*units} pd={3.58*units} ps={3.58*units}
-XM11a sense sense vdd vdd sky130_fd_pr__pfet_01v8 w={1*units} l=4 nf={units} ad={0.29*units} as={0.29*units} pd={2.58*units} ps={2.58*units}
+XM11a sense sense vdd vdd sky130_fd_pr__pfet_01v8 w={0.42*units} l=1.7 nf={units} ad={0.12*units} as={0.12*units} pd={1.42*units} ps={1.42*units}
 XM11b cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w={0.42*units} l=1.7 nf={units} ad={0.12*units} as={0.12*units} pd={1.42*units} ps={1.42*units}
 .ends

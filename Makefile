@@ -1,0 +1,36 @@
+# Micora: simulation and sign-off
+
+VENV := .venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all venv sim test pytest signoff pending clean
+
+all: test
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# whole circuit at the typical corner
+sim: venv
+	signoff sim signoff/micora.toml top --corner tt
+
+pytest: venv
+	python3 -m pytest -q -p no:cacheprovider tests
+
+signoff: venv
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: pytest
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build
