@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 from micora import measure
-from micora.benches import Corner, filter_deck, lock_master
+from micora.benches import Corner, cpu_seconds, filter_deck, lock_master
 from micora.spice import read_wrdata, run_ngspice
 
 F1, F2, TONE = 1.9e6, 2.1e6, 0.03
@@ -28,6 +28,7 @@ def tone_sources():
 def main():
     corner = Corner()
     vtune, drift, frequency = lock_master(corner, 8)
+    print(f"lock_drift_mv = {drift * 1e3:.3f}")
     body = f"""{tone_sources()}
 .save v(outp_i) v(outn_i)
 .tran 5n {SETTLE + WINDOW:.6g} 0 10n
@@ -44,6 +45,7 @@ wrdata im3.txt out_i
     im3 = measure.im3_dbc(data["time"], data["out_i"], F1, F2, SETTLE, SETTLE + WINDOW)
     print(f"im3_dbc = {im3:.3f}")
     print(f"vtune_v = {vtune:.4f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ Micora whole circuit: power-up, lock, quiet window, +2 MHz and -2 MHz tones
 .include $ROOT/cells/micora.spice
 
 .param tone=0.05
-.param t_quiet=70u t_pos=80u t_neg=95u t_end=110u
+.param t_quiet=60u t_pos=66u t_neg=76u t_end=86u
 
 * supply, enable and trim code 8
 vsup vdd 0 pwl(0 0 1u {vdd})
@@ -55,7 +55,8 @@ cl3 outp_q 0 0.5p
 cl4 outn_q 0 0.5p
 
 .save v(outp_i) v(outn_i) v(xdut.vtune_f) v(xdut.vco_ip) v(xdut.vco_in) i(vsup) v(ref)
-.tran 5n {t_end} 0 10n
+* The loop logic needs a 2 ns step limit (see the lock bench).
+.tran 2n {t_end} 0 2n
 
 .control
 set num_threads=1

@@ -10,8 +10,8 @@ from micora import measure
 from micora.spice import read_wrdata
 
 REF_PERIOD = 500e-9
-T_QUIET, T_POS, T_NEG, T_END = 70e-6, 80e-6, 95e-6, 110e-6
-SETTLE = 5e-6
+T_QUIET, T_POS, T_NEG, T_END = 60e-6, 66e-6, 76e-6, 86e-6
+SETTLE = 4e-6
 
 
 def main():
@@ -25,7 +25,10 @@ def main():
     # V_TUNE is sampled a quarter period after each reference rising edge, well away from the pump pulses
     before_tones = t <= T_POS
     lock = measure.lock_time(t[before_tones], data["vtune_f"][before_tones], REF_PERIOD, REF_PERIOD / 4)
-    start = measure.startup_time(t[before_tones], data["vco"][before_tones], period_hint=REF_PERIOD)
+    # The kick holds the VCO far from rest while en is low, so start-up is read as the time
+    # from power-up until the amplitude stays within 10% of its final value.
+    start = measure.amplitude_settling_time(t[before_tones], data["vco"][before_tones], band=0.1,
+                                            period_hint=REF_PERIOD)
 
     in_quiet = (t >= T_QUIET) & (t <= T_POS)
     idd = np.trapezoid(data["idd"][in_quiet], t[in_quiet]) / (t[in_quiet][-1] - t[in_quiet][0])

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from micora import measure, trim
-from micora.benches import Corner, filter_response, lock_master
+from micora.benches import Corner, cpu_seconds, filter_response, lock_master
 
 F0 = 2e6
 
@@ -26,8 +26,13 @@ def main():
     locked = {}
 
     def lock(code):
+        # The first code locks from power-up; later codes start from the last locked V_TUNE.
         if code not in locked:
-            locked[code] = lock_master(corner, code, name=f"lock{code}")[0]
+            if locked:
+                start = locked[list(locked)[-1]]
+                locked[code] = lock_master(corner, code, t_stop=20e-6, start=start, name=f"lock{code}")[0]
+            else:
+                locked[code] = lock_master(corner, code, name=f"lock{code}")[0]
         return locked[code]
 
     def tones(code):
@@ -45,6 +50,7 @@ def main():
     print(f"ripple_db = {ripple:.3f}")
     print(f"trim_code = {code}")
     print(f"vtune_v = {locked[code]:.4f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

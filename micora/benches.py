@@ -1,6 +1,7 @@
 """Decks shared by the command benches: lock the master loop, then run the filter at the held V_TUNE."""
 
 import os
+import resource
 
 import numpy as np
 
@@ -11,6 +12,12 @@ from micora.spice import read_wrdata, run_ngspice
 ROOT = os.getcwd()
 UPPER_LEVELS = ("resonator", "complex_filter", "master_vco", "micora_core")
 REF_PERIOD = 500e-9
+
+
+def cpu_seconds():
+    """CPU time of the simulations that this bench has run."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 class Corner:
@@ -44,16 +51,21 @@ def trim_sources(code):
     return "\n".join(f"vtrim{bit} trim{bit} 0 {{{(int(code) >> bit) & 1}*vdd}}" for bit in range(4))
 
 
-def loop_prefix(corner, code, enable):
+def loop_prefix(corner, code, enable, ramp=True):
     """Bias, master core and tuning loop. The filter run keeps this text unchanged so that
     a mismatch sample draws the same devices in both runs."""
-    enable_source = ("ven en_src 0 pulse(0 {vdd} 2u 1n 1n 1 2)" if enable
-                     else "ven en_src 0 0")
+    if not enable:
+        enable_source = "ven en_src 0 0"
+    elif ramp:
+        enable_source = "ven en_src 0 pulse(0 {vdd} 2u 1n 1n 1 2)"
+    else:
+        enable_source = "ven en_src 0 {vdd}"
+    supply = "pwl(0 0 1u {vdd})" if ramp else "{vdd}"
     return f"""{corner.includes()}
 .param vdd={corner.vdd}
 
 * supply, enable and trim
-vsup vdd 0 pwl(0 0 1u {{vdd}})
+vsup vdd 0 {supply}
 vss vss 0 0
 {enable_source}
 ren en_src en 100
@@ -73,14 +85,27 @@ xloop vtune vtune_f en vpre vdd vss loop_filter
 """
 
 
-def lock_master(corner, code, t_stop=60e-6, name="lock"):
-    """Lock the master from power-up at one trim code. Returns the filter's V_TUNE, averaged
-    over the last four reference periods, and its drift over the last 5 us."""
+def lock_master(corner, code, t_stop=40e-6, start=None, name="lock"):
+    """Lock the master at one trim code, from power-up or, given start, from a previous locked
+    V_TUNE. Returns the filter's V_TUNE averaged over the last four reference periods, its drift
+    over the last 5 us, and the master frequency over the last 5 us."""
+    if start is None:
+        prefix = loop_prefix(corner, code, enable=True)
+        initial = ""
+    else:
+        # The loop starts at rest on the previous V_TUNE, and the VCO starts from a 60 mV offset.
+        prefix = loop_prefix(corner, code, enable=True, ramp=False)
+        vcm = corner.vdd * 9 / 17
+        initial = (f".ic v(vtune)={start:.5f} v(xloop.hold)={start:.5f} v(vtune_f)={start:.5f} "
+                   f"v(vco_ip)={vcm + 0.03:.5f} v(vco_in)={vcm - 0.03:.5f}")
+    # The logic in the loop needs a 2 ns step limit: with 10 ns the simulator stepped over the
+    # slicer edge and the PFD's reset in one step and set the down flip-flop wrongly.
     deck = f"""Micora master loop lock at trim code {code}
-{loop_prefix(corner, code, enable=True)}
+{prefix}
 vlink vtf vtune_f 0
+{initial}
 .save v(vtune_f) v(vco_ip) v(vco_in)
-.tran 5n {t_stop} 0 10n
+.tran 2n {t_stop} 0 2n
 .control
 set num_threads=1
 run
@@ -113,7 +138,7 @@ def filter_deck(corner, code, vtune, body, title):
     """The loop prefix held at rest (en low), the filter on the held V_TUNE, the quadrature
     sources through 1 kohm and the next stage with its own bias."""
     return f"""{title}
-{loop_prefix(corner, code, enable=False)}
+{loop_prefix(corner, code, enable=False, ramp=False)}
 vhold vtf 0 {vtune}
 
 * filter; its resonator 2 is the one in the core

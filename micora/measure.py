@@ -181,19 +181,9 @@ def _rising_crossings(t, v):
     return t[idx] - v[idx] * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
 
 
-def startup_time(t, v_diff, level=0.9, t0=0.0, period_hint=None):
-    """Time from t0 until the oscillation envelope first reaches level times its final value.
-
-    A cycle runs from one rising zero crossing to the next; its envelope
-    point is the largest |v_diff| in it, at the time of that sample. The
-    final envelope is the mean of the last three cycles' peaks. The envelope
-    between points is linear, so the result is interpolated between the
-    last point below and the first point at or above the level. When
-    period_hint is given, a rising crossing less than half of it after the
-    previous one is ignored (noise near zero).
-    """
+def _cycle_peaks(t, v_diff, t0, period_hint):
+    """Largest |v_diff| in each cycle after t0, a cycle running between rising zero crossings."""
     t, v = _waveform(t, v_diff)
-    level = _positive(level, "level")
     t0 = _finite(t0, "t0")
     if t0 < t[0] or t0 >= t[-1]:
         raise MeasurementError(f"t0 {t0:g} s is outside the data")
@@ -217,7 +207,22 @@ def startup_time(t, v_diff, level=0.9, t0=0.0, period_hint=None):
         k = a + int(np.argmax(np.abs(v[a:b])))
         peaks.append(abs(v[k]))
         times.append(t[k])
-    peaks, times = np.array(peaks), np.array(times)
+    return np.array(peaks), np.array(times)
+
+
+def startup_time(t, v_diff, level=0.9, t0=0.0, period_hint=None):
+    """Time from t0 until the oscillation envelope first reaches level times its final value.
+
+    A cycle runs from one rising zero crossing to the next; its envelope
+    point is the largest |v_diff| in it, at the time of that sample. The
+    final envelope is the mean of the last three cycles' peaks. The envelope
+    between points is linear, so the result is interpolated between the
+    last point below and the first point at or above the level. When
+    period_hint is given, a rising crossing less than half of it after the
+    previous one is ignored (noise near zero).
+    """
+    level = _positive(level, "level")
+    peaks, times = _cycle_peaks(t, v_diff, t0, period_hint)
     final = peaks[-3:].mean()
     target = level * final
     reached = np.nonzero(peaks >= target)[0]
@@ -229,6 +234,25 @@ def startup_time(t, v_diff, level=0.9, t0=0.0, period_hint=None):
     p0, p1 = peaks[k - 1], peaks[k]
     tc = times[k - 1] + (target - p0) / (p1 - p0) * (times[k] - times[k - 1])
     return float(tc - t0)
+
+
+def amplitude_settling_time(t, v_diff, band=0.1, t0=0.0, period_hint=None):
+    """Time from t0 until every later cycle's peak stays within band of the final envelope.
+
+    This reads an oscillator started from a large kick as well as one growing
+    from rest: the result is the time of the first cycle peak after the last
+    one outside final * (1 +/- band).
+    """
+    band = _positive(band, "band")
+    peaks, times = _cycle_peaks(t, v_diff, t0, period_hint)
+    final = peaks[-3:].mean()
+    outside = np.nonzero(np.abs(peaks - final) > band * final)[0]
+    if outside.size == 0:
+        return float(times[0] - t0)
+    last = int(outside[-1])
+    if last + 1 >= peaks.size:
+        raise MeasurementError("the envelope has not settled by the end of the record")
+    return float(times[last + 1] - t0)
 
 
 def frequency(t, v, t_start, t_stop):

@@ -364,3 +364,31 @@ def test_worst_raises():
         M.worst([1.0, 2.0], sorted)
     with pytest.raises(MeasurementError):
         M.worst(None, min)
+
+
+def _kicked_and_growing(decay):
+    t = np.linspace(0, 20e-6, 40001)
+    envelope = 0.05 * (1 + (10 if decay else -0.99) * np.exp(-t / 2e-6))
+    return t, envelope * np.sin(2 * np.pi * 2e6 * t)
+
+
+@pytest.mark.parametrize("decay", [True, False])
+def test_amplitude_settling_time_from_above_and_below(decay):
+    t, v = _kicked_and_growing(decay)
+    # within 10% once the exponential term falls below 0.1 of the final envelope
+    expected = 2e-6 * np.log(10 / 0.1) if decay else 2e-6 * np.log(0.99 / 0.1)
+    # the result is the next cycle peak, so it may trail by up to one period (0.5 us)
+    assert M.amplitude_settling_time(t, v, band=0.1) == pytest.approx(expected, abs=0.6e-6)
+
+
+def test_amplitude_settling_time_needs_an_oscillation():
+    t = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(MeasurementError):
+        M.amplitude_settling_time(t, 0.1 + 0 * t)
+
+
+def test_amplitude_settling_time_refuses_an_unsettled_record():
+    t = np.linspace(0, 10e-6, 20001)
+    v = (1 + t / 1e-6) * np.sin(2 * np.pi * 2e6 * t)
+    with pytest.raises(MeasurementError):
+        M.amplitude_settling_time(t, v, band=0.01)

@@ -1,0 +1,77 @@
+"""Deck pieces shared by the design benches of the master VCO and the slicer."""
+
+import os
+import sys
+
+sys.path.insert(0, os.getcwd())
+from micora.spice import read_wrdata, run_ngspice
+
+# Model headers and the ideal bias for design work live outside the repository.
+HEADERS = os.environ.get("MICORA_DESIGN_HEADERS", "/tmp/lead")
+RUNS = os.environ.get("MICORA_DESIGN_RUNS", os.path.join("build", "design"))
+CELLS = os.path.join(os.getcwd(), "cells")
+
+VDD = {"tt": 1.8, "slow_cold": 1.71, "fast_hot": 1.89}
+CORNERS = ("tt", "slow_cold", "fast_hot")
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+VCO_CELLS = ("transconductor", "nonlinear_conductance", "master_vco")
+
+
+def folder(bench):
+    path = os.path.join(RUNS, bench)
+    os.makedirs(path, exist_ok=True)
+    with open(os.path.join(path, ".spiceinit"), "w") as init:
+        init.write(SPICEINIT)
+    return path
+
+
+def head(title, corner, cells):
+    lines = [title, f".include {HEADERS}/hdr_{corner}.spice"]
+    lines += [f".include {CELLS}/{name}.spice" for name in cells]
+    lines += ["vdd vdd 0 {vdd}", "vss vss 0 0", f".include {HEADERS}/biasideal.spice"]
+    return "\n".join(lines) + "\n"
+
+
+def trim_sources(code):
+    return "\n".join(f"vtrim{bit} trim{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(4))
+
+
+def vco_deck(corner, vtune, code, t_stop, t_en, extra="", vectors=""):
+    """Master VCO from a low en (the kick) to t_stop; en rises at t_en."""
+    return head(f"Master VCO, {corner}, vtune {vtune:.3f} V, code {code}", corner, VCO_CELLS) + f"""
+* own supply, so that the master's current is read apart from the bias
+vddm vddm 0 {{vdd}}
+vt vtune 0 {vtune}
+ven en 0 pwl(0 0 {t_en} 0 {t_en + 2e-9} {{vdd}})
+{trim_sources(code)}
+xvco ip in qp qn vtune en trim0 trim1 trim2 trim3 vcm vbn vbs vbnc vbp vbpc vddm vss master_vco
+{extra}
+.control
+set num_threads=1
+tran 5n {t_stop} 0 5n
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)
+let idd = -i(vddm)
+set wr_singlescale
+set wr_vecnames
+wrdata vco.txt vi vq idd v(ip) {vectors}
+.endc
+.end
+"""
+
+
+def run_vco(path, name, deck):
+    """Run a VCO deck in its own subfolder (two may run at once) and return its vectors."""
+    sub = os.path.join(path, name)
+    os.makedirs(sub, exist_ok=True)
+    with open(os.path.join(sub, ".spiceinit"), "w") as init:
+        init.write(SPICEINIT)
+    run_ngspice(deck, sub, name)
+    return read_wrdata(os.path.join(sub, "vco.txt"))

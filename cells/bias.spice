@@ -1,0 +1,69 @@
+* Micora bias: constant-gm reference, bias lines and mid-rail levels
+.subckt bias en vbn vbs vbnc vbp vbpc vcm vpre vdd vss
+* en is not used.
+
+* constant-gm core, 2 uA per branch at tt
+* The nfets run at 0.25 uA/um, in weak inversion, so the sinks mirrored from ng saturate
+* with less than 0.1 V across them (vbpc sits at 0.18 V at slow_cold).
+* XMnb is four fingers of XMna. Rdeg (25 kohm) sets the current, so gm tracks 1/R.
+XMna ng ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMnb pg ng deg vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
+XRdeg deg vss vss sky130_fd_pr__res_high_po w=1 l=77
+
+* core pfets, one 2 um finger per 2 uA
+XMpa ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpb pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* start-up
+* The long pfet (0.5 uA) holds st high until the core runs, and XMsk pulls pg low meanwhile.
+* One core finger then takes st to 30 mV, which leaves XMsk off by 0.5 V.
+XMsp st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMsn st ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsk pg st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bias lines
+* Each diode is the listed device at the listed current, repeated. vbn runs two copies and vbp three,
+* because the filter hangs about 30 pF on vbn and 55 pF on vbp and one copy took 6.5 us to
+* settle after a 1 us supply ramp.
+
+* vbn, 2 x W 6 L 2 at 4 uA
+XMbn_src vbn pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XMbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+
+* vbs, W 2 L 4 at 4 uA
+XMbs_src vbs pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMbs vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* vbnc, W 0.42 L 6 at 2 uA
+XMbnc_src vbnc pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* vbp, 3 x W 7 L 4 at 7 uA, one sink finger per uA
+XMbp_snk vbp ng vss vss sky130_fd_pr__nfet_01v8 w=84 l=2 nf=21 ad=24.36 as=24.36 pd=180.18 ps=180.18
+XMbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=4 nf=3 ad=6.09 as=6.09 pd=43.74 ps=43.74
+
+* vbpc, W 1 L 6 at 2 uA
+XMbpc_snk vbpc ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vcm (9 of 17) and vpre (11 of 17) divider
+* 26 um units of 8.8 kohm, 12 uA in all. The string is stiff enough (37 kohm at vcm) for vcm to settle
+* within 3.3 us under the gates of a 120-unit load.
+XRdiv1 vdd div1 vss sky130_fd_pr__res_high_po w=1 l=26
+XRdiv2 div1 div2 vss sky130_fd_pr__res_high_po w=1 l=26
+XRdiv3 div2 div3 vss sky130_fd_pr__res_high_po w=1 l=26
+XRdiv4 div3 div4 vss sky130_fd_pr__res_high_po w=1 l=26
+XRdiv5 div4 div5 vss sky130_fd_pr__res_high_po w=1 l=26
+XRdiv6 div5 vpre vss sky130_fd_pr__res_high_po w=1 l=26
+XRdiv7 vpre div7 vss sky130_fd_pr__res_high_po w=1 l=26
+XRdiv8 div7 vcm vss sky130_fd_pr__res_high_po w=1 l=26
+XRdiv9 vcm div9 vss sky130_fd_pr__res_high_po w=1 l=26
+XRdiv10 div9 div10 vss sky130_fd_pr__res_high_po w=1 l=26
+XRdiv11 div10 div11 vss sky130_fd_pr__res_high_po w=1 l=26
+XRdiv12 div11 div12 vss sky130_fd_pr__res_high_po w=1 l=26
+XRdiv13 div12 div13 vss sky130_fd_pr__res_high_po w=1 l=26
+XRdiv14 div13 div14 vss sky130_fd_pr__res_high_po w=1 l=26
+XRdiv15 div14 div15 vss sky130_fd_pr__res_high_po w=1 l=26
+XRdiv16 div15 div16 vss sky130_fd_pr__res_high_po w=1 l=26
+XRdiv17 div16 vss vss sky130_fd_pr__res_high_po w=1 l=26
+.ends

@@ -1,0 +1,48 @@
+* Micora nonlinear conductance: negative at small signal, zero near 34 mV peak differential at tt
+.subckt nonlinear_conductance p n vcm vbn vbs vbnc vbp vbpc vdd vss
+
+* cross-coupled pair, 6 uA tail
+* 0.06 uA/um keeps the pair in deep weak inversion, where its conductance compresses soonest
+XM1a p n tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XM1b n p tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XM2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* degenerated diode pair, 12 uA each side
+* At 0.6 uA/um the pair sits at the edge of weak inversion. Stronger, the start-up margin would
+* shrink at fast_hot.
+XM3a p p deg_p vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XM3b n n deg_n vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XM4a deg_p vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=3 ad=5.22 as=5.22 pd=37.74 ps=37.74
+XM4b deg_n vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=3 ad=5.22 as=5.22 pd=37.74 ps=37.74
+
+* triode degeneration, one half gated from each side
+* Gated from p and n, it keeps the same drive as XM3a/b at any common mode of the node.
+* The total width sets the amplitude and is steep, 4 mV for each 0.1 um. W 2.95 holds about 34 mV
+* at tt. At 43 mV (W 2.3) the master's frequency followed V_TUNE with a lag through its amplitude,
+* and the tuning loop rang at its crossover instead of locking.
+XM5a deg_p p deg_n vss sky130_fd_pr__nfet_01v8 w=2.95 l=1 ad=0.856 as=0.856 pd=6.48 ps=6.48
+XM5b deg_p n deg_n vss sky130_fd_pr__nfet_01v8 w=2.95 l=1 ad=0.856 as=0.856 pd=6.48 ps=6.48
+
+* top sources, 11.7 uA fixed and about 3.3 uA from the common-mode loop
+XM6a p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=4 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XM6b n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=4 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XM10a p ctl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM10b n ctl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* common-mode loop, holding the node at vcm
+* Fixed sources alone left 0.9 uA per side over the tails (1.4 uA at slow_cold), which lifted
+* the node by 19 mV and, through the tuning device, slowed the master by 4.7%. The loop's
+* offset now sets the node's level, so the sense devices are long for matching.
+XM7a sense p cm_a vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM7b ctl vcm cm_a vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM7c sense n cm_b vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM7d ctl vcm cm_b vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8a cm_a vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM8b cm_b vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM9a sense sense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM9b ctl sense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* One unit capacitor makes ctl the dominant pole. A 0.3 uA common-mode step on the master
+* node then settles in 0.3 us without ringing at trim codes 0 and 15.
+XCc ctl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends
