@@ -31,7 +31,7 @@ def main():
     print(f"lock_drift_mv = {drift * 1e3:.3f}")
     body = f"""{tone_sources()}
 .save v(outp_i) v(outn_i)
-.tran 5n {SETTLE + WINDOW:.6g} 0 10n
+.tran 5n {SETTLE + WINDOW + 0.2e-6:.6g} 0 10n
 .control
 set num_threads=1
 run

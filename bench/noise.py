@@ -41,7 +41,7 @@ def main():
     noise = measure.input_noise_uvrms(f, total, np.abs(gain_pos), np.abs(gain_neg))
 
     # Only the four 1 kohm source resistors: must read their own 5.75 nV/sqrt(Hz) per port
-    per_port = np.sqrt(2) * sources / np.sqrt((np.abs(gain_pos) ** 2 + np.abs(gain_neg) ** 2) / 2)
+    per_port = sources / np.sqrt((np.abs(gain_pos) ** 2 + np.abs(gain_neg) ** 2) / 2)
     print(f"input_noise_uvrms = {noise:.3f}")
     print(f"source_only_nv = {np.mean(per_port) * 1e9:.4f}")
     print(f"vtune_v = {vtune:.4f}")

@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from micora import measure, trim
+from micora.errors import MeasurementError
 from micora.benches import Corner, cpu_seconds, filter_response, lock_master
 
 F0 = 2e6
@@ -30,14 +31,17 @@ def main():
         if code not in locked:
             if locked:
                 start = locked[list(locked)[-1]]
-                locked[code] = lock_master(corner, code, t_stop=20e-6, start=start, name=f"lock{code}")[0]
+                locked[code] = lock_master(corner, code, t_stop=30e-6, start=start, name=f"lock{code}")[0]
             else:
                 locked[code] = lock_master(corner, code, name=f"lock{code}")[0]
         return locked[code]
 
     def tones(code):
-        f, gain_pos, _ = filter_response(corner, code, lock(code), trim.TONE_LOW_HZ, trim.TONE_HIGH_HZ, 2,
+        # ngspice's linear sweep of two points gives one, so three are run and the ends read
+        f, gain_pos, _ = filter_response(corner, code, lock(code), trim.TONE_LOW_HZ, trim.TONE_HIGH_HZ, 3,
                                          f"tones{code}")
+        if f.size != 3 or abs(f[0] - trim.TONE_LOW_HZ) > 1 or abs(f[-1] - trim.TONE_HIGH_HZ) > 1:
+            raise MeasurementError(f"tone sweep gave {f}")
         return float(np.abs(gain_pos[0])), float(np.abs(gain_pos[-1]))
 
     untrimmed_centre, _, _ = response_figures(corner, 8, lock(8), "untrimmed")

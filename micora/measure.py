@@ -330,9 +330,10 @@ def input_noise_uvrms(freq_hz, out_density, gain_pos, gain_neg=None, f_lo=0.8e6,
 
     out_density is the I output's differential noise in V/sqrt(Hz); the gains
     are the linear magnitudes of the I output for a quadrature input at +f and
-    -f (arrays on freq_hz, or scalars). The per-port input density is
-    sqrt(2) * out_density / g with g = gain_pos, or
-    sqrt((gain_pos^2 + gain_neg^2) / 2) when gain_neg is given.
+    -f (arrays on freq_hz, or scalars). Two equal, independent port densities
+    e reach the I output as e * sqrt((gain_pos^2 + gain_neg^2) / 2), so the
+    per-port input density is out_density over that root mean square. Given
+    gain_pos alone, the image gain is taken as zero: sqrt(2) * out_density / gain_pos.
     """
     f, dens = _sweep(freq_hz, out_density, "out_density")
     if np.any(dens < 0):
@@ -353,14 +354,15 @@ def input_noise_uvrms(freq_hz, out_density, gain_pos, gain_neg=None, f_lo=0.8e6,
             raise MeasurementError(f"{what} must be positive and finite")
         return np.broadcast_to(arr, f.shape)
 
-    g = gain(gain_pos, "gain_pos")
-    if gain_neg is not None:
-        gn = gain(gain_neg, "gain_neg")
-        g = np.sqrt((g ** 2 + gn ** 2) / 2)
+    gp = gain(gain_pos, "gain_pos")
+    if gain_neg is None:
+        g = gp / np.sqrt(2)
+    else:
+        g = np.sqrt((gp ** 2 + gain(gain_neg, "gain_neg") ** 2) / 2)
     f_lo = _finite(f_lo, "f_lo")
     f_hi = _finite(f_hi, "f_hi")
     lo, hi = _band((f_lo, f_hi), f)
-    psd = 2 * dens ** 2 / g ** 2
+    psd = dens ** 2 / g ** 2
     fb, pb = _band_values(f, psd, lo, hi)
     total = float(np.sum((pb[1:] + pb[:-1]) / 2 * np.diff(fb)))
     if total <= 0:

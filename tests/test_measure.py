@@ -239,12 +239,26 @@ def test_input_noise_sqrt2_and_both_gains():
     f = np.arange(0.55e6, 3.5e6, 0.1e6)
     gp, gn = 4.0, 2.0
     out = np.full(f.size, 5.75e-9)
-    # per-port density sqrt(2)*5.75n/g with g = sqrt((16 + 4) / 2)
-    expect = math.sqrt(2) * 5.75e-9 / math.sqrt(10) * math.sqrt(2.4e6) * 1e6
+    # per-port density 5.75n / sqrt((16 + 4) / 2)
+    expect = 5.75e-9 / math.sqrt(10) * math.sqrt(2.4e6) * 1e6
     assert M.input_noise_uvrms(f, out, gp, gn) == pytest.approx(expect, rel=1e-9)
     assert M.input_noise_uvrms(f, out, gn, gp) == pytest.approx(expect, rel=1e-9)
     assert M.input_noise_uvrms(f, out, gp) == pytest.approx(
         math.sqrt(2) * 5.75e-9 / gp * math.sqrt(2.4e6) * 1e6, rel=1e-9)
+
+
+def test_input_noise_source_resistors_alone_read_their_own_density():
+    # Two independent ports, each with 5.75 nV/sqrt(Hz), through the ideal complex ladder.
+    # The I output sees the I port through (H(+f) + H(-f))/2 and the Q port through
+    # j(H(+f) - H(-f))/2; the referred figure must give the port density back.
+    from micora import ladder
+    f = np.linspace(0.5e6, 3.5e6, 121)
+    h_pos, h_neg = ladder.response(f), ladder.response(-f)
+    through_i = (h_pos + h_neg) / 2
+    through_q = 1j * (h_pos - h_neg) / 2
+    out = KT4_2K * np.sqrt(np.abs(through_i) ** 2 + np.abs(through_q) ** 2)
+    got = M.input_noise_uvrms(f, out, np.abs(h_pos), np.abs(h_neg))
+    assert got == pytest.approx(KT4_2K * math.sqrt(2.4e6) * 1e6, rel=1e-6)
 
 
 def test_input_noise_sloped_density_end_points():

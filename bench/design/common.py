@@ -6,13 +6,39 @@ import sys
 sys.path.insert(0, os.getcwd())
 from micora.spice import read_wrdata, run_ngspice
 
-# Model headers and the ideal bias for design work live outside the repository.
-HEADERS = os.environ.get("MICORA_DESIGN_HEADERS", "/tmp/lead")
 RUNS = os.environ.get("MICORA_DESIGN_RUNS", os.path.join("build", "design"))
+HEADERS = os.path.join(os.getcwd(), RUNS, "headers")
 CELLS = os.path.join(os.getcwd(), "cells")
+IDEAL_BIAS = os.path.join(os.getcwd(), "bench", "design", "ideal_bias.spice")
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
 
 VDD = {"tt": 1.8, "slow_cold": 1.71, "fast_hot": 1.89}
 CORNERS = ("tt", "slow_cold", "fast_hot")
+
+# process, resistor and capacitor corner, temperature, as in the specification's corners
+CORNER_MODELS = {"tt": ("tt", "nom", "typical", 27), "slow_cold": ("ss", "high", "high", -40),
+                 "fast_hot": ("ff", "low", "low", 85)}
+
+
+def write_headers():
+    """Model headers for the three corners, the same files the sign-off loads."""
+    os.makedirs(HEADERS, exist_ok=True)
+    for corner, (process, spread, rescap, temperature) in CORNER_MODELS.items():
+        models = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{spread}.spice",
+                  f"continuous/parameters_cap_{spread}.spice", "continuous/models_global.spice",
+                  "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+                  "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
+                  f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+                  f"rescap/res_{rescap}__cap_{rescap}.spice", f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
+        lines = [f"* {corner}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+                 ".param process_mc_factor=1", ".param mismatch_factor=1"]
+        lines += [f".include {KIT}/{model}" for model in models]
+        lines += [f".temp {temperature}", f".param vdd={VDD[corner]}"]
+        with open(os.path.join(HEADERS, f"hdr_{corner}.spice"), "w") as header:
+            header.write("\n".join(lines) + "\n")
+
+
+write_headers()
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -35,7 +61,7 @@ def folder(bench):
 def head(title, corner, cells):
     lines = [title, f".include {HEADERS}/hdr_{corner}.spice"]
     lines += [f".include {CELLS}/{name}.spice" for name in cells]
-    lines += ["vdd vdd 0 {vdd}", "vss vss 0 0", f".include {HEADERS}/biasideal.spice"]
+    lines += ["vdd vdd 0 {vdd}", "vss vss 0 0", f".include {IDEAL_BIAS}"]
     return "\n".join(lines) + "\n"
 
 
