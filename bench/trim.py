@@ -27,14 +27,11 @@ def main():
     locked = {}
 
     def lock(code):
-        # The first code locks from power-up; later codes start from the last locked V_TUNE.
+        # Every code locks from power-up. Starting a code from the previous V_TUNE was tried and
+        # cycle-slipped at tt, because the VCO's phase and amplitude start arbitrary.
         if code not in locked:
-            if locked:
-                start = locked[list(locked)[-1]]
-                locked[code] = lock_master(corner, code, t_stop=30e-6, start=start, name=f"lock{code}")[0]
-            else:
-                locked[code] = lock_master(corner, code, name=f"lock{code}")[0]
-        return locked[code]
+            locked[code] = lock_master(corner, code, name=f"lock{code}")
+        return locked[code][0]
 
     def tones(code):
         # ngspice's linear sweep of two points gives one, so three are run and the ends read
@@ -53,7 +50,8 @@ def main():
     print(f"centre_error_untrimmed_pct = {(untrimmed_centre / F0 - 1) * 100:.3f}")
     print(f"ripple_db = {ripple:.3f}")
     print(f"trim_code = {code}")
-    print(f"vtune_v = {locked[code]:.4f}")
+    print(f"vtune_v = {locked[code][0]:.4f}")
+    print(f"lock_drift_max_mv = {max(abs(drift) for _, drift, _ in locked.values()) * 1e3:.3f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

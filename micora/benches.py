@@ -85,25 +85,16 @@ xloop vtune vtune_f en vpre vdd vss loop_filter
 """
 
 
-def lock_master(corner, code, t_stop=40e-6, start=None, name="lock"):
-    """Lock the master at one trim code, from power-up or, given start, from a previous locked
-    V_TUNE. Returns the filter's V_TUNE averaged over the last four reference periods, its drift
-    over the last 5 us, and the master frequency over the last 5 us."""
-    if start is None:
-        prefix = loop_prefix(corner, code, enable=True)
-        initial = ""
-    else:
-        # The loop starts at rest on the previous V_TUNE, and the VCO starts from a 60 mV offset.
-        prefix = loop_prefix(corner, code, enable=True, ramp=False)
-        vcm = corner.vdd * 9 / 17
-        initial = (f".ic v(vtune)={start:.5f} v(xloop.hold)={start:.5f} v(vtune_f)={start:.5f} "
-                   f"v(vco_ip)={vcm + 0.03:.5f} v(vco_in)={vcm - 0.03:.5f}")
+def lock_master(corner, code, t_stop=40e-6, name="lock"):
+    """Lock the master from power-up at one trim code. Returns the filter's V_TUNE averaged over
+    the last four reference periods, its drift over the last 5 us, and the master frequency
+    over the last 5 us."""
+    prefix = loop_prefix(corner, code, enable=True)
     # The logic in the loop needs a 2 ns step limit: with 10 ns the simulator stepped over the
     # slicer edge and the PFD's reset in one step and set the down flip-flop wrongly.
     deck = f"""Micora master loop lock at trim code {code}
 {prefix}
 vlink vtf vtune_f 0
-{initial}
 .save v(vtune_f) v(vco_ip) v(vco_in)
 .tran 2n {t_stop} 0 2n
 .control
