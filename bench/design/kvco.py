@@ -105,6 +105,8 @@ def main():
     lines = [
         "# Master VCO tuning curve",
         "",
+        "Written by bench/design/kvco.py.",
+        "",
         f"Transient runs of master_vco with the ideal bias, en rising at {T_EN * 1e6:.1f} us, "
         f"frequency from the zero crossings of the last {WINDOW * 1e6:.0f} us of 12 us "
         f"(20 us at vtune 0.95 V), f in MHz and local K_vco in MHz/V.",

@@ -19,7 +19,32 @@ The unit cell is a folded-cascode transconductor with an NMOS input pair, a trio
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout yet), in the sign-off run that `.ci/run` made on a clean clone of commit 4eabeb0 on 2026-12-21. The commits after it changed only documents, the open-items list and the benches' time limits. Rows marked open stand in signoff/pending with their reasons.
+
+| Row | Limit | slow_cold | tt | fast_hot | State |
+|---|---|---|---|---|---|
+| Image rejection, whole circuit locked (top, transient) | at least 30 dB | 37.3 | 36.8 | 36.5 | met |
+| Lock from power-up (top) | at most 60 us | 34.1 | 18.6 | 10.6 | met |
+| VCO start-up (top) | at most 20 us | 3.9 | 9.2 | 4.7 | met |
+| Supply current (top) | at most 3 mA at tt | 1.68 | 2.38 | 3.25 | met |
+| Reference spur (top, stretch) | at most -50 dBc | -86.2 | -107.0 | -112.9 | met |
+| Image rejection after lock and trim (trim, .ac) | at least 30 dB | 37.6 | 36.9 | 36.5 | met |
+| Image rejection, 8 mismatch samples at tt (trim) | at least 30 dB | | 34.9 worst of 7 | | sample 3 ran out of time in this run |
+| Centre-frequency error after trim (trim) | at most 4% | 4.09 | 1.16 | 0.38 | open |
+| Centre-frequency error, 8 mismatch samples at tt (trim) | at most 4% | | 0.08 to 9.06 | | open |
+| Centre-frequency error before trim (trim, reported) | | +1.29 | +0.40 | -1.44 | reported |
+| Passband ripple, 1.0 to 3.0 MHz (trim) | at most 1.5 dB | 1.58 | 0.97 | 1.14 | open |
+| Input-referred noise per port, 0.8 to 3.2 MHz (noise, .noise) | at most 180 uVrms | 107.6 | 144.3 | 175.0 | met |
+| IM3, tones at 1.9 and 2.1 MHz, 30 mV each (im3) | at most -40 dBc | -26.7 | -38.5 | -49.9 | open |
+| CMFB phase margin at node 1 (cmfb) | at least 45 deg | 130.8 | 92.4 | 88.2 | met |
+| Bias start-up after a 1 us ramp (bias; 0 us after a 1 ms ramp) | at most 10 us | 4.86 | 2.53 | 1.82 | met |
+| Model agreement, 200 dies, logic and flow | | | | | not built yet |
+
+The noise bench checks its own referral: with only the four 1 kohm source resistors counted it reads 5.07, 5.76 and 6.29 nV/sqrt(Hz) at the three temperatures, their own thermal noise. The misses are explained in doc/notes: the loop does not always settle within the trim bench's 40 us locks (trim-lock-settling.md), and the unit cell's third-order null sits below the working Gm (im3-unit-null.md).
+
+![V_TUNE and master start-up at tt](doc/top_tt.png)
+
+![Locked and trimmed response at tt](doc/response_tt.png)
 
 ## Ports
 
@@ -41,6 +66,16 @@ The lock output of the plan belongs to the control logic, which is not built yet
 make sim     # the whole circuit at the typical corner: lock, start-up and the complex response
 make test    # pytest, then signoff run on every configuration in signoff/, then the open items
 ```
+
+In the run named above, the sign-off's spec check took 54 minutes on 8 cores. CPU time per run of each bench, from the benches' own cpu_s figures and the run's logs:
+
+| Bench | CPU per run | Runs |
+|---|---|---|
+| top | about 23 minutes | 3 corners |
+| trim | 23 to 29 minutes | 3 corners and 8 mismatch samples |
+| noise | 6 to 7 minutes | 3 corners |
+| im3 | 7 to 8 minutes | 3 corners |
+| cmfb, bias | seconds | 3 corners (bias at two ramps) |
 
 `make test` is what CI runs (`.ci/run` installs the Python packages first). Each bench can also be run alone at one corner, for example `signoff sim signoff/micora.toml trim --corner tt`.
 

@@ -1,5 +1,7 @@
 # Master VCO tuning curve
 
+Written by bench/design/kvco.py. This table was made with the nonlinear conductance set for about 43 mV of amplitude, before it went back to about 34 mV (notes/vco-amplitude-loop-ringing.md), and has not been rerun since.
+
 Transient runs of master_vco with the ideal bias, en rising at 0.5 us, frequency from the zero crossings of the last 5 us of 12 us (20 us at vtune 0.95 V), f in MHz and local K_vco in MHz/V.
 
 | corner | vtune (V) | f, code 0 | K_vco, code 0 | f, code 8 | K_vco, code 8 | f, code 15 | K_vco, code 15 |
