@@ -6,8 +6,9 @@
 
 * fixed node capacitors, 0.92 of 5 units less 467 fF
 * Resonator 2 gives up 315 fF for the same 11 output and 11 input units and their wiring, and each
-* nonlinear conductance adds 152 fF at tt (162 slow_cold, 145 fast_hot). At code 8 a master node
-* then carries what filter node 2 carries.
+* nonlinear conductance adds 152 fF at tt (162 slow_cold, 145 fast_hot), measured with its diode
+* pair at W 14; the present W 20 adds a little more, not yet measured. At code 8 a master node then
+* carries what filter node 2 carries, within that difference.
 XCi ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={30.15*4.6-0.15-467/60.3}
 XCq qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={30.15*4.6-0.15-467/60.3}
 
