@@ -51,16 +51,16 @@ def trim_sources(code):
     return "\n".join(f"vtrim{bit} trim{bit} 0 {{{(int(code) >> bit) & 1}*vdd}}" for bit in range(4))
 
 
-def loop_prefix(corner, code, enable, ramp=True):
+def loop_prefix(corner, code, enable):
     """Bias, master core and tuning loop. The filter run keeps this text unchanged so that
-    a mismatch sample draws the same devices in both runs."""
-    if not enable:
-        enable_source = "ven en_src 0 0"
-    elif ramp:
+    a mismatch sample draws the same devices in both runs. Enabled, the loop starts from a
+    1 us supply ramp with en rising at 2 us; otherwise the supply is steady and en held low."""
+    if enable:
         enable_source = "ven en_src 0 pulse(0 {vdd} 2u 1n 1n 1 2)"
+        supply = "pwl(0 0 1u {vdd})"
     else:
-        enable_source = "ven en_src 0 {vdd}"
-    supply = "pwl(0 0 1u {vdd})" if ramp else "{vdd}"
+        enable_source = "ven en_src 0 0"
+        supply = "{vdd}"
     return f"""{corner.includes()}
 .param vdd={corner.vdd}
 
@@ -129,7 +129,7 @@ def filter_deck(corner, code, vtune, body, title):
     """The loop prefix held at rest (en low), the filter on the held V_TUNE, the quadrature
     sources through 1 kohm and the next stage with its own bias."""
     return f"""{title}
-{loop_prefix(corner, code, enable=False, ramp=False)}
+{loop_prefix(corner, code, enable=False)}
 vhold vtf 0 {vtune}
 
 * filter; its resonator 2 is the one in the core

@@ -4,6 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.getcwd())
+from micora.benches import trim_sources
 from micora.spice import read_wrdata, run_ngspice
 
 RUNS = os.environ.get("MICORA_DESIGN_RUNS", os.path.join("build", "design"))
@@ -63,10 +64,6 @@ def head(title, corner, cells):
     lines += [f".include {CELLS}/{name}.spice" for name in cells]
     lines += ["vdd vdd 0 {vdd}", "vss vss 0 0", f".include {IDEAL_BIAS}"]
     return "\n".join(lines) + "\n"
-
-
-def trim_sources(code):
-    return "\n".join(f"vtrim{bit} trim{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(4))
 
 
 def vco_deck(corner, vtune, code, t_stop, t_en, extra="", vectors=""):
