@@ -5,11 +5,11 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 from micora import measure
-from micora.benches import Corner, cpu_seconds, filter_deck, lock_master
+from micora.benches import Corner, Master, cpu_seconds, filter_deck
 from micora.spice import read_wrdata, run_ngspice
 
 F1, F2, TONE = 1.9e6, 2.1e6, 0.03
-SETTLE, WINDOW = 10e-6, 20e-6
+SETTLE, WINDOW = 8e-6, 10e-6
 
 
 def tone_sources():
@@ -26,9 +26,8 @@ def tone_sources():
 
 
 def main():
-    corner = Corner()
-    vtune, drift, frequency = lock_master(corner, 8)
-    print(f"lock_drift_mv = {drift * 1e3:.3f}")
+    corner = Corner.from_environment()
+    vtune, = Master(corner, "im3").vtune(8)
     body = f"""{tone_sources()}
 .save v(outp_i) v(outn_i)
 .tran 5n {SETTLE + WINDOW + 0.2e-6:.6g} 0 10n
@@ -40,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata im3.txt out_i
 .endc"""
-    run_ngspice(filter_deck(corner, 8, vtune, body, "Micora filter two-tone IM3"), corner.folder, "im3")
+    run_ngspice(filter_deck(corner, vtune, body, "Micora filter two-tone IM3"), corner.folder, "im3")
     data = read_wrdata(os.path.join(corner.folder, "im3.txt"))
     im3 = measure.im3_dbc(data["time"], data["out_i"], F1, F2, SETTLE, SETTLE + WINDOW)
     print(f"im3_dbc = {im3:.3f}")

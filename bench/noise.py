@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from micora import measure
-from micora.benches import Corner, cpu_seconds, filter_deck, filter_response, lock_master, quadrature_ac_sources
+from micora.benches import Corner, Master, cpu_seconds, filter_deck, filter_response, quadrature_ac_sources
 from micora.spice import read_wrdata, run_ngspice
 
 F_START, F_STOP, POINTS = 0.8e6, 3.2e6, 49
@@ -27,16 +27,16 @@ set wr_singlescale
 set wr_vecnames
 wrdata noise.txt total sources
 .endc"""
-    run_ngspice(filter_deck(corner, 8, vtune, body, "Micora filter output noise"), corner.folder, "noise")
+    run_ngspice(filter_deck(corner, vtune, body, "Micora filter output noise"), corner.folder, "noise")
     data = read_wrdata(os.path.join(corner.folder, "noise.txt"))
     return np.sqrt(np.real(data["total"])), np.sqrt(np.real(data["sources"]))
 
 
 def main():
-    corner = Corner()
-    vtune, drift, frequency = lock_master(corner, 8)
-    print(f"lock_drift_mv = {drift * 1e3:.3f}")
-    f, gain_pos, gain_neg = filter_response(corner, 8, vtune, F_START, F_STOP, POINTS)
+    corner = Corner.from_environment()
+    vtune, = Master(corner, "noise").vtune(8)
+    sweep = (F_START, F_STOP, POINTS)
+    (f, gain_pos), (_, gain_neg) = filter_response(corner, vtune, sweep, sweep)
     total, sources = output_noise(corner, vtune)
     noise = measure.input_noise_uvrms(f, total, np.abs(gain_pos), np.abs(gain_neg))
 
@@ -46,7 +46,6 @@ def main():
     print(f"source_only_nv = {np.mean(per_port) * 1e9:.4f}")
     print(f"vtune_v = {vtune:.4f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
-    print(f"master_mhz = {frequency / 1e6:.4f}")
 
 
 if __name__ == "__main__":

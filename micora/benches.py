@@ -1,6 +1,8 @@
-"""Decks shared by the command benches: lock the master loop, then run the filter at the held V_TUNE."""
+"""Decks shared by the command benches: the master's V_TUNE staircase, the closed loop, and the filter at a held V_TUNE."""
 
+import dataclasses
 import os
+import re
 import resource
 
 import numpy as np
@@ -12,6 +14,22 @@ from micora.spice import read_wrdata, run_ngspice
 ROOT = os.getcwd()
 UPPER_LEVELS = ("resonator", "complex_filter", "master_vco", "micora_core")
 REF_PERIOD = 500e-9
+F_REF = 2e6
+
+# production trim condition
+TRIM_TEMPERATURE = 27
+TRIM_VDD = 1.8
+
+# staircase timing
+EN_RISE = 0.2e-6
+FIRST_SETTLE = 10e-6
+CODE_SETTLE = 2e-6
+LEVEL = 2.5e-6
+READ = 2.2e-6
+STAIR_STEP = "5n"
+# from the top of the window down, so the first level, where the amplitude settles, oscillates
+COARSE_LEVELS = tuple(float(level) for level in np.round(np.arange(1.7, 0.78, -0.05), 3))
+FINE_SPAN = 0.012
 
 
 def cpu_seconds():
@@ -20,24 +38,50 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+@dataclasses.dataclass(frozen=True)
 class Corner:
     """The corner, sample and files that the sign-off hands to a command bench."""
 
-    def __init__(self, environ=os.environ):
+    name: str
+    vdd: float
+    temperature: float
+    folder: str
+    header: str
+    netlist: str
+    seed: str = ""
+
+    @classmethod
+    def from_environment(cls, environ=os.environ):
         try:
-            self.name = environ["SIGNOFF_CORNER"]
-            self.vdd = float(environ["SIGNOFF_VDD"])
-            self.folder = environ["SIGNOFF_DIR"]
-            self.header = environ["SIGNOFF_HEADER"]
-            self.netlist = environ["SIGNOFF_NETLIST"]
+            corner = cls(name=environ["SIGNOFF_CORNER"], vdd=float(environ["SIGNOFF_VDD"]),
+                         temperature=float(environ["SIGNOFF_TEMP"]), folder=environ["SIGNOFF_DIR"],
+                         header=environ["SIGNOFF_HEADER"], netlist=environ["SIGNOFF_NETLIST"],
+                         seed=environ.get("SIGNOFF_SEED", ""))
         except KeyError as missing:
             raise MeasurementError(f"the sign-off environment lacks {missing}") from None
-        except ValueError:
-            raise MeasurementError(f"SIGNOFF_VDD is not a number: {environ['SIGNOFF_VDD']!r}") from None
-        self.seed = environ.get("SIGNOFF_SEED", "")
-        for path in (self.header, self.netlist):
+        except ValueError as bad:
+            raise MeasurementError(f"the sign-off environment has a bad number: {bad}") from None
+        for path in (corner.header, corner.netlist):
             if not os.path.isfile(path):
                 raise MeasurementError(f"missing file {path}")
+        return corner
+
+    def at(self, temperature, vdd, tag):
+        """The same process, resistor and capacitor corner and mismatch sample at another
+        temperature and supply. The header is copied with its .temp and vdd lines replaced."""
+        with open(self.header) as source:
+            text = source.read()
+        text, temps = re.subn(r"(?im)^\.temp[ \t]+\S+[ \t]*$", f".temp {temperature:g}", text)
+        text, vdds = re.subn(r"(?im)^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", f".param vdd={vdd:g}", text)
+        if temps != 1 or vdds != 1:
+            raise MeasurementError(f"{self.header}: expected one .temp and one vdd line, found {temps} and {vdds}")
+        header = os.path.join(self.folder, f"header_{tag}.spice")
+        with open(header, "w") as copy:
+            copy.write(text)
+        return dataclasses.replace(self, name=f"{self.name}_{tag}", temperature=temperature, vdd=vdd, header=header)
+
+    def trim_condition(self):
+        return self.at(TRIM_TEMPERATURE, TRIM_VDD, "trim")
 
     def includes(self):
         lines = [f".include {self.header}", f".include {self.netlist}"]
@@ -51,71 +95,261 @@ def trim_sources(code):
     return "\n".join(f"vtrim{bit} trim{bit} 0 {{{(int(code) >> bit) & 1}*vdd}}" for bit in range(4))
 
 
-def loop_prefix(corner, code, enable):
-    """Bias, master core and tuning loop. The filter run keeps this text unchanged so that
-    a mismatch sample draws the same devices in both runs. Enabled, the loop starts from a
-    1 us supply ramp with en rising at 2 us; otherwise the supply is steady and en held low."""
-    if enable:
-        enable_source = "ven en_src 0 pulse(0 {vdd} 2u 1n 1n 1 2)"
-        supply = "pwl(0 0 1u {vdd})"
-    else:
-        enable_source = "ven en_src 0 0"
-        supply = "{vdd}"
-    return f"""{corner.includes()}
-.param vdd={corner.vdd}
-
-* supply, enable and trim
-vsup vdd 0 {supply}
-vss vss 0 0
-{enable_source}
-ren en_src en 100
-{trim_sources(code)}
-
-* reference, 1 ns edges through 100 ohm
-vref ref_src 0 pulse(0 {{vdd}} 0 1n 1n 249n 500n)
-rref ref_src ref 100
-
-* bias, master core and loop
+# The netlist is written in one order in every deck, so that a mismatch sample draws the same
+# devices in the staircase, the closed loop and the filter runs.
+MASTER = """* bias, master core and slicer
 xbias en vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
 xcore n2p_i n2n_i n2p_q n2n_q vco_ip vco_in vco_qp vco_qn vtune vtf en trim0 trim1 trim2 trim3 vcm vbn vbs vbnc vbp vbpc vdd vss micora_core
 xslicer vco_ip vco_in fb vbn vdd vss slicer
+"""
+
+LOOP = """* tuning loop
 xpfd ref fb en up dn vdd vss pfd
 xpump up dn vtune vbn vbp vdd vss charge_pump
 xloop vtune vtune_f en vpre vdd vss loop_filter
 """
 
+FILTER = """* filter; its resonator 2 is the one in the core
+xfilter inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q n2p_i n2n_i n2p_q n2n_q vtf vcm vbn vbs vbnc vbp vbpc vdd vss complex_filter
 
-def lock_master(corner, code, t_stop=40e-6, name="lock"):
-    """Lock the master from power-up at one trim code. Returns the filter's V_TUNE averaged over
-    the last four reference periods, its drift over the last 5 us, and the master frequency
-    over the last 5 us."""
-    prefix = loop_prefix(corner, code, enable=True)
-    # The logic in the loop needs a 2 ns step limit: with 10 ns the simulator stepped over the
-    # slicer edge and the PFD's reset in one step and set the down flip-flop wrongly.
-    deck = f"""Micora master loop lock at trim code {code}
-{prefix}
-vlink vtf vtune_f 0
-.save v(vtune_f) v(vco_ip) v(vco_in)
-.tran 2n {t_stop} 0 2n
+* next stage: one transconductor input and 0.5 pF per side, with its own bias
+vsupl vddl 0 {vdd}
+xbias_load vddl lvbn lvbs lvbnc lvbp lvbpc lvcm lvpre vddl vss bias
+vtl vtune_l 0 1.15
+xload_i outp_i outn_i lo1 lo2 lo1 lo2 vtune_l lvcm lvbn lvbs lvbnc lvbp lvbpc vddl vss transconductor units=1
+xload_q outp_q outn_q lo3 lo4 lo3 lo4 vtune_l lvcm lvbn lvbs lvbnc lvbp lvbpc vddl vss transconductor units=1
+cl1 outp_i 0 0.5p
+cl2 outn_i 0 0.5p
+cl3 outp_q 0 0.5p
+cl4 outn_q 0 0.5p
+"""
+
+REFERENCE = """* reference, 1 ns edges through 100 ohm
+vref ref_src 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
+rref ref_src ref 100
+"""
+
+
+def _supply(corner, enable):
+    return f"""{corner.includes()}
+
+* supply and enable
+vsup vdd 0 {{vdd}}
+vss vss 0 0
+ven en_src 0 {enable}
+ren en_src en 100
+"""
+
+
+# master staircase
+
+@dataclasses.dataclass(frozen=True)
+class Segment:
+    code: int
+    levels: tuple
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{t:.9g} {v}" for t, v in points) + ")"
+
+
+def staircase(corner, segments, name):
+    """The master alone on a held V_TUNE: en rises after EN_RISE, then each segment sets its trim
+    code and steps V_TUNE through its levels. Returns, per segment, the master frequency on each level,
+    read over the last READ of the level."""
+    if not segments:
+        raise MeasurementError("a staircase needs at least one segment")
+    vtune, starts, windows = [], [], []
+    t = EN_RISE
+    for index, segment in enumerate(segments):
+        if not 0 <= segment.code <= 15 or not segment.levels:
+            raise MeasurementError(f"bad staircase segment {segment!r}")
+        starts.append((t, segment.code))
+        reads = []
+        for number, level in enumerate(segment.levels):
+            settle = (FIRST_SETTLE if index == 0 else CODE_SETTLE) if number == 0 else 0
+            end = t + settle + LEVEL
+            vtune += [(t + 1e-9, level), (end, level)]
+            reads.append((end - READ, end))
+            t = end
+        windows.append(reads)
+    vtune = [(0, segments[0].levels[0])] + vtune
+    trim_lines = []
+    for bit in range(4):
+        high = ["0", "{vdd}"]
+        points = [(0, high[(segments[0].code >> bit) & 1])]
+        for start, code in starts[1:]:
+            points += [(start, points[-1][1]), (start + 1e-9, high[(code >> bit) & 1])]
+        trim_lines.append(f"vtrim{bit} trim{bit} 0 {_pwl(points)}")
+    deck = f"""Micora master staircase of held V_TUNE
+{_supply(corner, f"pwl(0 0 {EN_RISE:.9g} 0 {EN_RISE + 1e-9:.9g} {{vdd}})")}
+{chr(10).join(trim_lines)}
+{MASTER}
+vstair vtune 0 {_pwl(vtune)}
+vlink vtf vtune 0
+.save v(vco_ip) v(vco_in)
+.tran {STAIR_STEP} {t:.9g} 0 {STAIR_STEP}
 .control
 set num_threads=1
 run
 let vco = v(vco_ip) - v(vco_in)
-let vtune_f = v(vtune_f)
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt vtune_f vco
+wrdata {name}.txt vco
 .endc
 .end
 """
     run_ngspice(deck, corner.folder, name)
     data = read_wrdata(os.path.join(corner.folder, f"{name}.txt"))
-    t, vtune = data["time"], data["vtune_f"]
-    end = t[-1]
-    final = _window_mean(t, vtune, end - 4 * REF_PERIOD, end)
-    earlier = _window_mean(t, vtune, end - 5e-6 - 4 * REF_PERIOD, end - 5e-6)
-    frequency = measure.frequency(t, data["vco"], end - 5e-6, end)
-    return final, final - earlier, frequency
+    return [[_frequency_or_none(data["time"], data["vco"], start, stop) for start, stop in reads]
+            for reads in windows]
+
+
+def _frequency_or_none(t, vco, start, stop):
+    """Master frequency in a window, or None where it does not oscillate there."""
+    try:
+        return measure.frequency(t, vco, start, stop)
+    except MeasurementError:
+        return None
+
+
+def vtune_at(levels, frequencies, target=F_REF):
+    """V_TUNE where the master runs at target, interpolated between the two levels that bracket it.
+    Levels where the master did not oscillate (frequency None) are left out. Returns None when no
+    pair of neighbouring levels brackets the target."""
+    running = [(level, f) for level, f in zip(levels, frequencies) if f is not None]
+    if len(running) < 2:
+        raise MeasurementError(f"the master oscillates on {len(running)} of the levels {tuple(levels)}")
+    levels = np.array([level for level, _ in running])
+    frequencies = np.array([f for _, f in running])
+    order = np.argsort(levels)
+    levels, frequencies = levels[order], frequencies[order]
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasurementError(f"master frequency does not rise with V_TUNE: {frequencies} at {levels}")
+    for k in range(levels.size - 1):
+        if frequencies[k] <= target <= frequencies[k + 1]:
+            share = (target - frequencies[k]) / (frequencies[k + 1] - frequencies[k])
+            return float(levels[k] + share * (levels[k + 1] - levels[k]))
+    return None
+
+
+def _fine_levels(guess):
+    return tuple(round(guess + step, 5) for step in (FINE_SPAN, 0.0, -FINE_SPAN))
+
+
+class Master:
+    """The master's locked V_TUNE at each trim code, estimated from staircases of held V_TUNE at
+    one temperature and supply. Each code's V_TUNE is found once a bench run."""
+
+    def __init__(self, corner, tag):
+        self.corner = corner
+        self.tag = tag
+        self.found = {}
+        self.slope = None
+        self.runs = 0
+
+    def _run(self, segments):
+        self.runs += 1
+        return staircase(self.corner, segments, f"stair_{self.tag}{self.runs}")
+
+    def _coarse(self, code):
+        frequencies, = self._run([Segment(code, COARSE_LEVELS)])
+        guess = vtune_at(COARSE_LEVELS, frequencies)
+        if guess is None:
+            raise MeasurementError(f"code {code}: no level brackets 2 MHz, master at {frequencies} Hz "
+                                   f"on V_TUNE {COARSE_LEVELS} V")
+        return guess
+
+    def _guess(self, code):
+        if not self.found:
+            return self._coarse(code)
+        nearest = min(self.found, key=lambda known: abs(known - code))
+        # one code is 1% of the master's capacitance, so 1% of its frequency at a held V_TUNE
+        return self.found[nearest] + (code - nearest) * 0.01 * F_REF / self.slope
+
+    def vtune(self, *codes, guesses=None):
+        """Locked V_TUNE of each code; codes not yet found share one staircase."""
+        todo = [code for code in dict.fromkeys(codes) if code not in self.found]
+        guesses = dict(guesses or {})
+        for code in todo:
+            if code not in guesses:
+                guesses[code] = self._guess(code)
+        for attempt in range(3):
+            if not todo:
+                break
+            results = self._run([Segment(code, _fine_levels(guesses[code])) for code in todo])
+            missed = []
+            for code, frequencies in zip(todo, results):
+                levels = _fine_levels(guesses[code])
+                if None in frequencies:
+                    raise MeasurementError(f"code {code}: the master stopped on V_TUNE {levels} V")
+                value = vtune_at(levels, frequencies)
+                slope = (frequencies[-1] - frequencies[0]) / (levels[-1] - levels[0])
+                if slope <= 0:
+                    raise MeasurementError(f"code {code}: master frequency falls with V_TUNE")
+                self.slope = slope
+                if value is None:
+                    # step to the side of the target by the slope just measured
+                    guesses[code] = levels[1] + (F_REF - frequencies[1]) / slope
+                    missed.append(code)
+                else:
+                    self.found[code] = value
+            todo = missed
+        if todo:
+            raise MeasurementError(f"codes {todo}: no staircase bracketed 2 MHz after three tries")
+        return [self.found[code] for code in codes]
+
+
+# closed loop
+
+CLOSED_LOOP_TIME = 25e-6
+LOOP_STEP = "2n"
+
+
+def closed_loop(corner, code, vtune, name="loop", t_stop=CLOSED_LOOP_TIME):
+    """The product's loop at one trim code, started with V_TUNE at an estimate and the master given
+    a small kick, with the filter and the next stage on V_TUNE. Returns the final V_TUNE at the filter
+    (mean over the last four reference periods) and the master frequency at the end. Fails unless
+    the master ends locked, or when the PFD makes an illegal transition."""
+    deck = f"""Micora closed-loop check at trim code {code}
+{_supply(corner, "{vdd}")}
+{trim_sources(code)}
+{REFERENCE}
+{MASTER}
+{LOOP}
+vlink vtf vtune_f 0
+{FILTER}
+* inputs at rest through the source resistors
+rsip inp_i vcm 1k
+rsin inn_i vcm 1k
+rsqp inp_q vcm 1k
+rsqn inn_q vcm 1k
+
+* start: V_TUNE at the estimate, the PFD cleared, the master kicked by 250 fC (about 30 mV)
+.ic v(vtune)={vtune:.6f} v(vtune_f)={vtune:.6f} v(up)=0 v(dn)=0
+ikick vco_in vco_ip pulse(0 5u 0 1n 1n 48n 1)
+.save v(vtune_f) v(vco_ip) v(vco_in) v(ref) v(fb) v(up) v(dn)
+.tran {LOOP_STEP} {t_stop:.9g} 0 {LOOP_STEP}
+.control
+set num_threads=1
+run
+let vco = v(vco_ip) - v(vco_in)
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(vtune_f) vco v(ref) v(fb) v(up) v(dn)
+.endc
+.end
+"""
+    run_ngspice(deck, corner.folder, name)
+    data = read_wrdata(os.path.join(corner.folder, f"{name}.txt"))
+    t = data["time"]
+    illegal = measure.pfd_illegal_transitions(t, data["v(ref)"], data["v(fb)"], data["v(up)"], data["v(dn)"],
+                                              corner.vdd / 2)
+    if illegal:
+        raise MeasurementError(f"{name}: the PFD made {illegal} illegal transitions")
+    frequency, drift = measure.lock_check(t, data["v(vtune_f)"], data["vco"])
+    final = _window_mean(t, data["v(vtune_f)"], t[-1] - 4 * REF_PERIOD, t[-1])
+    return final, frequency, drift
 
 
 def _window_mean(t, v, start, stop):
@@ -125,27 +359,19 @@ def _window_mean(t, v, start, stop):
     return np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0])
 
 
-def filter_deck(corner, code, vtune, body, title):
-    """The loop prefix held at rest (en low), the filter on the held V_TUNE, the quadrature
-    sources through 1 kohm and the next stage with its own bias."""
+# filter at a held V_TUNE
+
+def filter_deck(corner, vtune, body, title, code=8):
+    """The whole netlist at rest (en low, so the loop is precharged and the master held by its kick),
+    the filter on a held V_TUNE, the next stage on its outputs, and the bench's own sources in body."""
     return f"""{title}
-{loop_prefix(corner, code, enable=False)}
-vhold vtf 0 {vtune}
-
-* filter; its resonator 2 is the one in the core
-xfilter inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q n2p_i n2n_i n2p_q n2n_q vtf vcm vbn vbs vbnc vbp vbpc vdd vss complex_filter
-
-* next stage: one transconductor input and 0.5 pF per side, with its own bias
-vsupl vddl 0 {{vdd}}
-xbias_load vddl lvbn lvbs lvbnc lvbp lvbpc lvcm lvpre vddl vss bias
-vtl vtune_l 0 1.15
-xload_i outp_i outn_i lo1 lo2 lo1 lo2 vtune_l lvcm lvbn lvbs lvbnc lvbp lvbpc vddl vss transconductor units=1
-xload_q outp_q outn_q lo3 lo4 lo3 lo4 vtune_l lvcm lvbn lvbs lvbnc lvbp lvbpc vddl vss transconductor units=1
-cl1 outp_i 0 0.5p
-cl2 outn_i 0 0.5p
-cl3 outp_q 0 0.5p
-cl4 outn_q 0 0.5p
-
+{_supply(corner, "0")}
+{trim_sources(code)}
+{REFERENCE}
+{MASTER}
+{LOOP}
+vhold vtf 0 {vtune:.6f}
+{FILTER}
 {body}
 .end
 """
@@ -164,22 +390,37 @@ rsqp sp_q inp_q 1k
 rsqn sn_q inn_q 1k"""
 
 
-def filter_response(corner, code, vtune, f_start, f_stop, points, name="ac"):
-    """I-output gain on a linear sweep for a positive and a negative quadrature input of 1 V
-    per port. Returns (frequencies, complex gain at +f, complex gain at -f)."""
-    gains = {}
-    for sign, tag in ((1, "pos"), (-1, "neg")):
-        body = f"""{quadrature_ac_sources(sign)}
+def _sweep(points, f_start, f_stop):
+    if points == 1:
+        return f"ac lin 1 {f_start:.6g} {f_start:.6g}"
+    return f"ac lin {points} {f_start:.6g} {f_stop:.6g}"
+
+
+def filter_response(corner, vtune, positive, negative=None, name="ac"):
+    """I-output gain for a quadrature input of 1 V per port, at a held V_TUNE. positive and negative
+    are (f_start, f_stop, points) sweeps, run in one ngspice session; negative may be None.
+    Returns (frequencies, gains) for the positive sweep and, when asked, for the negative one."""
+    runs = [("pos", positive)] + ([("neg", negative)] if negative else [])
+    lines = []
+    for tag, (f_start, f_stop, points) in runs:
+        if tag == "neg":
+            # Q leads I at a negative frequency
+            lines += ["alter vsqp acphase = 90", "alter vsqn acphase = 270"]
+        lines += [_sweep(points, f_start, f_stop), "let h = v(outp_i) - v(outn_i)",
+                  f"wrdata {name}_{tag}.txt h"]
+    body = f"""{quadrature_ac_sources(1)}
 .control
 set num_threads=1
-ac lin {points} {f_start:.6g} {f_stop:.6g}
-let h = v(outp_i) - v(outn_i)
 set wr_singlescale
 set wr_vecnames
-wrdata {name}_{tag}.txt h
+{chr(10).join(lines)}
 .endc"""
-        run_ngspice(filter_deck(corner, code, vtune, body, f"Micora filter response, {tag} frequency"),
-                    corner.folder, f"{name}_{tag}")
+    run_ngspice(filter_deck(corner, vtune, body, "Micora filter response"), corner.folder, name)
+    results = []
+    for tag, (f_start, f_stop, points) in runs:
         data = read_wrdata(os.path.join(corner.folder, f"{name}_{tag}.txt"))
-        gains[tag] = data["h"]
-    return np.real(data["frequency"]), gains["pos"], gains["neg"]
+        f = np.real(data["frequency"])
+        if f.size != points or abs(f[0] - f_start) > 1:
+            raise MeasurementError(f"{name}_{tag}: sweep gave {f.size} points from {f[0]:g} Hz")
+        results.append((f, data["h"]))
+    return results

@@ -46,26 +46,59 @@ def _reading(value, code):
     return amps[0], amps[1]
 
 
-def search_code(measure, bits=CODE_BITS):
-    """Successive approximation of the trim code, most significant bit first.
+def imbalance(reading):
+    """How far the tones are from balance: |ln(amp_high / amp_low)|."""
+    amp_low, amp_high = reading
+    return abs(math.log(amp_high / amp_low))
 
-    measure(code) returns (amp_low, amp_high), the output amplitudes for
-    positive-frequency quadrature tones at TONE_LOW_HZ and TONE_HIGH_HZ. Each
-    step sets one bit and measures; when amp_high exceeds amp_low the centre
-    is too high and the bit is cleared, otherwise it is kept. Returns
-    (code, history) with history a list of (code, amp_low, amp_high).
+
+def trim_part(device, bits=CODE_BITS):
+    """Production trim of one part, as the tester runs it.
+
+    The control logic loads the trim pins only when en rises, so every code
+    change is followed by an en pulse and a wait for lock before the tones are
+    read. The device gives set_code(code), pulse_enable(), wait_lock() and
+    read_tones(), the last returning (amp_low, amp_high), the output amplitudes
+    for positive-frequency quadrature tones at TONE_LOW_HZ and TONE_HIGH_HZ.
+
+    The code is searched by successive approximation, most significant bit
+    first: a tone pair with amp_high above amp_low means the centre is high,
+    so the bit is cleared. Successive approximation on a comparator rounds
+    down, so the chosen code is then compared with the next one up and the
+    one closer to balance is kept. Returns (code, history), history being a
+    list of (code, amp_low, amp_high) in the order read.
     """
-    if not callable(measure):
-        raise MeasurementError("measure must be callable")
+    for step in ("set_code", "pulse_enable", "wait_lock", "read_tones"):
+        if not callable(getattr(device, step, None)):
+            raise MeasurementError(f"the device has no {step}()")
     if (isinstance(bits, bool) or not isinstance(bits, numbers.Integral)
             or not 1 <= bits <= CODE_BITS):
         raise MeasurementError(f"bits must be an integer from 1 to {CODE_BITS}, got {bits!r}")
-    code = 0
+
     history = []
+    readings = {}
+
+    def read(code):
+        if code not in readings:
+            device.set_code(code)
+            device.pulse_enable()
+            device.wait_lock()
+            readings[code] = _reading(device.read_tones(), code)
+            history.append((code, *readings[code]))
+        return readings[code]
+
+    code = 0
     for bit in reversed(range(int(bits))):
         trial = code | (1 << bit)
-        amp_low, amp_high = _reading(measure(trial), trial)
-        history.append((trial, amp_low, amp_high))
+        amp_low, amp_high = read(trial)
         if not amp_high > amp_low:
             code = trial
+
+    # the next code up, when the search rounded down
+    if code + 1 < 2 ** int(bits) and imbalance(read(code + 1)) < imbalance(read(code)):
+        code += 1
+
+    # leave the part at its code
+    device.set_code(code)
+    device.pulse_enable()
     return code, history
