@@ -4,7 +4,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv sim test pytest signoff pending clean
+.PHONY: all venv sim test pytest signoff pending crossings clean
 
 all: test
 
@@ -24,6 +24,15 @@ pytest: venv
 
 signoff: venv
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold ff_hot_low_supply tt_passives_high tt_passives_low ss_cold_passives_low ff_hot_passives_high
+CROSSING_BENCHES := bias cmfb noise im3 trim
+crossings: venv
+	@mkdir -p build/crossings
+	@echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 5 -I BENCH sh -c \
+	  'for corner in $(CROSSINGS); do signoff sim bench/crossings/crossings.toml BENCH --corner $$corner \
+	   > build/crossings/BENCH.$$corner.txt 2>&1; echo "BENCH at $$corner: exit $$?"; done'
 
 pending:
 	@echo "Open items (signoff/pending):"
