@@ -60,7 +60,7 @@ def main():
 
     # the corner's own temperature and supply, code held
     master = Master(corner, "own")
-    vtune_nominal, = master.vtune(8)
+    vtune_nominal, = master.vtune(8, guesses={8: part.master.found[8]})
     offset = part.master.found[code] - part.master.found[8]
     vtune_trimmed, = master.vtune(code, guesses={code: vtune_nominal + offset})
     locked, frequency, drift = closed_loop(corner, code, vtune_trimmed)

@@ -27,9 +27,10 @@ CODE_SETTLE = 2e-6
 LEVEL = 2.5e-6
 READ = 2.2e-6
 STAIR_STEP = "5n"
-# from the top of the window down, so the first level, where the amplitude settles, oscillates
-COARSE_LEVELS = tuple(float(level) for level in np.round(np.arange(1.7, 0.78, -0.05), 3))
+START_GUESS = 1.3
+WIDE_SPAN = 0.08
 FINE_SPAN = 0.012
+ATTEMPTS = 6
 
 
 def cpu_seconds():
@@ -233,8 +234,8 @@ def vtune_at(levels, frequencies, target=F_REF):
     return None
 
 
-def _fine_levels(guess):
-    return tuple(round(guess + step, 5) for step in (FINE_SPAN, 0.0, -FINE_SPAN))
+def _levels(guess, span):
+    return tuple(round(guess + step, 5) for step in (span, 0.0, -span))
 
 
 class Master:
@@ -252,57 +253,61 @@ class Master:
         self.runs += 1
         return staircase(self.corner, segments, f"stair_{self.tag}{self.runs}")
 
-    def _coarse(self, code):
-        frequencies, = self._run([Segment(code, COARSE_LEVELS)])
-        guess = vtune_at(COARSE_LEVELS, frequencies)
-        if guess is None:
-            raise MeasurementError(f"code {code}: no level brackets 2 MHz, master at {frequencies} Hz "
-                                   f"on V_TUNE {COARSE_LEVELS} V")
-        return guess
-
     def _guess(self, code):
-        if not self.found:
-            return self._coarse(code)
         nearest = min(self.found, key=lambda known: abs(known - code))
         # one code is 1% of the master's capacitance, so 1% of its frequency at a held V_TUNE
         return self.found[nearest] + (code - nearest) * 0.01 * F_REF / self.slope
 
     def vtune(self, *codes, guesses=None):
-        """Locked V_TUNE of each code; codes not yet found share one staircase."""
+        """Locked V_TUNE of each code; codes not yet found share each staircase. A code with no
+        guess, at a condition where no code is known yet, starts with a wide span around the
+        middle of the window, and each run moves its guess by the slope it measured."""
         todo = [code for code in dict.fromkeys(codes) if code not in self.found]
         guesses = dict(guesses or {})
+        spans = {}
         for code in todo:
-            if code not in guesses:
-                guesses[code] = self._guess(code)
-        for attempt in range(3):
+            if code in guesses:
+                spans[code] = FINE_SPAN
+            elif self.found:
+                guesses[code], spans[code] = self._guess(code), FINE_SPAN
+            else:
+                guesses[code], spans[code] = START_GUESS, WIDE_SPAN
+        for attempt in range(ATTEMPTS):
             if not todo:
                 break
-            results = self._run([Segment(code, _fine_levels(guesses[code])) for code in todo])
+            levels = {code: _levels(guesses[code], spans[code]) for code in todo}
+            results = self._run([Segment(code, levels[code]) for code in todo])
             missed = []
             for code, frequencies in zip(todo, results):
-                levels = _fine_levels(guesses[code])
-                if None in frequencies:
-                    raise MeasurementError(f"code {code}: the master stopped on V_TUNE {levels} V")
-                value = vtune_at(levels, frequencies)
-                slope = (frequencies[-1] - frequencies[0]) / (levels[-1] - levels[0])
+                if spans[code] == FINE_SPAN and None in frequencies:
+                    raise MeasurementError(f"code {code}: the master stopped on V_TUNE {levels[code]} V")
+                value = vtune_at(levels[code], frequencies)
+                running = [(level, f) for level, f in zip(levels[code], frequencies) if f is not None]
+                (low, f_low), (high, f_high) = running[-1], running[0]
+                slope = (f_high - f_low) / (high - low)
                 if slope <= 0:
                     raise MeasurementError(f"code {code}: master frequency falls with V_TUNE")
                 self.slope = slope
-                if value is None:
-                    # step to the side of the target by the slope just measured
-                    guesses[code] = levels[1] + (F_REF - frequencies[1]) / slope
-                    missed.append(code)
-                else:
+                if value is not None and spans[code] == FINE_SPAN:
                     self.found[code] = value
+                    continue
+                if value is not None:
+                    guesses[code] = value
+                else:
+                    # from the level nearest 2 MHz, by the slope just measured
+                    level, f = min(running, key=lambda point: abs(point[1] - F_REF))
+                    guesses[code] = level + (F_REF - f) / slope
+                spans[code] = FINE_SPAN
+                missed.append(code)
             todo = missed
         if todo:
-            raise MeasurementError(f"codes {todo}: no staircase bracketed 2 MHz after three tries")
+            raise MeasurementError(f"codes {todo}: no staircase bracketed 2 MHz after {ATTEMPTS} runs")
         return [self.found[code] for code in codes]
 
 
 # closed loop
 
-CLOSED_LOOP_TIME = 25e-6
+CLOSED_LOOP_TIME = 16e-6
 LOOP_STEP = "2n"
 
 
@@ -325,8 +330,9 @@ rsin inn_i vcm 1k
 rsqp inp_q vcm 1k
 rsqn inn_q vcm 1k
 
-* start: V_TUNE at the estimate, the PFD cleared, the master kicked by 250 fC (about 30 mV)
-.ic v(vtune)={vtune:.6f} v(vtune_f)={vtune:.6f} v(up)=0 v(dn)=0
+* start: V_TUNE at the estimate, the PFD cleared with fb low, the master kicked by 250 fC (about 30 mV)
+* The slicer releases fb at the first step, so the PFD's first dn is set by a real edge.
+.ic v(vtune)={vtune:.6f} v(vtune_f)={vtune:.6f} v(up)=0 v(dn)=0 v(fb)=0
 ikick vco_in vco_ip pulse(0 5u 0 1n 1n 48n 1)
 .save v(vtune_f) v(vco_ip) v(vco_in) v(ref) v(fb) v(up) v(dn)
 .tran {LOOP_STEP} {t_stop:.9g} 0 {LOOP_STEP}
