@@ -307,7 +307,7 @@ class Master:
 
 # closed loop
 
-CLOSED_LOOP_TIME = 16e-6
+CLOSED_LOOP_TIME = 30e-6
 LOOP_STEP = "2n"
 
 
@@ -330,10 +330,10 @@ rsin inn_i vcm 1k
 rsqp inp_q vcm 1k
 rsqn inn_q vcm 1k
 
-* start: V_TUNE at the estimate, the PFD cleared with fb low, the master kicked by 250 fC (about 30 mV)
+* start: V_TUNE at the estimate, the PFD cleared with fb low, the master kicked by 310 fC (about 40 mV, near its settled amplitude)
 * The slicer releases fb at the first step, so the PFD's first dn is set by a real edge.
 .ic v(vtune)={vtune:.6f} v(vtune_f)={vtune:.6f} v(up)=0 v(dn)=0 v(fb)=0
-ikick vco_in vco_ip pulse(0 5u 0 1n 1n 48n 1)
+ikick vco_in vco_ip pulse(0 6.5u 0 1n 1n 48n 1)
 .save v(vtune_f) v(vco_ip) v(vco_in) v(ref) v(fb) v(up) v(dn)
 .tran {LOOP_STEP} {t_stop:.9g} 0 {LOOP_STEP}
 .control
