@@ -439,3 +439,104 @@ def worst(values, key=min):
         raise MeasurementError("no values")
     numbers_ = [_finite(v, "value") for v in items]
     return float(key(numbers_))
+
+
+def _levels(t, x, threshold, what):
+    """Logic levels of x (x > threshold) and the indices where they change."""
+    x = _array(x, what, 2)
+    if x.size != t.size:
+        raise MeasurementError(f"time has {t.size} points, {what} has {x.size}")
+    high = x > threshold
+    if high.all() or not high.any():
+        raise MeasurementError(f"{what} never crosses {threshold:g} V")
+    return high, np.nonzero(high[1:] != high[:-1])[0] + 1
+
+
+def pfd_illegal_transitions(t, ref, fb, up, dn, threshold):
+    """Number of up and dn transitions that the phase-frequency detector may not make.
+
+    A flip-flop may set only after a rising edge of its own input that came
+    after the flip-flop's last clear, while that input is still high. It may
+    clear only once up and dn have both been high since it set. Every signal
+    is read as high above threshold; ref and fb must each cross it at least
+    twice and up and dn at least once.
+    """
+    t = _array(t, "time", 2)
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time is not strictly increasing")
+    threshold = _finite(threshold, "threshold")
+    names = ("ref", "fb", "up", "dn")
+    levels = {}
+    for name, values in zip(names, (ref, fb, up, dn)):
+        levels[name] = _levels(t, values, threshold, name)
+    for name in ("ref", "fb"):
+        if levels[name][1].size < 2:
+            raise MeasurementError(f"{name} has fewer than two edges")
+    both = levels["up"][0] & levels["dn"][0]
+
+    illegal = 0
+    for output, clock in (("up", "ref"), ("dn", "fb")):
+        out_high, out_changes = levels[output]
+        clock_high, clock_changes = levels[clock]
+        clock_rises = clock_changes[clock_high[clock_changes]]
+        if out_high[0]:
+            illegal += 1
+        last_set = last_clear = 0
+        for index in out_changes:
+            if out_high[index]:
+                edges = clock_rises[(clock_rises > last_clear) & (clock_rises <= index)]
+                if edges.size == 0 or not clock_high[edges[-1]:index + 1].all():
+                    illegal += 1
+                last_set = index
+            else:
+                if not both[last_set:index].any():
+                    illegal += 1
+                last_clear = index
+    return illegal
+
+
+LOCK_AVERAGE = 1e-6
+
+
+def lock_check(t, vtune, vco, f_target=2e6, tolerance=1e-3, window=5e-6, drift_limit=1e-3):
+    """(frequency_hz, drift_v) over the last window of a locked record, or MeasurementError.
+
+    The frequency is the mean over the window from the rising zero crossings
+    of the differential vco. The drift is the spread (max - min) of vtune
+    averaged over the preceding 1 us (two reference periods, so that the pump
+    ripple cancels) at every point of the window, so the record must reach
+    1 us further back. The record fails unless the frequency is within
+    tolerance of f_target and the drift is under drift_limit.
+    """
+    t, vtune = _waveform(t, vtune)
+    vco = _array(vco, "vco", 2)
+    if vco.size != t.size:
+        raise MeasurementError(f"time has {t.size} points, vco has {vco.size}")
+    f_target = _positive(f_target, "f_target")
+    tolerance = _positive(tolerance, "tolerance")
+    window = _positive(window, "window")
+    drift_limit = _positive(drift_limit, "drift_limit")
+    end = t[-1]
+    start = end - window
+    if start - LOCK_AVERAGE < t[0]:
+        raise MeasurementError(
+            f"record of {(end - t[0]) * 1e6:g} us is shorter than the window and its average")
+
+    frequency_hz = frequency(t, vco, start, end)
+
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(t) * (vtune[1:] + vtune[:-1]) / 2)))
+    points = max(int(math.ceil(window / LOCK_AVERAGE * 200)), 200)
+    tail = np.linspace(start, end, points + 1)
+    average = (np.interp(tail, t, integral) - np.interp(tail - LOCK_AVERAGE, t, integral)) / LOCK_AVERAGE
+    drift_v = float(average.max() - average.min())
+
+    error = frequency_hz / f_target - 1
+    if abs(error) > tolerance:
+        raise MeasurementError(
+            f"not locked: the master ends at {frequency_hz / 1e6:.5f} MHz, "
+            f"{error * 100:+.3f}% from {f_target / 1e6:g} MHz (limit {tolerance * 100:g}%)")
+    if drift_v >= drift_limit:
+        raise MeasurementError(
+            f"not locked: V_TUNE moves {drift_v * 1e3:.3f} mV over the last {window * 1e6:g} us "
+            f"(limit {drift_limit * 1e3:g} mV)")
+    return frequency_hz, drift_v

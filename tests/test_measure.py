@@ -406,3 +406,140 @@ def test_amplitude_settling_time_refuses_an_unsettled_record():
     v = (1 + t / 1e-6) * np.sin(2 * np.pi * 2e6 * t)
     with pytest.raises(MeasurementError):
         M.amplitude_settling_time(t, v, band=0.01)
+
+
+# phase-frequency detector
+
+PFD_PERIOD = 500e-9
+PFD_DELAY = 5e-9
+PFD_RESET = 8e-9
+
+
+def pfd_record(fb_lag, cycles=8, step=0.5e-9):
+    """An ideal detector: each output sets PFD_DELAY after its clock's rising edge and both
+    clear PFD_RESET after the second one sets."""
+    t = np.arange(0, cycles * PFD_PERIOD, step)
+    phase_ref = np.mod(t, PFD_PERIOD)
+    phase_fb = np.mod(t - fb_lag, PFD_PERIOD)
+    ref = np.where(phase_ref < PFD_PERIOD / 2, 1.8, 0.0)
+    fb = np.where((phase_fb < PFD_PERIOD / 2) & (t >= fb_lag), 1.8, 0.0)
+    up = np.zeros_like(t)
+    dn = np.zeros_like(t)
+    for k in range(1, cycles - 1):
+        edge_ref = k * PFD_PERIOD
+        edge_fb = k * PFD_PERIOD + fb_lag
+        set_up, set_dn = edge_ref + PFD_DELAY, edge_fb + PFD_DELAY
+        clear = max(set_up, set_dn) + PFD_RESET
+        up[(t >= set_up) & (t < clear)] = 1.8
+        dn[(t >= set_dn) & (t < clear)] = 1.8
+    return t, ref, fb, up, dn
+
+
+@pytest.mark.parametrize("lag", [-60e-9, 0.0, 40e-9])
+def test_pfd_ideal_detector_is_legal(lag):
+    t, ref, fb, up, dn = pfd_record(lag)
+    assert M.pfd_illegal_transitions(t, ref, fb, up, dn, 0.9) == 0
+
+
+def test_pfd_counts_each_illegal_transition():
+    t, ref, fb, up, dn = pfd_record(-60e-9)
+    # dn cleared without a reset, then set again with no new fb edge
+    dn[(t >= 2 * PFD_PERIOD - 40e-9) & (t < 2 * PFD_PERIOD - 30e-9)] = 0.0
+    # dn set on the falling edge of fb and cleared before up sets
+    fall = 4 * PFD_PERIOD - 60e-9 + PFD_PERIOD / 2
+    dn[(t >= fall + PFD_DELAY) & (t < fall + 200e-9)] = 1.8
+    # up set with no ref edge and cleared without dn
+    up[(t >= 6 * PFD_PERIOD + 300e-9) & (t < 6 * PFD_PERIOD + 320e-9)] = 1.8
+    assert M.pfd_illegal_transitions(t, ref, fb, up, dn, 0.9) == 6
+
+
+def test_pfd_swapped_clocks_are_caught():
+    t, ref, fb, up, dn = pfd_record(300e-9)
+    assert M.pfd_illegal_transitions(t, ref, fb, up, dn, 0.9) == 0
+    assert M.pfd_illegal_transitions(t, fb, ref, up, dn, 0.9) > 0
+    assert M.pfd_illegal_transitions(t, ref, fb, dn, up, 0.9) > 0
+
+
+def test_pfd_raises_on_bad_input():
+    t, ref, fb, up, dn = pfd_record(40e-9)
+    with pytest.raises(MeasurementError):
+        M.pfd_illegal_transitions(t, ref, fb, up, None, 0.9)
+    with pytest.raises(MeasurementError):
+        M.pfd_illegal_transitions(t, ref, fb[:-1], up, dn, 0.9)
+    with pytest.raises(MeasurementError):
+        M.pfd_illegal_transitions(t, ref, fb, up, dn * 1e-3, 0.9)     # dn in the wrong unit
+    with pytest.raises(MeasurementError):
+        M.pfd_illegal_transitions(t, ref, ref * 0, up, dn, 0.9)       # fb missing its edges
+    bad = up.copy()
+    bad[10] = np.nan
+    with pytest.raises(MeasurementError):
+        M.pfd_illegal_transitions(t, ref, fb, bad, dn, 0.9)
+    with pytest.raises(MeasurementError):
+        M.pfd_illegal_transitions(t[::-1], ref, fb, up, dn, 0.9)
+    with pytest.raises(MeasurementError):
+        M.pfd_illegal_transitions(t, ref, fb, up, dn, "half")
+
+
+# lock check
+
+def lock_record(f_vco=2e6, vtune=lambda t: 1.3 + 0 * t, t_end=12e-6, ripple=2e-3):
+    t = jittered_time(t_end, 2e-9, seed=3)
+    # pump ripple at the reference rate averages out over the 1 us mean
+    v = vtune(t) + ripple * np.sin(2 * np.pi * 2e6 * t) ** 2
+    return t, v, 0.035 * np.sin(2 * np.pi * f_vco * t + 0.4)
+
+
+def test_lock_check_locked_record():
+    t, v, vco = lock_record(f_vco=2.0012e6)
+    f, drift = M.lock_check(t, v, vco)
+    assert f == pytest.approx(2.0012e6, rel=2e-5)
+    assert drift < 2e-5
+
+
+def test_lock_check_reads_a_ramp_over_the_whole_window():
+    t, v, vco = lock_record(vtune=lambda t: 1.3 + 120.0 * t)     # 0.6 mV in 5 us
+    f, drift = M.lock_check(t, v, vco)
+    assert drift == pytest.approx(0.6e-3, rel=0.02)
+    t, v, vco = lock_record(vtune=lambda t: 1.3 - 240.0 * t)     # 1.2 mV in 5 us, falling
+    with pytest.raises(MeasurementError):
+        M.lock_check(t, v, vco)
+
+
+def test_lock_check_frequency_limit_both_sides():
+    for f_vco in (2.0025e6, 1.9975e6):
+        t, v, vco = lock_record(f_vco=f_vco)
+        with pytest.raises(MeasurementError):
+            M.lock_check(t, v, vco)
+        assert M.lock_check(t, v, vco, tolerance=2e-3)[0] == pytest.approx(f_vco, rel=2e-5)
+
+
+def test_lock_check_wandering_record_fails():
+    # a loop still ringing: V_TUNE swings 3 mV with a 4 us period while the master's
+    # frequency averages 2 MHz over the window
+    t = jittered_time(12e-6, 2e-9, seed=4)
+    swing = 3e-3 * np.sin(2 * np.pi * t / 4e-6)
+    phase = 2 * np.pi * 2e6 * t + 0.02 * np.cos(2 * np.pi * t / 4e-6)
+    with pytest.raises(MeasurementError):
+        M.lock_check(t, 1.3 + swing, 0.035 * np.sin(phase))
+
+
+def test_lock_check_stopped_master_fails():
+    t, v, vco = lock_record()
+    with pytest.raises(MeasurementError):
+        M.lock_check(t, v, 1e-4 * np.exp(-t / 1e-6))
+
+
+def test_lock_check_raises_on_bad_input():
+    t, v, vco = lock_record()
+    with pytest.raises(MeasurementError):
+        M.lock_check(t, v, None)
+    with pytest.raises(MeasurementError):
+        M.lock_check(t, v[:-1], vco)
+    with pytest.raises(MeasurementError):
+        M.lock_check(t[t < 5.5e-6], v[t < 5.5e-6], vco[t < 5.5e-6])    # under window + average
+    with pytest.raises(MeasurementError):
+        M.lock_check(t, v, vco, window=-5e-6)
+    bad = v.copy()
+    bad[-5] = np.inf
+    with pytest.raises(MeasurementError):
+        M.lock_check(t, bad, vco)
