@@ -6,7 +6,7 @@ Micora whole circuit: power-up, lock, quiet window, +2 MHz and -2 MHz tones
 .include $ROOT/cells/micora.spice
 
 .param tone=0.05
-.param t_quiet=60u t_pos=66u t_neg=76u t_end=86u
+.param t_quiet=44u t_pos=50u t_neg=58u t_end=66u
 
 * supply, enable and trim code 8
 vsup vdd 0 pwl(0 0 1u {vdd})
@@ -54,19 +54,25 @@ cl2 outn_i 0 0.5p
 cl3 outp_q 0 0.5p
 cl4 outn_q 0 0.5p
 
-.save v(outp_i) v(outn_i) v(xdut.vtune_f) v(xdut.vco_ip) v(xdut.vco_in) i(vsup) v(ref)
-* The loop logic needs a 2 ns step limit (see the lock bench).
+.save v(outp_i) v(outn_i) v(xdut.vtune_f) v(xdut.vco_ip) v(xdut.vco_in) i(vsup)
+.save v(ref) v(xdut.fb) v(xdut.up) v(xdut.dn)
+* The loop logic is slow enough for a 2 ns step (lock bench and the note on the time step).
 .tran 2n {t_end} 0 2n
 
 .control
 set num_threads=1
 run
+rusage time
 let out_i = v(outp_i) - v(outn_i)
 let vco = v(xdut.vco_ip) - v(xdut.vco_in)
 let vtune_f = v(xdut.vtune_f)
 let idd = -i(vsup)
+let ref = v(ref)
+let fb = v(xdut.fb)
+let up = v(xdut.up)
+let dn = v(xdut.dn)
 set wr_singlescale
 set wr_vecnames
-wrdata top.txt out_i vco vtune_f idd
+wrdata top.txt out_i vco vtune_f idd ref fb up dn
 .endc
 .end

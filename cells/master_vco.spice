@@ -70,6 +70,15 @@ XS3in sw3_in trim3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.
 XS3qp sw3_qp trim3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XS3qn sw3_qn trim3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
+* slicer dummy on Q
+* The slicer's input pair, tail and diode loads on qp and qn, so that Q carries the same
+* gate and Miller load as I. The outputs go no further.
+XMsd1a sd_left qn sd_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMsd1b sd_right qp sd_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMsd2 sd_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsd3a sd_left sd_left vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsd3b sd_right sd_right vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * start-up kick, with its own en inverter
 * While en is low, XMkick holds ip near 0.16 V, so both nodes sit clipped in one fixed state
 * and the oscillation always restarts from it. At W/L 2 it sinks more than the cells on ip can source.

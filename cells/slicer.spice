@@ -19,10 +19,12 @@ XM5 return left vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 XM6 return return vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM7 stage2 return vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* inverters
-* The first is written out with a low threshold, which evens out the rise and fall delays of
-* the slow stage2 edges. The library inverter drives the output.
-XM8 buf stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM9 buf stage2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xout buf out vdd vss inverter
+* output stage, long channels
+* Its nodes move over several nanoseconds, so the simulator resolves every edge at the
+* loop's 2 ns step. The first inverter keeps a low threshold, which evens out the rise and
+* fall delays of the slow stage2 edges.
+XM8 buf stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM9 buf stage2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM10 out buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM11 out buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

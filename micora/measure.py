@@ -210,6 +210,11 @@ def _cycle_peaks(t, v_diff, t0, period_hint):
     return np.array(peaks), np.array(times)
 
 
+def cycle_peaks(t, v_diff, t0=0.0, period_hint=None):
+    """(peaks, times): the largest |v_diff| of each whole cycle after t0 and when it occurs."""
+    return _cycle_peaks(t, v_diff, t0, period_hint)
+
+
 def startup_time(t, v_diff, level=0.9, t0=0.0, period_hint=None):
     """Time from t0 until the oscillation envelope first reaches level times its final value.
 

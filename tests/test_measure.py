@@ -543,3 +543,11 @@ def test_lock_check_raises_on_bad_input():
     bad[-5] = np.inf
     with pytest.raises(MeasurementError):
         M.lock_check(t, bad, vco)
+
+
+def test_cycle_peaks_of_a_known_envelope():
+    t = jittered_time(10e-6, 1e-9, seed=6)
+    peaks, times = M.cycle_peaks(t, 0.035 * (1 + t / 10e-6) * np.sin(2 * np.pi * 2e6 * t + 0.5), 1e-6, 500e-9)
+    assert peaks == pytest.approx(0.035 * (1 + times / 10e-6), rel=1e-3)
+    with pytest.raises(MeasurementError):
+        M.cycle_peaks(t, None)
