@@ -1,14 +1,26 @@
-Micora bias start-up with the filter's bias load
+Micora bias start-up with the filter's bias load, judged on copies of a tail and a top source
 .param tramp=1u
 
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
 vgnd vss 0 0
-vtune vtune 0 1.15
+vtune vtune 0 1.25
 
 xbias vss vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
 
 * the filter's bias load, 120 units with their outputs held by their own CMFB
 xload vcm vcm outp outn outp outn vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=120
+
+* probes: one tail, one top source and one bottom sink of a unit, drains read through 0 V sources
+* at the unit's own drain voltages (tail 0.3 V, top 0.6 V below vdd, sink 0.4 V)
+vdt dt 0 0.3
+vds ds 0 0.4
+vdp dp vdd -0.6
+vprobe_tail dt ptail 0
+vprobe_sink ds psink 0
+vprobe_top ptop dp 0
+xprobe_tail ptail vbn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xprobe_sink psink vbs vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xprobe_top ptop vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=4 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
 
 .tran 10n {tramp+40u} 0 50n
 
@@ -21,19 +33,24 @@ let vdd_final = v(vdd)[length(v(vdd))-1]
 let ramp_done = v(vdd) ge 0.999999*vdd_final
 let ramp_end = vecmin(time + 1 - ramp_done)
 
-* last time any line sits outside 1% of its final value
-let last_out = ramp_end
-foreach line vbn vbs vbnc vbp vbpc vcm
-  let wave = v($line)
-  let final = wave[length(wave)-1]
-  let outside = abs(wave - final) gt 0.01*abs(final)
-  let line_last = vecmax(outside*time)
-  if line_last gt last_out
-    let last_out = line_last
-  end
+* windows, uA: the currents that hold the unit's operating rules at every corner
+* (tt 5.9, 2.6 and 6.5; slow_cold 5.2, 2.3 and 5.8; fast_hot 6.9, 3.0 and 7.6)
+let tail_ua = i(vprobe_tail)*1e6
+let sink_ua = i(vprobe_sink)*1e6
+let top_ua = i(vprobe_top)*1e6
+let outside = (tail_ua lt 4.5) + (tail_ua gt 8) + (sink_ua lt 1.9) + (sink_ua gt 3.6) + (top_ua lt 5) + (top_ua gt 9)
+* last time any current sits outside its window; the whole record if it ends outside
+let last_out = vecmax((outside gt 0)*time)
+if last_out lt ramp_end
+  let last_out = ramp_end
 end
-
 let start_us = (last_out - ramp_end)*1e6
+let tail_final_ua = tail_ua[length(tail_ua)-1]
+let sink_final_ua = sink_ua[length(sink_ua)-1]
+let top_final_ua = top_ua[length(top_ua)-1]
 echo "start_us = $&start_us"
+echo "tail_final_ua = $&tail_final_ua"
+echo "sink_final_ua = $&sink_final_ua"
+echo "top_final_ua = $&top_final_ua"
 .endc
 .end

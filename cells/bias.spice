@@ -1,14 +1,16 @@
-* Micora bias: constant-gm reference, bias lines and mid-rail levels
+* Micora bias: a constant-gm reference with a Vgs/R share, bias lines and mid-rail levels
 .subckt bias en vbn vbs vbnc vbp vbpc vcm vpre vdd vss
 * en is not used.
 
-* constant-gm core, 2 uA per branch at tt
-* The nfets run at 0.25 uA/um, in weak inversion, so the sinks mirrored from ng saturate
-* with less than 0.1 V across them (vbpc sits at 0.18 V at slow_cold).
-* XMnb is four fingers of XMna. Rdeg (25 kohm) sets the current, so gm tracks 1/R.
+* reference core, 2.4 uA per branch at tt
+* A constant-gm loop (PTAT) with Rgs across the diode XMna, which draws its gate-source voltage
+* over Rgs (CTAT). About half of the branch current goes through Rgs at tt, so the current holds
+* at the cold slow corner, where the constant-gm part falls by a third.
+* XMnb is four fingers of XMna. Rdeg sets the PTAT part.
 XMna ng ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMnb pg ng deg vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
-XRdeg deg vss vss sky130_fd_pr__res_high_po w=1 l=77
+XRdeg deg vss vss sky130_fd_pr__res_high_po w=1 l=85
+XRgs ng vss vss sky130_fd_pr__res_high_po w=0.35 l=420
 
 * core pfets, one 2 um finger per 2 uA
 XMpa ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -21,29 +23,33 @@ XMsp st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 p
 XMsn st ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMsk pg st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* nfet copy of the branch current, 4.8 uA into nsum
+XMsum nsum pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMnsum nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+
 * bias lines
-* Each diode is the listed device at the listed current, repeated. vbn runs two copies and vbp three,
-* because the filter hangs about 30 pF on vbn and 55 pF on vbp and one copy took 6.5 us to
-* settle after a 1 us supply ramp.
+* Each diode is the unit's device at the unit's current, repeated, so every line keeps the
+* first cut's current density at tt. vbn runs two copies and vbp three, because the filter
+* hangs about 30 pF on vbn and 55 pF on vbp.
 
-* vbn, 2 x W 6 L 2 at 4 uA
-XMbn_src vbn pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-XMbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+* vbn, 2 x W 7.5 L 2 at 6 uA
+XMbn_src vbn pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
+XMbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
 
-* vbs, W 2 L 4 at 4 uA
-XMbs_src vbs pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMbs vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vbs, W 1.25 L 4 at 2.5 uA
+XMbs_src vbs pg vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMbs vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
-* vbnc, W 0.42 L 6 at 2 uA
+* vbnc, W 0.42 L 6 at 2.4 uA
 XMbnc_src vbnc pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* vbp, 3 x W 7 L 4 at 7 uA, one sink finger per uA
-XMbp_snk vbp ng vss vss sky130_fd_pr__nfet_01v8 w=84 l=2 nf=21 ad=24.36 as=24.36 pd=180.18 ps=180.18
-XMbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=4 nf=3 ad=6.09 as=6.09 pd=43.74 ps=43.74
+* vbp, 3 x W 5.5 L 4 at 6.5 uA
+XMbp_snk vbp nsum vss vss sky130_fd_pr__nfet_01v8 w=33 l=2 nf=8 ad=9.57 as=9.57 pd=70.16 ps=70.16
+XMbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16.5 l=4 nf=3 ad=4.785 as=4.785 pd=34.58 ps=34.58
 
-* vbpc, W 1 L 6 at 2 uA
-XMbpc_snk vbpc ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* vbpc, W 1 L 6 at 2.4 uA
+XMbpc_snk vbpc nsum vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vcm (9 of 17) and vpre (11 of 17) divider

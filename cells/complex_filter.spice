@@ -27,4 +27,16 @@ X12_q n1p_q n1n_q n2p_q n2n_q n2p_q n2n_q vtune vcm vbn vbs vbnc vbp vbpc vdd vs
 X32_q outp_q outn_q n2n_q n2p_q n2n_q n2p_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
 X23_q n2p_q n2n_q outp_q outn_q outp_q outn_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
 Xt3_q outp_q outn_q outn_q outp_q outn_q outp_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=3
+
+* estimated wire loads, per side
+* Nodes 1 and 3 run about 0.8 mm of metal 2 (0.13 fF/um) per side between their cells, 100 fF,
+* which is the 50 fF differential that each node's MIM gives up for wiring.
+Cw_n1p_i n1p_i vss 100f
+Cw_n1n_i n1n_i vss 100f
+Cw_n1p_q n1p_q vss 100f
+Cw_n1n_q n1n_q vss 100f
+Cw_outp_i outp_i vss 100f
+Cw_outn_i outn_i vss 100f
+Cw_outp_q outp_q vss 100f
+Cw_outn_q outn_q vss 100f
 .ends

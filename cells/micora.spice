@@ -28,4 +28,10 @@ Cw_vtune vtune vss 40f
 Cw_fb fb vss 40f
 Cw_up up vss 20f
 Cw_dn dn vss 20f
+* Node 2's nets run from the core to the filter's ladder cells, about 1.5 mm of metal 2 per
+* side, 200 fF: 100 fF differential, which resonator 2's MIM gives up.
+Cw_n2p_i n2p_i vss 200f
+Cw_n2n_i n2n_i vss 200f
+Cw_n2p_q n2p_q vss 200f
+Cw_n2n_q n2n_q vss 200f
 .ends
