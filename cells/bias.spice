@@ -1,16 +1,13 @@
-* Micora bias: a constant-gm reference with a Vgs/R share, bias lines and mid-rail levels
+* Micora bias: constant-gm reference, bias lines and mid-rail levels
 .subckt bias en vbn vbs vbnc vbp vbpc vcm vpre vdd vss
 * en is not used.
 
-* reference core, 2.4 uA per branch at tt
-* A constant-gm loop (PTAT) with Rgs across the diode XMna, which draws its gate-source voltage
-* over Rgs (CTAT). About half of the branch current goes through Rgs at tt, so the current holds
-* at the cold slow corner, where the constant-gm part falls by a third.
-* XMnb is four fingers of XMna. Rdeg sets the PTAT part.
+* constant-gm core, 2.4 uA per branch at tt
+* The nfets run at 0.3 uA/um, in weak inversion, so the sinks mirrored from ng saturate
+* with little voltage across them. XMnb is four fingers of XMna. Rdeg sets the current.
 XMna ng ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMnb pg ng deg vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
-XRdeg deg vss vss sky130_fd_pr__res_high_po w=1 l=85
-XRgs ng vss vss sky130_fd_pr__res_high_po w=0.35 l=420
+XRdeg deg vss vss sky130_fd_pr__res_high_po w=1 l=64
 
 * core pfets, one 2 um finger per 2 uA
 XMpa ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -18,7 +15,7 @@ XMpb pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 
 
 * start-up
 * The long pfet (0.5 uA) holds st high until the core runs, and XMsk pulls pg low meanwhile.
-* One core finger then takes st to 30 mV, which leaves XMsk off by 0.5 V.
+* One core finger then takes st near 0 V, which leaves XMsk off.
 XMsp st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMsn st ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMsk pg st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

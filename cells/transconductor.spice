@@ -35,7 +35,7 @@ XM4a outn vbnc sink_p vss sky130_fd_pr__nfet_01v8 w={4*units} l=0.5 nf={units} a
 XM4b outp vbnc sink_n vss sky130_fd_pr__nfet_01v8 w={4*units} l=0.5 nf={units} ad={1.16*units} as={1.16*units} pd={8.58*units} ps={8.58*units}
 
 * bottom sinks, 2.5 uA each
-* The branch carries half the tail: the output swing of a unit stays under 1 uA.
+* The branch carries 2.5 uA, above the 1.5 uA that a unit delivers at two 30 mV tones.
 XM5a sink_p vbs vss vss sky130_fd_pr__nfet_01v8 w={1.25*units} l=4 nf={units} ad={0.3625*units} as={0.3625*units} pd={3.08*units} ps={3.08*units}
 XM5b sink_n vbs vss vss sky130_fd_pr__nfet_01v8 w={1.25*units} l=4 nf={units} ad={0.3625*units} as={0.3625*units} pd={3.08*units} ps={3.08*units}
 
@@ -44,11 +44,12 @@ XM5b sink_n vbs vss vss sky130_fd_pr__nfet_01v8 w={1.25*units} l=4 nf={units} ad
 * only so that a testbench can break the common-mode loops of a node.
 * Each pair runs on 0.5 uA, and the mirror XM11b to XM7 has a gain of 4, so the CMFB steers
 * 2 uA of each 8.5 uA top without more tail current. The mirror is short (L 1) to keep its
-* pole above the common-mode crossover.
-XM9a sense senp cm_a vss sky130_fd_pr__nfet_01v8 w={0.5*units} l=2 nf={units} ad={0.145*units} as={0.145*units} pd={1.58*units} ps={1.58*units}
-XM9b cmfb vcm cm_a vss sky130_fd_pr__nfet_01v8 w={0.5*units} l=2 nf={units} ad={0.145*units} as={0.145*units} pd={1.58*units} ps={1.58*units}
-XM9c sense senn cm_b vss sky130_fd_pr__nfet_01v8 w={0.5*units} l=2 nf={units} ad={0.145*units} as={0.145*units} pd={1.58*units} ps={1.58*units}
-XM9d cmfb vcm cm_b vss sky130_fd_pr__nfet_01v8 w={0.5*units} l=2 nf={units} ad={0.145*units} as={0.145*units} pd={1.58*units} ps={1.58*units}
+* pole above the common-mode crossover. The sense devices (W 2 L 1) run near weak inversion
+* for about 20 uS of common-mode transconductance per unit.
+XM9a sense senp cm_a vss sky130_fd_pr__nfet_01v8 w={2*units} l=1 nf={units} ad={0.58*units} as={0.58*units} pd={4.58*units} ps={4.58*units}
+XM9b cmfb vcm cm_a vss sky130_fd_pr__nfet_01v8 w={2*units} l=1 nf={units} ad={0.58*units} as={0.58*units} pd={4.58*units} ps={4.58*units}
+XM9c sense senn cm_b vss sky130_fd_pr__nfet_01v8 w={2*units} l=1 nf={units} ad={0.58*units} as={0.58*units} pd={4.58*units} ps={4.58*units}
+XM9d cmfb vcm cm_b vss sky130_fd_pr__nfet_01v8 w={2*units} l=1 nf={units} ad={0.58*units} as={0.58*units} pd={4.58*units} ps={4.58*units}
 XM10a cm_a vbn vss vss sky130_fd_pr__nfet_01v8 w={0.8*units} l=2 nf={units} ad={0.232*units} as={0.232*units} pd={2.18*units} ps={2.18*units}
 XM10b cm_b vbn vss vss sky130_fd_pr__nfet_01v8 w={0.8*units} l=2 nf={units} ad={0.232*units} as={0.232*units} pd={2.18*units} ps={2.18*units}
 XM11a sense sense vdd vdd sky130_fd_pr__pfet_01v8 w={0.42*units} l=1 nf={units} ad={0.1218*units} as={0.1218*units} pd={1.42*units} ps={1.42*units}

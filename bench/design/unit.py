@@ -18,7 +18,8 @@ import common  # noqa: E402
 from micora.spice import read_wrdata, run_ngspice  # noqa: E402
 
 F0 = 2e6
-CODES = (0, 8, 15)
+CODES = tuple(int(c) for c in os.environ.get("UNIT_CODES", "0,8,15").split(","))
+CELL = os.environ.get("UNIT_CELL", os.path.join(common.CELLS, "transconductor.spice"))
 TONE = 0.03
 DEVICE_N = "msky130_fd_pr__nfet_01v8"
 DEVICE_P = "msky130_fd_pr__pfet_01v8"
@@ -27,7 +28,7 @@ DEVICE_P = "msky130_fd_pr__pfet_01v8"
 def deck(corner, body, control):
     return f"""Unit transconductor, {corner}
 .include {common.HEADERS}/hdr_{corner}.spice
-.include {common.CELLS}/transconductor.spice
+.include {CELL}
 .include {common.CELLS}/bias.spice
 vdd vdd 0 {{vdd}}
 vddu vddu 0 {{vdd}}
@@ -138,7 +139,7 @@ def operating_point(corner, path, vtunes):
 
 def main(corners):
     for corner in corners:
-        path = common.folder(os.path.join("unit", corner))
+        path = common.folder(os.path.join("unit" + os.environ.get("UNIT_TAG", ""), corner))
         cu, vt, gm = locked_vtune(corner, path)
         targets = [2 * np.pi * F0 * cu * (0.92 + 0.01 * code) for code in CODES]
         # Gm rises with V_TUNE; the first crossing from below is taken.
