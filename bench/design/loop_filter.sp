@@ -15,7 +15,7 @@ xload vcm vcm outp outn outp outn vtune_f vcm vbn vbs vbnc vbp vbpc vdd vss tran
 
 * ripple filter alone, driven by a 10 mV step
 ven_hi en_hi 0 {vdd}
-vstep vstep 0 pwl(0 1.15 40u 1.15 40.001u 1.16)
+vstep vstep 0 pwl(0 1.3 40u 1.3 40.001u 1.31)
 xstep vstep vtune_step en_hi vpre vdd vss loop_filter
 xload_step vcm vcm outp2 outn2 outp2 outn2 vtune_step vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=120
 
@@ -32,7 +32,7 @@ meas tran tune_rel find v(vtune_f) at=7.99u
 let charging = time lt 8u
 let hold_out = abs(v(xfilter.hold) - hold_rel) gt 0.01*hold_rel
 let hold_us = vecmax(hold_out*charging*time)*1e6
-let target = 0.64*v(vdd)[length(v(vdd))-1]
+let target = 0.72*v(vdd)[length(v(vdd))-1]
 echo "precharge_target_v = $&target"
 echo "precharge_hold_v = $&hold_rel"
 echo "precharge_vctl_v = $&vctl_rel"
@@ -54,7 +54,7 @@ echo "pump_jump_mv = $&pump_jump_mv"
 echo "pump_held_mv = $&pump_held_mv"
 
 * ripple filter time constant
-meas tran t63 when v(vtune_step)=1.156321 rise=1 from=40u
+meas tran t63 when v(vtune_step)=1.306321 rise=1 from=40u
 let ripple_tau_us = (t63 - 40u)*1e6
 echo "ripple_tau_us = $&ripple_tau_us"
 .endc

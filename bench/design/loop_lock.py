@@ -65,7 +65,7 @@ def main():
     t_stop = float(sys.argv[4]) * 1e-6 if len(sys.argv) > 4 else 40e-6
     ref_stop = float(sys.argv[5]) * 1e-6 if len(sys.argv) > 5 else 0.0
     name = f"{corner}_{code}_{step * 1e9:g}ns" + (f"_stop{ref_stop * 1e6:g}" if ref_stop else "")
-    path = folder("loop_lock")
+    path = folder(os.path.join("loop_lock", name))
     run_ngspice(deck(corner, code, step, t_stop, ref_stop, name), path, name)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     data = read_wrdata(os.path.join(path, f"{name}.txt"))

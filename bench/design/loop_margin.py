@@ -10,6 +10,7 @@ Writes doc/loop.md.
 import json
 import math
 import os
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -25,6 +26,16 @@ MASTER_UNITS = 34
 FILTER_UNITS = 98
 CELLS_USED = ("transconductor", "inverter", "bias", "charge_pump", "loop_filter")
 
+
+
+def _prepare():
+    # written once, before the threads start: a rewrite while ngspice reads it drops its settings
+    os.makedirs(RUNS, exist_ok=True)
+    with open(os.path.join(RUNS, ".spiceinit"), "w") as init:
+        init.write(SPICEINIT)
+
+
+_prepare()
 
 def deck(corner, vtune, name):
     includes = "\n".join(f".include {CELLS}/{cell}.spice" for cell in CELLS_USED)
@@ -74,9 +85,6 @@ wrdata {name}.txt v(vtune)
 
 def pump_node(corner, vtune):
     name = f"{corner}_{vtune:.4f}"
-    os.makedirs(RUNS, exist_ok=True)
-    with open(os.path.join(RUNS, ".spiceinit"), "w") as init:
-        init.write(SPICEINIT)
     log = run_ngspice(deck(corner, vtune, name), RUNS, name)
     currents = {}
     for line in log.splitlines():
@@ -89,7 +97,7 @@ def pump_node(corner, vtune):
 
 def margins(f, impedance, pump, kvco):
     """Crossover, margin with the sampling lag, and the margin without it."""
-    loop = pump * impedance * kvco / (1j * f)
+    loop = pump * impedance * kvco / (2j * math.pi * f)
     mag = np.abs(loop)
     below = np.nonzero(mag < 1)[0]
     k = int(below[0])
@@ -134,8 +142,9 @@ def main():
     table = ["| corner | code | V_TUNE (V) | K_vco (MHz/V) | up (uA) | down (uA) | zero (kHz) | pole (kHz) "
              "| crossover (kHz) | margin without lag (deg) | margin (deg) |",
              "|---|---|---|---|---|---|---|---|---|---|---|"] + rows
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     with open(os.path.join(RUNS, "table.md"), "w") as out:
-        out.write("\n".join(table) + f"\n\ncrossover spread {spread:.2f}\n")
+        out.write(f"commit {commit}\n\n" + "\n".join(table) + f"\n\ncrossover spread {spread:.2f}\n")
     print("\n".join(table))
 
 

@@ -27,8 +27,18 @@ PERIOD = 0.5e-6
 STEP = 0.02
 CELLS_USED = ("transconductor", "nonlinear_conductance", "inverter", "slicer", "bias", "master_vco")
 # first guesses of the 2 MHz point
-GUESS = {"tt": 1.1, "slow_cold": 1.0, "fast_hot": 1.18}
+GUESS = {"tt": 1.32, "slow_cold": 1.21, "fast_hot": 1.33}
 
+
+
+def _prepare():
+    # written once, before the threads start: a rewrite while ngspice reads it drops its settings
+    os.makedirs(RUNS, exist_ok=True)
+    with open(os.path.join(RUNS, ".spiceinit"), "w") as init:
+        init.write(SPICEINIT)
+
+
+_prepare()
 
 def deck(corner, code, vtune, loss_us, name):
     includes = "\n".join(f".include {CELLS}/{cell}.spice" for cell in CELLS_USED)
@@ -66,9 +76,6 @@ wrdata {name}.txt vi
 def run(corner, code, vtune, loss_us=0.0):
     """(frequency, settled amplitude, settling time from en) of one run."""
     name = f"{corner}_{code}_{vtune:.4f}_{loss_us:g}"
-    os.makedirs(RUNS, exist_ok=True)
-    with open(os.path.join(RUNS, ".spiceinit"), "w") as init:
-        init.write(SPICEINIT)
     run_ngspice(deck(corner, code, vtune, loss_us, name), RUNS, name)
     data = read_wrdata(os.path.join(RUNS, f"{name}.txt"))
     t, vi = data["time"], data["vi"]
@@ -83,7 +90,7 @@ def run(corner, code, vtune, loss_us=0.0):
 
 def two_mhz_point(corner, code):
     """V_TUNE where the master runs at 2 MHz, by the secant method, and K_vco there."""
-    v0 = GUESS[corner] + (0.05 if code == 15 else -0.04)
+    v0 = GUESS[corner] + (0.04 if code == 15 else -0.04)
     v1 = v0 + STEP
     f0, f1 = run(corner, code, v0)[0], run(corner, code, v1)[0]
     for _ in range(4):
@@ -123,3 +130,15 @@ if __name__ == "__main__":
     for (corner, code), values in sweep().items():
         print(corner, code, {key: round(value, 6) if isinstance(value, float) else value
                              for key, value in values.items()})
+
+
+def low_end(corner, code, vtunes=(0.9, 0.95, 1.0, 1.05, 1.1)):
+    """Frequency and amplitude at the low end of V_TUNE, where the triode devices turn on."""
+    rows = []
+    for vtune in vtunes:
+        try:
+            f, amplitude, _ = run(corner, code, vtune)
+        except Exception:
+            f, amplitude = 0.0, 0.0
+        rows.append((vtune, f, amplitude))
+    return rows

@@ -1,56 +1,12 @@
-# Master VCO tuning curve
+# Master VCO at its 2 MHz point
 
-Written by bench/design/kvco.py. This table was made with the nonlinear conductance set for about 43 mV of amplitude, before it went back to about 34 mV (notes/vco-amplitude-loop-ringing.md), and has not been rerun since.
+Written by bench/design/kvco.py at commit 9d4dd47. Each row is the master alone with the real bias block and the slicer, V_TUNE held, en rising 2 us after the supply ramp starts. V_TUNE at 2 MHz is found by the secant method, K_vco is the slope between points 10 mV either side, the amplitude is the mean differential cycle peak of the last 4 us of 16 us, and the settling time is from en until every cycle peak stays within 5% of that. The last column is the frequency change between 30 and 45 mV of amplitude, from a second run with 1 uS across each node.
 
-Transient runs of master_vco with the ideal bias, en rising at 0.5 us, frequency from the zero crossings of the last 5 us of 12 us (20 us at vtune 0.95 V), f in MHz and local K_vco in MHz/V.
-
-| corner | vtune (V) | f, code 0 | K_vco, code 0 | f, code 8 | K_vco, code 8 | f, code 15 | K_vco, code 15 |
-|---|---|---|---|---|---|---|---|
-| tt | 0.95 | 0.818 | 10.85 | 0.752 | 9.98 | 0.703 | 9.32 |
-| tt | 1.00 | 1.361 | 10.26 | 1.252 | 9.43 | 1.169 | 8.81 |
-| tt | 1.05 | 1.844 | 8.44 | 1.695 | 7.76 | 1.584 | 7.26 |
-| tt | 1.10 | 2.205 | 6.16 | 2.028 | 5.68 | 1.895 | 5.32 |
-| tt | 1.15 | 2.461 | 4.38 | 2.264 | 4.05 | 2.116 | 3.80 |
-| tt | 1.20 | 2.643 | 3.18 | 2.433 | 2.94 | 2.275 | 2.76 |
-| tt | 1.25 | 2.778 | 2.38 | 2.558 | 2.21 | 2.392 | 2.07 |
-| tt | 1.30 | 2.881 | 1.84 | 2.654 | 1.71 | 2.482 | 1.61 |
-| tt | 1.35 | 2.962 | 1.46 | 2.729 | 1.36 | 2.553 | 1.28 |
-| tt | 1.40 | 3.028 | 1.19 | 2.790 | 1.11 | 2.610 | 1.05 |
-| tt | 1.45 | 3.081 | 0.99 | 2.840 | 0.92 | 2.658 | 0.87 |
-| tt | 1.50 | 3.127 | 0.83 | 2.882 | 0.78 | 2.697 | 0.73 |
-| tt | 1.55 | 3.165 | 0.77 | 2.918 | 0.71 | 2.731 | 0.67 |
-| slow_cold | 0.95 | 1.747 | 9.31 | 1.605 | 8.56 | 1.498 | 8.00 |
-| slow_cold | 1.00 | 2.212 | 7.78 | 2.033 | 7.16 | 1.898 | 6.70 |
-| slow_cold | 1.05 | 2.525 | 5.23 | 2.321 | 4.84 | 2.168 | 4.53 |
-| slow_cold | 1.10 | 2.736 | 3.60 | 2.517 | 3.34 | 2.351 | 3.13 |
-| slow_cold | 1.15 | 2.885 | 2.58 | 2.655 | 2.40 | 2.481 | 2.25 |
-| slow_cold | 1.20 | 2.994 | 1.93 | 2.757 | 1.80 | 2.576 | 1.69 |
-| slow_cold | 1.25 | 3.078 | 1.50 | 2.835 | 1.39 | 2.650 | 1.31 |
-| slow_cold | 1.30 | 3.144 | 1.19 | 2.896 | 1.11 | 2.707 | 1.04 |
-| slow_cold | 1.35 | 3.197 | 0.97 | 2.946 | 0.90 | 2.754 | 0.85 |
-| slow_cold | 1.40 | 3.240 | 0.80 | 2.986 | 0.75 | 2.792 | 0.70 |
-| slow_cold | 1.45 | 3.277 | 0.72 | 3.020 | 0.67 | 2.824 | 0.63 |
-| slow_cold | 1.46 | 3.283 | 0.66 | 3.026 | 0.61 | 2.830 | 0.58 |
-| fast_hot | 0.95 | 0.314 | 6.63 | 0.289 | 6.11 | 0.270 | 5.71 |
-| fast_hot | 1.00 | 0.645 | 7.89 | 0.594 | 7.26 | 0.555 | 6.79 |
-| fast_hot | 1.05 | 1.102 | 9.29 | 1.015 | 8.55 | 0.949 | 7.99 |
-| fast_hot | 1.10 | 1.574 | 8.67 | 1.448 | 7.97 | 1.354 | 7.46 |
-| fast_hot | 1.15 | 1.969 | 6.94 | 1.812 | 6.39 | 1.695 | 5.98 |
-| fast_hot | 1.20 | 2.268 | 5.17 | 2.087 | 4.77 | 1.952 | 4.47 |
-| fast_hot | 1.25 | 2.486 | 3.80 | 2.289 | 3.51 | 2.142 | 3.30 |
-| fast_hot | 1.30 | 2.648 | 2.84 | 2.438 | 2.63 | 2.282 | 2.48 |
-| fast_hot | 1.35 | 2.770 | 2.18 | 2.552 | 2.03 | 2.389 | 1.91 |
-| fast_hot | 1.40 | 2.866 | 1.73 | 2.641 | 1.61 | 2.473 | 1.51 |
-| fast_hot | 1.45 | 2.943 | 1.40 | 2.713 | 1.30 | 2.540 | 1.23 |
-| fast_hot | 1.50 | 3.006 | 1.16 | 2.771 | 1.08 | 2.596 | 1.02 |
-| fast_hot | 1.55 | 3.059 | 0.98 | 2.821 | 0.91 | 2.642 | 0.86 |
-| fast_hot | 1.60 | 3.104 | 0.84 | 2.862 | 0.79 | 2.681 | 0.74 |
-| fast_hot | 1.64 | 3.135 | 0.78 | 2.892 | 0.73 | 2.709 | 0.69 |
-
-At code 8 the master reaches 2 MHz at these tuning voltages:
-
-| corner | vtune at 2 MHz (V) | K_vco there (MHz/V) |
-|---|---|---|
-| tt | 1.096 | 5.85 |
-| slow_cold | 0.996 | 7.27 |
-| fast_hot | 1.184 | 5.28 |
+| corner | code | V_TUNE (V) | K_vco (MHz/V) | amplitude (mV) | settled after en (us) | frequency shift, 30 to 45 mV (%) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 1.274 | 3.65 | 41.3 | 4.6 | 0.01 |
+| tt | 15 | 1.372 | 2.56 | 44.0 | 4.7 | 0.23 |
+| slow_cold | 0 | 1.210 | 3.26 | 20.0 | 10.6 | 0.40 |
+| slow_cold | 15 | 1.330 | 1.97 | 24.3 | 9.8 | 0.72 |
+| fast_hot | 0 | 1.321 | 4.15 | 64.0 | 2.8 | -0.05 |
+| fast_hot | 15 | 1.404 | 3.03 | 65.5 | 2.9 | 0.12 |
