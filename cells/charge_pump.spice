@@ -1,4 +1,4 @@
-* Micora charge pump: source-switched, about 0.74 uA each way, with a floor on the down side
+* Micora charge pump: source-switched, about 1 uA each way, with a floor on the down side
 .subckt charge_pump up dn out vbn vbp vdd vss
 
 * reference current, Vgs over R
@@ -8,18 +8,18 @@
 * K_vco is highest, and spread the crossover 3.5 to 1.
 * XMsense is a low-threshold device in weak inversion at 0.5 to 1.3 uA from vbn. A standard
 * nfet left XMfollow no headroom under the reference diode at slow_cold (1.16 V across it).
-* XMfollow puts Vgs across XRref (154 kohm) and draws about 2.9 uA from the reference diode.
+* XMfollow puts Vgs across XRref (112 kohm) and draws about 4 uA from the reference diode.
 XMbias_n bias_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XMbias_p bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMgate_p gate_d bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsense gate_d vgs vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMfollow ref gate_d vgs vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRref1 vgs r_1 vss sky130_fd_pr__res_high_po w=1 l=77
-XRref2 r_1 r_2 vss sky130_fd_pr__res_high_po w=1 l=77
-XRref3 r_2 r_3 vss sky130_fd_pr__res_high_po w=1 l=77
-XRref4 r_3 r_4 vss sky130_fd_pr__res_high_po w=1 l=77
-XRref5 r_4 r_5 vss sky130_fd_pr__res_high_po w=1 l=77
-XRref6 r_5 vss vss sky130_fd_pr__res_high_po w=1 l=77
+XRref1 vgs r_1 vss sky130_fd_pr__res_high_po w=1 l=57
+XRref2 r_1 r_2 vss sky130_fd_pr__res_high_po w=1 l=57
+XRref3 r_2 r_3 vss sky130_fd_pr__res_high_po w=1 l=57
+XRref4 r_3 r_4 vss sky130_fd_pr__res_high_po w=1 l=57
+XRref5 r_4 r_5 vss sky130_fd_pr__res_high_po w=1 l=57
+XRref6 r_5 vss vss sky130_fd_pr__res_high_po w=1 l=57
 
 * reference diode, four times the pump current
 XMref_p ref ref ref_ps vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32

@@ -13,12 +13,11 @@ XR6 r_5 r_6 vss sky130_fd_pr__res_high_po w=1 l=95.0
 XR7 r_6 r_7 vss sky130_fd_pr__res_high_po w=1 l=95.0
 XR8 r_7 hold vss sky130_fd_pr__res_high_po w=1 l=95.0
 
-* C1, 50 pF in 5 plates
+* C1, 40 pF in 4 plates
 XC1a hold vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 XC1b hold vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 XC1c hold vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 XC1d hold vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
-XC1e hold vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 
 * ripple filter, 599 kohm into 4 pF and the filter's triode gates (about 6 pF)
 * The branch hangs on the pump node, so its resistance is several times R to keep it

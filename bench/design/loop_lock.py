@@ -22,7 +22,7 @@ def deck(corner, code, step, t_stop, ref_stop, name):
     includes = "\n".join(f".include {CELLS}/{cell}.spice" for cell in LOOP_CELLS)
     # the reference stops low at ref_stop when one is given
     if ref_stop:
-        reference = (f"vref ref_src 0 pulse(0 {{vdd}} 0 1n 1n 249n 500n 0 {int(ref_stop / 500e-9)})\n")
+        reference = f"vref ref_src 0 pulse(0 {{vdd}} 0 1n 1n 249n 500n {int(ref_stop / 500e-9)})\n"
     else:
         reference = "vref ref_src 0 pulse(0 {vdd} 0 1n 1n 249n 500n)\n"
     return f"""Micora master loop, {corner}, code {code}, step {step * 1e9:g} ns
