@@ -19,17 +19,17 @@ vfb_zero fb_zero 0 pulse(0 {vdd} 100n 1n 1n 249n 500n)
 vfb_lag2 fb_lag2 0 pulse(0 {vdd} 102n 1n 1n 249n 500n)
 vfb_lead2 fb_lead2 0 pulse(0 {vdd} 98n 1n 1n 249n 500n)
 
-* each detector drives a pump into an output held at 1.2 V
+* each detector drives a pump into an output held at 1.3 V, inside the locking range
 xlag ref fb_lag en up_lag dn_lag vdd vss pfd
 xlead ref fb_lead en up_lead dn_lead vdd vss pfd
 xzero ref fb_zero en up_zero dn_zero vdd vss pfd
 xlag2 ref fb_lag2 en up_lag2 dn_lag2 vdd vss pfd
 xlead2 ref fb_lead2 en up_lead2 dn_lead2 vdd vss pfd
-vout_lag out_lag 0 1.2
-vout_lead out_lead 0 1.2
-vout_zero out_zero 0 1.2
-vout_lag2 out_lag2 0 1.2
-vout_lead2 out_lead2 0 1.2
+vout_lag out_lag 0 1.3
+vout_lead out_lead 0 1.3
+vout_zero out_zero 0 1.3
+vout_lag2 out_lag2 0 1.3
+vout_lead2 out_lead2 0 1.3
 xpump_lag up_lag dn_lag out_lag vbn vbp vdd vss charge_pump
 xpump_lead up_lead dn_lead out_lead vbn vbp vdd vss charge_pump
 xpump_zero up_zero dn_zero out_zero vbn vbp vdd vss charge_pump
