@@ -1,11 +1,25 @@
 * Micora nonlinear conductance: negative at small signal, zero near 34 mV peak differential at tt
 .subckt nonlinear_conductance p n vcm vbn vbs vbnc vbp vbpc vdd vss
 
-* cross-coupled pair, 6 uA tail
+* cross-coupled pair
 * 0.06 uA/um keeps the pair in deep weak inversion, where its conductance compresses soonest
 XM1a p n tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
 XM1b n p tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
-XM2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* tail, 5.3 uA from vbn and 1.4 uA from a local Vgs / R at tt
+* The net negative conductance is a few percent of either side, so 10% of tail current moves the
+* amplitude by about 60%. vbn alone rises 96% from slow_cold to fast_hot; the fixed share brings
+* that to 69%, which is what holds the amplitude over the corners.
+XM2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5.45 l=2 ad=1.5805 as=1.5805 pd=11.48 ps=11.48
+XM2b tail share vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=2 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMshare share share vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMshare_p share copy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcopy copy copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMfollow copy sense_d vgs vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsense sense_d vgs vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMsense_p sense_d vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRvgs1 vgs r_1 vss sky130_fd_pr__res_high_po w=1 l=116
+XRvgs2 r_1 vss vss sky130_fd_pr__res_high_po w=1 l=116
 
 * degenerated diode pair, 12 uA each side
 * At 0.6 uA/um the pair sits at the edge of weak inversion. Stronger, the start-up margin would
