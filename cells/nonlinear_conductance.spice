@@ -1,4 +1,4 @@
-* Micora nonlinear conductance: negative at small signal, zero near 34 mV peak differential at tt
+* Micora nonlinear conductance: negative at small signal, holding the master near 39 mV peak differential at tt
 .subckt nonlinear_conductance p n vcm vbn vbs vbnc vbp vbpc vdd vss
 
 * cross-coupled pair
@@ -6,10 +6,11 @@
 XM1a p n tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
 XM1b n p tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
 
-* tail, 5.3 uA from vbn and 1.4 uA from a local Vgs / R at tt
+* tail, 4.2 uA from vbn and 2.8 uA from a local Vgs / R at tt
 * The net negative conductance is a few percent of either side, so 10% of tail current moves the
-* amplitude by about 60%. vbn alone rises 96% from slow_cold to fast_hot; the fixed share brings
-* that to 69%, which is what holds the amplitude over the corners.
+* amplitude by about 60%. A vbn tail rises 96% from slow_cold to fast_hot and the Vgs / R share
+* 28%; this blend rises 67%, which holds the amplitude within 32 to 42 mV over the corners.
+* The sense device is low-threshold for headroom under XMcopy at slow_cold (pump reference note).
 XM2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5.45 l=2 ad=1.5805 as=1.5805 pd=11.48 ps=11.48
 XM2b tail share vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=2 ad=0.754 as=0.754 pd=5.78 ps=5.78
 XMshare share share vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -31,8 +32,8 @@ XM4b deg_n vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=3 ad=5.22 as=5.22 pd=
 
 * triode degeneration, one half gated from each side
 * Gated from p and n, it keeps the same drive as XM3a/b at any common mode of the node.
-* The total width sets the amplitude and is steep, 4 mV for each 0.1 um. W 2.95 holds about 34 mV
-* at tt. At 43 mV (W 2.3) the master's frequency followed V_TUNE with a lag through its amplitude,
+* The total width sets the amplitude and is steep, 4 mV for each 0.1 um, as is the tail current.
+* At 43 mV with the first-cut unit (W 2.3) the master's frequency followed V_TUNE with a lag through its amplitude,
 * and the tuning loop rang at its crossover instead of locking.
 XM5a deg_p p deg_n vss sky130_fd_pr__nfet_01v8 w=2.95 l=1 ad=0.856 as=0.856 pd=6.48 ps=6.48
 XM5b deg_p n deg_n vss sky130_fd_pr__nfet_01v8 w=2.95 l=1 ad=0.856 as=0.856 pd=6.48 ps=6.48
