@@ -20,20 +20,20 @@ on it and the pump's currents at that voltage. K_vco comes from doc/kvco.md. The
 I Z(f) K_vco / (j f), and the margin counts the PFD's sampling lag (180 f_c / f_ref degrees). The zero
 and pole columns are where the phase of j f Z(f) passes 45 degrees on its way up and down, which is
 close to 1/(2 pi R C1) and 1/(2 pi R C2) with the ripple branch included. The table is from
-`python3 bench/design/loop_margin.py` after `python3 bench/design/kvco.py`, with the cells of the
-commit that adds this page.
+`python3 bench/design/loop_margin.py` after `python3 bench/design/kvco.py`, at commit b903254.
 
 | corner | code | V_TUNE (V) | K_vco (MHz/V) | up (uA) | down (uA) | zero (kHz) | pole (kHz) | crossover (kHz) | margin without lag (deg) | margin (deg) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 1.274 | 3.65 | 0.996 | 0.926 | 20.0 | 447 | 94.4 | 67.1 | 58.6 |
-| tt | 15 | 1.372 | 2.56 | 0.991 | 0.944 | 20.0 | 447 | 68.5 | 66.0 | 59.8 |
-| slow_cold | 0 | 1.210 | 3.26 | 1.037 | 0.905 | 16.8 | 398 | 92.4 | 67.7 | 59.4 |
-| slow_cold | 15 | 1.330 | 1.97 | 1.030 | 0.922 | 16.8 | 398 | 58.3 | 66.6 | 61.4 |
-| fast_hot | 0 | 1.321 | 4.15 | 1.006 | 0.961 | 25.1 | 473 | 98.0 | 65.8 | 57.0 |
-| fast_hot | 15 | 1.404 | 3.03 | 1.002 | 0.988 | 25.1 | 473 | 74.4 | 64.3 | 57.7 |
+| tt | 0 | 1.274 | 3.69 | 0.996 | 0.926 | 20.0 | 447 | 95.3 | 67.1 | 58.5 |
+| tt | 15 | 1.371 | 2.56 | 0.991 | 0.944 | 20.0 | 447 | 68.5 | 66.0 | 59.8 |
+| slow_cold | 0 | 1.213 | 3.16 | 1.037 | 0.906 | 16.8 | 398 | 89.8 | 67.7 | 59.6 |
+| slow_cold | 15 | 1.337 | 1.87 | 1.030 | 0.923 | 16.8 | 398 | 55.6 | 66.3 | 61.3 |
+| fast_hot | 0 | 1.321 | 4.26 | 1.006 | 0.961 | 25.1 | 473 | 100.3 | 65.8 | 56.8 |
+| fast_hot | 15 | 1.403 | 3.10 | 1.002 | 0.988 | 25.1 | 473 | 76.0 | 64.5 | 57.7 |
 
-The crossover spreads 1.68 to 1 (58 to 98 kHz, under f_ref / 20), the lowest crossover is 3.5 times
-the zero, and the margin is at least 57 degrees with the sampling lag.
+The crossover spreads 1.80 to 1 (56 to 100 kHz, f_ref / 20 at most), the lowest crossover is 3.3
+times the zero, and the margin is at least 56.8 degrees with the sampling lag. K_vco alone spreads
+2.28 to 1; the Vgs-following I R takes that to 1.80.
 
 The zero leaves a slow closed-loop mode with a time constant of about R C1 (8 to 12 us), which takes up
 the phase error left after the frequency has been acquired. With 0.74 uA and 50 pF (crossover 44 to
