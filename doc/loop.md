@@ -55,3 +55,18 @@ code 15 ends within 0.064% of 2 MHz at 44 us with V_TUNE moving 0.45 mV over the
 The up side holds its current to 1.45 V at slow_cold (1.71 V supply), the top of the V_TUNE window.
 The down side is steered away from vtune below the floor, so with the reference gone the PFD's held dn
 takes V_TUNE only to the floor.
+
+## Whole circuit
+
+`signoff sim signoff/micora.toml top --corner CORNER` at commit b903254 (schematic, trim code 8):
+
+| corner | lock (us) | master at the end of the lock window (MHz) | V_TUNE drift (mV) | illegal PFD transitions | amplitude (mV) | start-up (us) | image rejection (dB) | reference spur (dBc) | supply (mA) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.1 | 2.0004 | 0.13 | 0 | 40.4 | 5.7 | 37.88 | -90.8 | 2.53 | 580 |
+| slow_cold | 45.1 | 2.0003 | 0.31 | 0 | 39.5 | 6.2 | 39.56 | -87.9 | 1.76 | 550 |
+| fast_hot | 9.1 | 1.9999 | 0.07 | 0 | 33.6 | 6.7 | 36.66 | -75.6 | 3.47 | 643 |
+
+The slow_cold lock figure is set by an oscillation near 36 MHz, 27 mV peak to peak, that the filter's
+triode gates put on vtune_f at that corner from 6 us onwards (the I output carries 0.2 mV at 18 MHz).
+The sampled vtune_f scatters over the 1% band with it, while the 1 us mean moves by 0.31 mV over the
+last 5 us. The oscillation is not in the loop; its source has not been found.

@@ -11,13 +11,14 @@ checked outside CI with `python3 bench/design/loop_lock.py CORNER 15 2 58 44` (5
 `... fast_hot 15 2 60 44`), which locks the master loop from power-up and stops the reference, low,
 after 44 us. Code 15 is the slowest master at any V_TUNE.
 
-| corner | locked at 44 us | V_TUNE at the stop (V) | V_TUNE 12 us later (V) | master 0 to 3 us after the stop | 12 to 15 us after |
+| corner | locked at 44 us | V_TUNE at the stop (V) | V_TUNE 12 us later (V) | master 0 to 3 us after the stop | 11 to 14 us after |
 |---|---|---|---|---|---|
-| slow_cold | 2.00128 MHz, drift 0.45 mV, no illegal transitions | 1.33 | 1.056 | 1.3 MHz, 23 mV | 0.7 MHz, 14 mV |
-| fast_hot | 2.00019 MHz, drift 0.12 mV, no illegal transitions | 1.41 | 1.135 | 1.3 MHz, 65 mV | 1.0 MHz, 65 mV |
+| slow_cold | 2.00102 MHz, drift 0.56 mV, no illegal transitions | 1.33 | 1.060 | 1.3 MHz, 41 mV | 1.0 MHz, 34 mV |
+| fast_hot | 2.00006 MHz, drift 0.15 mV, no illegal transitions | 1.41 | 1.135 | 1.3 MHz, 34 mV | 1.0 MHz, 34 mV |
 
-The master kept running for the 14 to 16 us recorded, long enough for eight VCO edges. At slow_cold
-its amplitude falls as V_TUNE drops, from 23 to 14 mV, because the master's amplitude depends on the
-transconductors' operating point (master-amplitude-spread.md), and V_TUNE keeps creeping down through
-the steering pair's weak-inversion tail (0.15 uA of down current is left at 1.0 V). A reference that
-stays away for much longer than this record can still take V_TUNE to the turn-on at slow_cold.
+These are the runs at commit b903254, with the nonlinear conductance's final tail. The master kept
+running for the 14 to 16 us recorded, long enough for eight VCO edges, and its amplitude stayed within
+33 to 41 mV. V_TUNE keeps creeping down through the steering pair's weak-inversion tail (0.15 uA of
+down current is left at 1.0 V at slow_cold), so a reference that stays away for much longer than this
+record can still take V_TUNE to the turn-on at slow_cold. With the earlier vbn tail the slow_cold
+master fell from 23 to 14 mV over the same record.
