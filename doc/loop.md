@@ -20,7 +20,7 @@ on it and the pump's currents at that voltage. K_vco comes from doc/kvco.md. The
 I Z(f) K_vco / (j f), and the margin counts the PFD's sampling lag (180 f_c / f_ref degrees). The zero
 and pole columns are where the phase of j f Z(f) passes 45 degrees on its way up and down, which is
 close to 1/(2 pi R C1) and 1/(2 pi R C2) with the ripple branch included. The table is from
-`python3 bench/design/loop_margin.py` after `python3 bench/design/kvco.py`, at commit b903254.
+`python3 bench/design/loop_margin.py` after `python3 bench/design/kvco.py`, at commit b903254 (cells as at df776c0, comments aside).
 
 | corner | code | V_TUNE (V) | K_vco (MHz/V) | up (uA) | down (uA) | zero (kHz) | pole (kHz) | crossover (kHz) | margin without lag (deg) | margin (deg) |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -17,7 +17,7 @@ from the currents of an operating point at each corner so that the blend rises 6
 that left the tt tail 7% low lost the amplitude at every corner (3 to 13 mV), which shows how little
 margin this balance has.
 
-With the blend (commit df776c0, then `python3 bench/design/kvco.py` at b903254):
+With the blend (`python3 bench/design/kvco.py` at commit df776c0):
 
 | corner | code | amplitude (mV) | settled within 5% after en (us) | frequency change, 30 to 45 mV (%) |
 |---|---|---|---|---|
