@@ -6,7 +6,7 @@ Micora common-mode loop at filter node 1, every CMFB loop on it broken at once
 vdd vdd 0 {vdd}
 vss vss 0 0
 xbias vdd vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
-vtune vtune 0 1.15
+vtune vtune 0 1.3
 
 * cells that drive node 1, inputs at rest
 xin vcm vcm ap an bp bn vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=6

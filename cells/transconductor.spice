@@ -25,8 +25,8 @@ XM3b src_n vbn vss vss sky130_fd_pr__nfet_01v8 w={7.5*units} l=2 nf={units} ad={
 * L 4 at 1.2 uA/um runs gm/Id near 6 to keep their noise low
 XM6a fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w={5.5*units} l=4 nf={units} ad={1.595*units} as={1.595*units} pd={11.58*units} ps={11.58*units}
 XM6b fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w={5.5*units} l=4 nf={units} ad={1.595*units} as={1.595*units} pd={11.58*units} ps={11.58*units}
-XM7a fold_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 w={1.68*units} l=1 nf={4*units} ad={0.4872*units} as={0.4872*units} pd={5.04*units} ps={5.04*units}
-XM7b fold_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 w={1.68*units} l=1 nf={4*units} ad={0.4872*units} as={0.4872*units} pd={5.04*units} ps={5.04*units}
+XM7a fold_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 w={1.68*units} l=0.5 nf={4*units} ad={0.4872*units} as={0.4872*units} pd={5.04*units} ps={5.04*units}
+XM7b fold_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 w={1.68*units} l=0.5 nf={4*units} ad={0.4872*units} as={0.4872*units} pd={5.04*units} ps={5.04*units}
 
 * cascodes, 2.5 uA each
 XM8a outn vbpc fold_p vdd sky130_fd_pr__pfet_01v8 w={6*units} l=0.25 nf={units} ad={1.74*units} as={1.74*units} pd={12.6*units} ps={12.6*units}
@@ -43,17 +43,17 @@ XM5b sink_n vbs vss vss sky130_fd_pr__nfet_01v8 w={1.25*units} l=4 nf={units} ad
 * senp and senn are tied to outp and outn at every instance; they are separate pins
 * only so that a testbench can break the common-mode loops of a node.
 * Each pair runs on 0.5 uA, and the mirror XM11b to XM7 has a gain of 4, so the CMFB steers
-* 2 uA of each 8.5 uA top without more tail current. The mirror is short (L 1) to keep its
-* pole above the common-mode crossover. The sense devices (W 2 L 1) run near weak inversion
-* for about 20 uS of common-mode transconductance per unit.
-XM9a sense senp cm_a vss sky130_fd_pr__nfet_01v8 w={2*units} l=1 nf={units} ad={0.58*units} as={0.58*units} pd={4.58*units} ps={4.58*units}
-XM9b cmfb vcm cm_a vss sky130_fd_pr__nfet_01v8 w={2*units} l=1 nf={units} ad={0.58*units} as={0.58*units} pd={4.58*units} ps={4.58*units}
-XM9c sense senn cm_b vss sky130_fd_pr__nfet_01v8 w={2*units} l=1 nf={units} ad={0.58*units} as={0.58*units} pd={4.58*units} ps={4.58*units}
-XM9d cmfb vcm cm_b vss sky130_fd_pr__nfet_01v8 w={2*units} l=1 nf={units} ad={0.58*units} as={0.58*units} pd={4.58*units} ps={4.58*units}
+* 2 uA of each 8.5 uA top without more tail current. The mirror is short (L 0.5) to keep its
+* pole above the common-mode crossover. The sense devices are long (W 0.5 L 4) to hold the
+* common-mode crossover down: at W 2 L 1 node 1's loop kept 29 degrees, at W 1 L 2 39 degrees.
+XM9a sense senp cm_a vss sky130_fd_pr__nfet_01v8 w={0.5*units} l=4 nf={units} ad={0.145*units} as={0.145*units} pd={1.58*units} ps={1.58*units}
+XM9b cmfb vcm cm_a vss sky130_fd_pr__nfet_01v8 w={0.5*units} l=4 nf={units} ad={0.145*units} as={0.145*units} pd={1.58*units} ps={1.58*units}
+XM9c sense senn cm_b vss sky130_fd_pr__nfet_01v8 w={0.5*units} l=4 nf={units} ad={0.145*units} as={0.145*units} pd={1.58*units} ps={1.58*units}
+XM9d cmfb vcm cm_b vss sky130_fd_pr__nfet_01v8 w={0.5*units} l=4 nf={units} ad={0.145*units} as={0.145*units} pd={1.58*units} ps={1.58*units}
 XM10a cm_a vbn vss vss sky130_fd_pr__nfet_01v8 w={0.8*units} l=2 nf={units} ad={0.232*units} as={0.232*units} pd={2.18*units} ps={2.18*units}
 XM10b cm_b vbn vss vss sky130_fd_pr__nfet_01v8 w={0.8*units} l=2 nf={units} ad={0.232*units} as={0.232*units} pd={2.18*units} ps={2.18*units}
-XM11a sense sense vdd vdd sky130_fd_pr__pfet_01v8 w={0.42*units} l=1 nf={units} ad={0.1218*units} as={0.1218*units} pd={1.42*units} ps={1.42*units}
-XM11b cmfb_x cmfb vdd vdd sky130_fd_pr__pfet_01v8 w={0.42*units} l=1 nf={units} ad={0.1218*units} as={0.1218*units} pd={1.42*units} ps={1.42*units}
+XM11a sense sense vdd vdd sky130_fd_pr__pfet_01v8 w={0.42*units} l=0.5 nf={units} ad={0.1218*units} as={0.1218*units} pd={1.42*units} ps={1.42*units}
+XM11b cmfb_x cmfb vdd vdd sky130_fd_pr__pfet_01v8 w={0.42*units} l=0.5 nf={units} ad={0.1218*units} as={0.1218*units} pd={1.42*units} ps={1.42*units}
 * replica of the cascode, so that XM11b sees the drain voltage of XM7 and the gain stays 4 at every corner
 XM12 cmfb vbpc cmfb_x vdd sky130_fd_pr__pfet_01v8 w={1.2*units} l=0.25 nf={units} ad={0.348*units} as={0.348*units} pd={3.78*units} ps={3.78*units}
 .ends
