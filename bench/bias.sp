@@ -3,7 +3,7 @@ Micora bias start-up with the filter's bias load, judged on copies of a tail and
 
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
 vgnd vss 0 0
-vtune vtune 0 1.25
+vtune vtune 0 1.3
 
 xbias vss vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
 
@@ -18,9 +18,9 @@ vdp dp vdd -0.6
 vprobe_tail dt ptail 0
 vprobe_sink ds psink 0
 vprobe_top ptop dp 0
-xprobe_tail ptail vbn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xprobe_tail ptail vbn vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=2 nf=1 ad=2.262 as=2.262 pd=16.18 ps=16.18
 xprobe_sink psink vbs vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xprobe_top ptop vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=4 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xprobe_top ptop vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.56 l=4 nf=1 ad=1.612 as=1.612 pd=11.7 ps=11.7
 
 .tran 10n {tramp+40u} 0 50n
 
@@ -33,12 +33,12 @@ let vdd_final = v(vdd)[length(v(vdd))-1]
 let ramp_done = v(vdd) ge 0.999999*vdd_final
 let ramp_end = vecmin(time + 1 - ramp_done)
 
-* windows, uA: the currents that hold the unit's operating rules at every corner
-* (tt 5.9, 2.6 and 6.5; slow_cold 5.2, 2.3 and 5.8; fast_hot 6.9, 3.0 and 7.6)
+* windows, uA, about 10% outside the unit's currents at the three corners
+* (tail 5.65 to 6.65, sink 2.45 to 2.8, top 6.45 to 7.2 from slow_cold to fast_hot)
 let tail_ua = i(vprobe_tail)*1e6
 let sink_ua = i(vprobe_sink)*1e6
 let top_ua = i(vprobe_top)*1e6
-let outside = (tail_ua lt 4.5) + (tail_ua gt 8) + (sink_ua lt 1.9) + (sink_ua gt 3.6) + (top_ua lt 5) + (top_ua gt 9)
+let outside = (tail_ua lt 5) + (tail_ua gt 7.5) + (sink_ua lt 2.1) + (sink_ua gt 3.2) + (top_ua lt 5.8) + (top_ua gt 8)
 * last time any current sits outside its window; the whole record if it ends outside
 let last_out = vecmax((outside gt 0)*time)
 if last_out lt ramp_end

@@ -1,4 +1,4 @@
-* Micora bias: constant-gm reference, bias lines and mid-rail levels
+* Micora bias: Vgs/R reference run from a constant-gm core, bias lines and mid-rail levels
 .subckt bias en vbn vbs vbnc vbp vbpc vcm vpre vdd vss
 * en is not used.
 
@@ -20,9 +20,25 @@ XMsp st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 p
 XMsn st ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMsk pg st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* nfet copy of the branch current, 4.8 uA into nsum
-XMsum nsum pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* Vgs/R reference, 4.85 uA at tt
+* XMc4 holds ca at the gate-source voltage of XMc3, which runs on a copy of the core. The current
+* in Rc moves by 4% over the corners: the threshold's rise at -40 C offsets the resistor's
+* high corner. The constant-gm current alone fell by 28% at slow_cold.
+* The diode XMcp and its copy are low-threshold pfets: with pfet_01v8 the stack of XMcp, XMc4
+* and Rc needs more than 1.71 V at -40 C.
+XMc3src cb pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMc3 cb ca vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMc4 pc cb ca vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRc ca vss vss sky130_fd_pr__res_high_po w=0.35 l=124
+XMcp pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* loop compensation of the follower
+XCc cb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* copy into nsum, and to the pfet diode psum
+XMsum_c nsum pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMnsum nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMpsum_snk psum nsum vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMpsum psum psum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * bias lines
 * Each diode is the unit's device at the unit's current, repeated, so every line keeps the
@@ -30,15 +46,15 @@ XMnsum nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd
 * hangs about 30 pF on vbn and 55 pF on vbp.
 
 * vbn, 2 x W 7.5 L 2 at 6 uA
-XMbn_src vbn pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
+XMbn_src vbn psum vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
 XMbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
 
 * vbs, W 1.25 L 4 at 2.5 uA
-XMbs_src vbs pg vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMbs_src vbs psum vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=4 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 XMbs vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * vbnc, W 0.42 L 6 at 2.4 uA
-XMbnc_src vbnc pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbnc_src vbnc psum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * vbp, 3 x W 5.5 L 4 at 6.5 uA

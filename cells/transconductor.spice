@@ -3,7 +3,7 @@
 .subckt transconductor inp inn outp outn senp senn vtune vcm vbn vbs vbnc vbp vbpc vdd vss units=1
 
 * input pair
-* W 20 / L 0.5 at 6 uA runs near gm/Id 19, so gm1 reaches four times the locked Gm
+* W 20 / L 0.5 at 6.25 uA runs near gm/Id 21, so gm1 reaches four times the locked Gm
 XM1a fold_p inp src_p vss sky130_fd_pr__nfet_01v8 w={20*units} l=0.5 nf={4*units} ad={2.9*units} as={2.9*units} pd={25.8*units} ps={25.8*units}
 XM1b fold_n inn src_n vss sky130_fd_pr__nfet_01v8 w={20*units} l=0.5 nf={4*units} ad={2.9*units} as={2.9*units} pd={25.8*units} ps={25.8*units}
 
@@ -16,15 +16,15 @@ XM2 src_p vtune src_n vss sky130_fd_pr__nfet_01v8 w={1.8*units} l=4 nf={units} a
 * That lag raises the upper ripple peak of the ladder by Q enhancement.
 XClead src_p src_n sky130_fd_pr__cap_mim_m3_1 w=5.3 l={5.45*units-0.15}
 
-* tails, 6 uA each
+* tails, 6.25 uA each
 * density 0.8 uA/um at L 2 keeps Vdsat near 0.11 V
-XM3a src_p vbn vss vss sky130_fd_pr__nfet_01v8 w={7.5*units} l=2 nf={units} ad={2.175*units} as={2.175*units} pd={15.58*units} ps={15.58*units}
-XM3b src_n vbn vss vss sky130_fd_pr__nfet_01v8 w={7.5*units} l=2 nf={units} ad={2.175*units} as={2.175*units} pd={15.58*units} ps={15.58*units}
+XM3a src_p vbn vss vss sky130_fd_pr__nfet_01v8 w={7.8*units} l=2 nf={units} ad={2.262*units} as={2.262*units} pd={16.18*units} ps={16.18*units}
+XM3b src_n vbn vss vss sky130_fd_pr__nfet_01v8 w={7.8*units} l=2 nf={units} ad={2.262*units} as={2.262*units} pd={16.18*units} ps={16.18*units}
 
-* top sources, 6.5 uA fixed and 2 uA from the CMFB
+* top sources, 6.7 uA fixed and 2 uA from the CMFB
 * L 4 at 1.2 uA/um runs gm/Id near 6 to keep their noise low
-XM6a fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w={5.5*units} l=4 nf={units} ad={1.595*units} as={1.595*units} pd={11.58*units} ps={11.58*units}
-XM6b fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w={5.5*units} l=4 nf={units} ad={1.595*units} as={1.595*units} pd={11.58*units} ps={11.58*units}
+XM6a fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w={5.56*units} l=4 nf={units} ad={1.612*units} as={1.612*units} pd={11.7*units} ps={11.7*units}
+XM6b fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w={5.56*units} l=4 nf={units} ad={1.612*units} as={1.612*units} pd={11.7*units} ps={11.7*units}
 XM7a fold_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 w={1.68*units} l=0.5 nf={4*units} ad={0.4872*units} as={0.4872*units} pd={5.04*units} ps={5.04*units}
 XM7b fold_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 w={1.68*units} l=0.5 nf={4*units} ad={0.4872*units} as={0.4872*units} pd={5.04*units} ps={5.04*units}
 
