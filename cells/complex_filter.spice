@@ -4,9 +4,9 @@
 
 * resonators 1 and 3
 * Parasitics per unit cell: 6.8 fF at the outputs and 17.3 fF at the inputs, differential, and
-* 50 fF of wiring per node. Node 1 carries 22 output and 16 input units. Node 3 carries 16 and 16,
+* 50 fF of wiring per node. Node 1 also gives up 296 fF for its common-mode capacitors. Node 1 carries 22 output and 16 input units. Node 3 carries 16 and 16,
 * plus the next stage (one input unit and 0.5 pF per side).
-Xres1 n1p_i n1n_i n1p_q n1n_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss resonator units=10 parasitic=477
+Xres1 n1p_i n1n_i n1p_q n1n_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss resonator units=10 parasitic=773
 Xres3 outp_i outn_i outp_q outn_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss resonator units=10 parasitic=703
 
 * I ladder
@@ -39,4 +39,13 @@ Cw_outp_i outp_i vss 100f
 Cw_outn_i outn_i vss 100f
 Cw_outp_q outp_q vss 100f
 Cw_outn_q outn_q vss 100f
+
+* common-mode capacitors on node 1, 0.59 pF per side
+* Node 1 carries the most CMFB per unit of common-mode capacitance (22 driving units). Without
+* these its common-mode loop crossed over near 63 MHz with 24 degrees in the whole filter,
+* where the I to Q cross-coupling adds phase; node 3 has the next stage's 0.5 pF.
+XCcm_n1p_i n1p_i vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCcm_n1n_i n1n_i vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCcm_n1p_q n1p_q vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCcm_n1n_q n1n_q vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 .ends

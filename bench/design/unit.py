@@ -102,6 +102,9 @@ def operating_point(corner, path, vtunes):
         "icm": "(i(voutp) + i(voutn))/2",
         "iunit": "-i(vddu)",
         "vcm": "v(vcm)",
+        "cm_a": "v(xdut.cm_a)",
+        "sense_tail": f"@m.xdut.xm10a.{DEVICE_N}[id]",
+        "sense_vdsat": f"@m.xdut.xm10a.{DEVICE_N}[vdsat]",
     }
     for k, vt in enumerate(vtunes):
         lines.append(f"alter vt dc = {vt:.5f}")
@@ -161,6 +164,7 @@ def main(corners):
                   f"sink {v['sink'] * 1e6:.2f} uA (Vds {v['sink_vds']:.3f}, Vdsat {v['sink_vdsat']:.3f})")
             print(f"          unit {v['iunit'] * 1e6:.2f} uA  vcm {v['vcm']:.3f} V  CM imbalance {v['icm'] * 1e9:.1f} nA  "
                   f"CMFB gm {gmcm * 1e6:.1f} uS  offset {v['icm'] / gmcm * 1e3:.1f} mV")
+            print(f"          sense tail {v['sense_tail'] * 1e6:.3f} uA (Vds {v['cm_a']:.3f}, Vdsat {v['sense_vdsat']:.3f})")
 
 
 if __name__ == "__main__":
