@@ -3,8 +3,8 @@ Micora common-mode loops of the whole filter and the master, every CMFB loop of 
 * so the circuit is whole until one node's pair of sources is excited. The double injection then
 * breaks every CMFB loop that senses that node, with the rest of the filter and master closed,
 * the I to Q cross-coupling included. Nodes 1, 2 and 3 and the master's I node are measured; the
-* Q side is their mirror image. Cells and capacitors follow complex_filter, resonator, micora_core,
-* master_vco and micora (code 8, en high); a change there must be copied here.
+* Q side is their mirror image. Cells and capacitors follow complex_filter, resonator, micora_core
+* and master_vco (code 8, en high); a change there must be copied here.
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -48,4 +48,22 @@ XCcm_n1p_i n1p_i vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 XCcm_n1n_i n1n_i vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 XCcm_n1p_q n1p_q vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 XCcm_n1n_q n1n_q vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+
+* Node 2's nets run from the core to the filter's ladder cells, about 1.5 mm of metal 2 per
+* side, 200 fF: 100 fF differential, which resonator 2's MIM gives up. They sit here, on the
+* filter's node 2 ports, so that every bench holding the filter carries them.
+Cw_n2p_i n2p_i vss 200f
+Cw_n2n_i n2n_i vss 200f
+Cw_n2p_q n2p_q vss 200f
+Cw_n2n_q n2n_q vss 200f
+
+* common-mode capacitors on node 2, 0.59 pF per side
+* Without them node 2's common-mode loop kept 5 to 35 degrees in the whole filter: its loop
+* crossed over near 56 MHz, where the common-mode resonances of nodes 1 and 3 and of the Q
+* side couple in through the ladder and cross-coupling cells. Resonator 2 (in the core) gives up
+* 296 fF for them.
+XCcm_n2p_i n2p_i vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCcm_n2n_i n2n_i vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCcm_n2p_q n2p_q vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCcm_n2n_q n2n_q vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 .ends

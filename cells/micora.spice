@@ -28,19 +28,4 @@ Cw_vtune vtune vss 40f
 Cw_fb fb vss 40f
 Cw_up up vss 20f
 Cw_dn dn vss 20f
-* Node 2's nets run from the core to the filter's ladder cells, about 1.5 mm of metal 2 per
-* side, 200 fF: 100 fF differential, which resonator 2's MIM gives up.
-Cw_n2p_i n2p_i vss 200f
-Cw_n2n_i n2n_i vss 200f
-Cw_n2p_q n2p_q vss 200f
-Cw_n2n_q n2n_q vss 200f
-
-* common-mode capacitors on node 2, 0.59 pF per side
-* Without them node 2's common-mode loop kept 5 to 35 degrees in the whole filter: its loop
-* crossed over near 56 MHz, where the common-mode resonances of nodes 1 and 3 and of the Q
-* side couple in through the ladder and cross-coupling cells. Resonator 2 gives up 296 fF for them.
-XCcm_n2p_i n2p_i vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-XCcm_n2n_i n2n_i vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-XCcm_n2p_q n2p_q vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-XCcm_n2n_q n2n_q vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 .ends

@@ -163,7 +163,7 @@ def main(corners):
                   f"top {v['top'] * -1e6:.2f}+{v['cmfb'] * -1e6:.2f} uA (Vds {v['top_vds']:.3f}, Vdsat {abs(v['top_vdsat']):.3f})  "
                   f"sink {v['sink'] * 1e6:.2f} uA (Vds {v['sink_vds']:.3f}, Vdsat {v['sink_vdsat']:.3f})")
             print(f"          unit {v['iunit'] * 1e6:.2f} uA  vcm {v['vcm']:.3f} V  CM imbalance {v['icm'] * 1e9:.1f} nA  "
-                  f"CMFB gm {gmcm * 1e6:.1f} uS  offset {v['icm'] / gmcm * 1e3:.1f} mV")
+                  f"CMFB gm {gmcm * 1e6:.1f} uS  offset {-v['icm'] / gmcm * 1e3:.1f} mV")
             print(f"          sense tail {v['sense_tail'] * 1e6:.3f} uA (Vds {v['cm_a']:.3f}, Vdsat {v['sense_vdsat']:.3f})")
 
 
