@@ -19,8 +19,8 @@ vprobe_tail dt ptail 0
 vprobe_sink ds psink 0
 vprobe_top ptop dp 0
 xprobe_tail ptail vbn vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=2 nf=1 ad=2.262 as=2.262 pd=16.18 ps=16.18
-xprobe_sink psink vbs vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xprobe_top ptop vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6.27 l=4 nf=1 ad=1.82 as=1.82 pd=13.12 ps=13.12
+xprobe_sink psink vbs vss vss sky130_fd_pr__nfet_01v8 w=1.37 l=4 nf=1 ad=0.397 as=0.397 pd=3.32 ps=3.32
+xprobe_top ptop vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6.51 l=4 nf=1 ad=1.89 as=1.89 pd=13.6 ps=13.6
 
 .tran 10n {tramp+40u} 0 50n
 
@@ -34,11 +34,12 @@ let ramp_done = v(vdd) ge 0.999999*vdd_final
 let ramp_end = vecmin(time + 1 - ramp_done)
 
 * windows, uA, about 10% outside the unit's currents at the three corners
-* (tail 5.65 to 6.65, sink 2.45 to 2.8, top 7.2 to 8.1 from slow_cold to fast_hot)
+* (tail 5.9 to 6.3, sink 2.85 to 3.0, top 7.7 to 8.1 from slow_cold to fast_hot, probed at
+* the unit's drain voltages at tt)
 let tail_ua = i(vprobe_tail)*1e6
 let sink_ua = i(vprobe_sink)*1e6
 let top_ua = i(vprobe_top)*1e6
-let outside = (tail_ua lt 5) + (tail_ua gt 7.5) + (sink_ua lt 2.1) + (sink_ua gt 3.2) + (top_ua lt 6.5) + (top_ua gt 9)
+let outside = (tail_ua lt 5.3) + (tail_ua gt 7) + (sink_ua lt 2.5) + (sink_ua gt 3.4) + (top_ua lt 6.9) + (top_ua gt 9)
 * last time any current sits outside its window; the whole record if it ends outside
 let last_out = vecmax((outside gt 0)*time)
 if last_out lt ramp_end

@@ -21,15 +21,16 @@ XMsn st ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 
 XMsk pg st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Vgs/R reference, 4.85 uA at tt
-* XMc4 holds ca at the gate-source voltage of XMc3, which runs on a copy of the core. The current
-* in Rc moves by 4% over the corners: the threshold's rise at -40 C offsets the resistor's
-* high corner. The constant-gm current alone fell by 28% at slow_cold.
+* XMc4 holds ca at the gate-source voltage of XMc3, which runs on a copy of the core at
+* 0.075 uA/um, deep in weak inversion, where that voltage falls fastest with temperature.
+* The current in Rc then moves by 4% over the corners: the threshold's rise at -40 C offsets
+* the resistor's high corner. The constant-gm current alone fell by 28% at slow_cold.
 * The diode XMcp and its copy are low-threshold pfets: with pfet_01v8 the stack of XMcp, XMc4
 * and Rc needs more than 1.71 V at -40 C.
 XMc3src cb pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMc3 cb ca vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMc3 cb ca vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
 XMc4 pc cb ca vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRc ca vss vss sky130_fd_pr__res_high_po w=0.35 l=124
+XRc ca vss vss sky130_fd_pr__res_high_po w=0.35 l=110
 XMcp pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * loop compensation of the follower
 XCc cb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10

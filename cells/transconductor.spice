@@ -21,23 +21,24 @@ XClead src_p src_n sky130_fd_pr__cap_mim_m3_1 w=5.3 l={5.45*units-0.15}
 XM3a src_p vbn vss vss sky130_fd_pr__nfet_01v8 w={7.8*units} l=2 nf={units} ad={2.262*units} as={2.262*units} pd={16.18*units} ps={16.18*units}
 XM3b src_n vbn vss vss sky130_fd_pr__nfet_01v8 w={7.8*units} l=2 nf={units} ad={2.262*units} as={2.262*units} pd={16.18*units} ps={16.18*units}
 
-* top sources, 7.5 uA fixed and 1.2 uA from the CMFB
+* top sources, 7.8 uA fixed and 1.2 uA from the CMFB
 * L 4 at 1.2 uA/um runs gm/Id near 6 to keep their noise low
-XM6a fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w={6.27*units} l=4 nf={units} ad={1.82*units} as={1.82*units} pd={13.12*units} ps={13.12*units}
-XM6b fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w={6.27*units} l=4 nf={units} ad={1.82*units} as={1.82*units} pd={13.12*units} ps={13.12*units}
+XM6a fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w={6.51*units} l=4 nf={units} ad={1.89*units} as={1.89*units} pd={13.6*units} ps={13.6*units}
+XM6b fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w={6.51*units} l=4 nf={units} ad={1.89*units} as={1.89*units} pd={13.6*units} ps={13.6*units}
 XM7a fold_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 w={2.1*units} l=0.5 nf={5*units} ad={0.609*units} as={0.609*units} pd={6.3*units} ps={6.3*units}
 XM7b fold_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 w={2.1*units} l=0.5 nf={5*units} ad={0.609*units} as={0.609*units} pd={6.3*units} ps={6.3*units}
 
-* cascodes, 2.5 uA each
+* cascodes, 2.8 uA each
 XM8a outn vbpc fold_p vdd sky130_fd_pr__pfet_01v8 w={6*units} l=0.25 nf={units} ad={1.74*units} as={1.74*units} pd={12.6*units} ps={12.6*units}
 XM8b outp vbpc fold_n vdd sky130_fd_pr__pfet_01v8 w={6*units} l=0.25 nf={units} ad={1.74*units} as={1.74*units} pd={12.6*units} ps={12.6*units}
 XM4a outn vbnc sink_p vss sky130_fd_pr__nfet_01v8 w={4*units} l=0.5 nf={units} ad={1.16*units} as={1.16*units} pd={8.58*units} ps={8.58*units}
 XM4b outp vbnc sink_n vss sky130_fd_pr__nfet_01v8 w={4*units} l=0.5 nf={units} ad={1.16*units} as={1.16*units} pd={8.58*units} ps={8.58*units}
 
-* bottom sinks, 2.5 uA each
-* The branch carries 2.5 uA, above the 1.5 uA that a unit delivers at two 30 mV tones.
-XM5a sink_p vbs vss vss sky130_fd_pr__nfet_01v8 w={1.25*units} l=4 nf={units} ad={0.3625*units} as={0.3625*units} pd={3.08*units} ps={3.08*units}
-XM5b sink_n vbs vss vss sky130_fd_pr__nfet_01v8 w={1.25*units} l=4 nf={units} ad={0.3625*units} as={0.3625*units} pd={3.08*units} ps={3.08*units}
+* bottom sinks, 2.8 uA each
+* The branch carries 2.8 uA, above the 1.5 uA that a unit delivers at two 30 mV tones; the
+* unit's IM3 at slow_cold improves by about 1.7 dB per added uA.
+XM5a sink_p vbs vss vss sky130_fd_pr__nfet_01v8 w={1.37*units} l=4 nf={units} ad={0.397*units} as={0.397*units} pd={3.32*units} ps={3.32*units}
+XM5b sink_n vbs vss vss sky130_fd_pr__nfet_01v8 w={1.37*units} l=4 nf={units} ad={0.397*units} as={0.397*units} pd={3.32*units} ps={3.32*units}
 
 * common-mode feedback through two differential pairs
 * senp and senn are tied to outp and outn at every instance; they are separate pins
