@@ -42,9 +42,9 @@ XMpsum_snk psum nsum vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.3
 XMpsum psum psum vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * bias lines
-* Each diode is the unit's device at the unit's current, repeated, so every line keeps the
-* first cut's current density at tt. vbn runs two copies and vbp three, because the filter
-* hangs about 30 pF on vbn and 55 pF on vbp.
+* Each diode is a unit's device at about a unit's current, repeated. The densities at tt are
+* about 20% above the first cut's (vbn 0.8, vbp 1.2, vbs 2.1 uA/um). vbn runs two copies and
+* vbp three, because the filter hangs about 30 pF on vbn and 55 pF on vbp.
 
 * vbn, 2 x W 7.5 L 2 at 6 uA
 XMbn_src vbn psum vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
