@@ -60,9 +60,8 @@ def main():
 
     # the corner's own temperature and supply, code held
     master = Master(corner, "own")
-    vtune_nominal, = master.vtune(8, guesses={8: part.master.found[8]})
-    offset = part.master.found[code] - part.master.found[8]
-    vtune_trimmed, = master.vtune(code, guesses={code: vtune_nominal + offset})
+    found = part.master.found
+    vtune_nominal, vtune_trimmed = master.vtune(8, code, guesses={8: found[8], code: found[code]})
     locked, frequency, drift = closed_loop(corner, code, vtune_trimmed)
     moved = locked - vtune_trimmed
     print(f"loop_moved_mv = {moved * 1e3:.3f}")

@@ -22,7 +22,7 @@ TRIM_VDD = 1.8
 
 # staircase timing
 EN_RISE = 0.2e-6
-FIRST_SETTLE = 10e-6
+FIRST_SETTLE = 7e-6
 CODE_SETTLE = 2e-6
 LEVEL = 2.5e-6
 READ = 2.2e-6
