@@ -1,5 +1,7 @@
 # Master lock runs that had not settled in the trim bench
 
+Status: first cut; the trim bench now takes V_TUNE from staircases of the master and checks one closed loop.
+
 In the CI run of commit 4eabeb0 the trim bench's 40 us power-up locks did not all settle, although the top bench locks at every corner (10.6, 18.6 and 34.1 us). The bench prints the largest drift of V_TUNE over the last 5 us of its locks:
 
 | run | lock_drift_max_mv | what the records show |

@@ -1,0 +1,21 @@
+# Closed-loop check failed at its start
+
+The trim bench takes each code's V_TUNE from a staircase of the master alone and then runs the
+whole loop once at the chosen code, started from that V_TUNE, to show that the loop holds it. The
+first version of that run started with the PFD's outputs forced low by .ic and the master kicked
+by 250 fC on its I node, and ran 16 us.
+
+At tt (sign-off sim of the trim bench on the second-cut cells, 2026-12-22) three faults showed up:
+
+- In five of nine runs the PFD check counted one illegal transition. The operating point had fb
+  high, and at the first step the dn flip-flop set with no fb edge. The latches' state at the
+  operating point follows fb, not the forced outputs.
+- The first reference cycles pulled V_TUNE down by about 5 mV, and the loop took about 16 us to
+  bring it back, so at 16 us the master still ran 0.10% fast and the lock check failed.
+- A kick on the Q node instead (to line the first fb edge up with the reference) made it worse:
+  V_TUNE rose by 20 mV.
+
+The run now forces fb low as well, so the slicer's first rising edge is a real edge that sets dn,
+kicks the I node by 310 fC (about 40 mV, near the settled amplitude) and runs 30 us. At tt it ends
+within 0.07 mV of the staircase's V_TUNE with the master at 1.99999 MHz and no illegal transition.
+The extra 14 us costs about 2.5 CPU minutes a run.
