@@ -5,7 +5,7 @@ Micora whole circuit: power-up, lock, quiet window, +2 MHz and -2 MHz tones
 .include $ROOT/cells/micora_core.spice
 .include $ROOT/cells/micora.spice
 
-.param tone=0.05
+.param tone=0.05 image_tone=tone
 .param t_quiet=44u t_pos=50u t_neg=58u t_end=66u
 
 * supply, enable and trim code 8
@@ -26,16 +26,16 @@ rref ref_src ref 100
 * +2 MHz: Q lags I by 90 degrees; -2 MHz: Q leads I. Each tone is switched off by its negative.
 vpi1 sp_i1 vcm sin(0 {tone/2} 2meg {t_pos} 0 90)
 vpi2 sp_i sp_i1 sin(0 {-tone/2} 2meg {t_neg} 0 90)
-vpi3 sp_i3 sp_i sin(0 {tone/2} 2meg {t_neg} 0 90)
+vpi3 sp_i3 sp_i sin(0 {image_tone/2} 2meg {t_neg} 0 90)
 vni1 sn_i1 vcm sin(0 {-tone/2} 2meg {t_pos} 0 90)
 vni2 sn_i sn_i1 sin(0 {tone/2} 2meg {t_neg} 0 90)
-vni3 sn_i3 sn_i sin(0 {-tone/2} 2meg {t_neg} 0 90)
+vni3 sn_i3 sn_i sin(0 {-image_tone/2} 2meg {t_neg} 0 90)
 vpq1 sp_q1 vcm sin(0 {tone/2} 2meg {t_pos} 0 0)
 vpq2 sp_q sp_q1 sin(0 {-tone/2} 2meg {t_neg} 0 0)
-vpq3 sp_q3 sp_q sin(0 {-tone/2} 2meg {t_neg} 0 0)
+vpq3 sp_q3 sp_q sin(0 {-image_tone/2} 2meg {t_neg} 0 0)
 vnq1 sn_q1 vcm sin(0 {-tone/2} 2meg {t_pos} 0 0)
 vnq2 sn_q sn_q1 sin(0 {tone/2} 2meg {t_neg} 0 0)
-vnq3 sn_q3 sn_q sin(0 {tone/2} 2meg {t_neg} 0 0)
+vnq3 sn_q3 sn_q sin(0 {image_tone/2} 2meg {t_neg} 0 0)
 rsip sp_i3 inp_i 1k
 rsin sn_i3 inn_i 1k
 rsqp sp_q3 inp_q 1k
