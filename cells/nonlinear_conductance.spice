@@ -1,4 +1,4 @@
-* Micora nonlinear conductance: negative at small signal, holding the master near 39 mV peak differential at tt
+* Micora nonlinear conductance: negative at small signal, holding the master near 37 mV peak differential
 .subckt nonlinear_conductance p n vcm vbn vbs vbnc vbp vbpc vdd vss
 
 * cross-coupled pair
@@ -6,13 +6,16 @@
 XM1a p n tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
 XM1b n p tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
 
-* tail, 4.2 uA from vbn and 2.8 uA from a local Vgs / R at tt
+* tail, 6.6 uA from vbn and 0.5 uA from the local Vgs / R at tt
 * The net negative conductance is a few percent of either side, so 10% of tail current moves the
-* amplitude by about 60%. A vbn tail rises 96% from slow_cold to fast_hot and the Vgs / R share
-* 28%; this blend rises 67%, which holds the amplitude within 32 to 42 mV over the corners.
+* amplitude by about 60%. The diode pair runs from vbn, so a tail from vbn tracks it over the
+* corners. The Vgs / R share falls 14% at slow_cold against 6% for vbn, which starved the pair
+* there (5 mV); it is cut to its smallest device and keeps only its place in the layout.
 * The sense device is low-threshold for headroom under XMcopy at slow_cold (pump reference note).
-XM2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5.45 l=2 ad=1.5805 as=1.5805 pd=11.48 ps=11.48
-XM2b tail share vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=2 ad=0.754 as=0.754 pd=5.78 ps=5.78
+* vbn share, W 5.45 before the second-cut bias
+XM2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=2 ad=2.552 as=2.552 pd=18.18 ps=18.18
+* Vgs / R share, W 2.6 before the second-cut bias
+XM2b tail share vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMshare share share vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMshare_p share copy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcopy copy copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -32,11 +35,13 @@ XM4b deg_n vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=3 ad=5.22 as=5.22 pd=
 
 * triode degeneration, one half gated from each side
 * Gated from p and n, it keeps the same drive as XM3a/b at any common mode of the node.
-* The total width sets the amplitude and is steep, 4 mV for each 0.1 um, as is the tail current.
+* The total width sets the amplitude and is steep, about 7 mV for each 0.1 um at L 0.75.
 * At 43 mV with the first-cut unit (W 2.3) the master's frequency followed V_TUNE with a lag through its amplitude,
 * and the tuning loop rang at its crossover instead of locking.
-XM5a deg_p p deg_n vss sky130_fd_pr__nfet_01v8 w=2.95 l=1 ad=0.856 as=0.856 pd=6.48 ps=6.48
-XM5b deg_p n deg_n vss sky130_fd_pr__nfet_01v8 w=2.95 l=1 ad=0.856 as=0.856 pd=6.48 ps=6.48
+* L 0.75, not 1: the shorter triode device weakens the degeneration's rise at slow_cold relative
+* to the pair (L 1 held 5 mV at slow_cold, L 0.5 left fast_hot without start-up). W 2.95 L 1 before.
+XM5a deg_p p deg_n vss sky130_fd_pr__nfet_01v8 w=2.81 l=0.75 ad=0.815 as=0.815 pd=6.2 ps=6.2
+XM5b deg_p n deg_n vss sky130_fd_pr__nfet_01v8 w=2.81 l=0.75 ad=0.815 as=0.815 pd=6.2 ps=6.2
 
 * top sources, 11.7 uA fixed and about 3.3 uA from the common-mode loop
 XM6a p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=4 ad=3.19 as=3.19 pd=22.58 ps=22.58
