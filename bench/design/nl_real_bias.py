@@ -69,7 +69,7 @@ def main():
     path = folder("nl_real_bias")
     with open(os.path.join(path, f"cell_{tag}.spice"), "w") as out:
         out.write(cell_text(overrides))
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("MICORA_JOBS", "2"))) as pool:
         results = dict(zip(CORNERS, pool.map(lambda c: conductance(path, c, tag), CORNERS)))
     print("amplitude_mv " + " ".join(f"{a * 1e3:7.0f}" for a in AMPLITUDES))
     for corner, g in results.items():

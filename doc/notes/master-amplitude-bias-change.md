@@ -47,4 +47,28 @@ CORNER --out build/top_CORNER` (schematic, not a sign-off):
 | corner | vco_amplitude_mv | vco_start_us | lock_us | image_rejection_db | idd_ma |
 |---|---|---|---|---|---|
 | slow_cold | 33.66 | 4.471 | 6.125 | 36.60 | 2.631 |
+| tt | 38.36 | 5.642 | 3.625 | 36.56 | 2.700 |
 | fast_hot | 40.01 | 5.694 | 7.125 | 36.50 | 2.818 |
+
+The master alone with the real bias and the slicer, V_TUNE at the 2 MHz point from
+`python3 bench/design/kvco.py` (codes 0 and 15), code 8 halfway between them, from
+`python3 bench/design/master_codes.py` (commit 8992948 cell). Settling is from en until every cycle
+peak stays within 5%, and the last column is the frequency change between 30 and 45 mV, from a
+second run with 1 uS across each node.
+
+| corner | code | amplitude (mV) | settled after en (us) | frequency change, 30 to 45 mV (%) |
+|---|---|---|---|---|
+| slow_cold | 0 | 32.47 | 4.91 | 0.088 |
+| slow_cold | 8 | 33.68 | 5.00 | 0.175 |
+| slow_cold | 15 | 34.71 | 5.07 | 0.246 |
+| tt | 0 | 36.99 | 4.86 | 0.060 |
+| tt | 8 | 38.37 | 4.94 | 0.131 |
+| tt | 15 | 39.55 | 4.96 | 0.188 |
+| fast_hot | 0 | 38.55 | 5.43 | 0.011 |
+| fast_hot | 8 | 40.04 | 5.50 | 0.077 |
+| fast_hot | 15 | 41.33 | 5.53 | 0.126 |
+
+The spread over corners and codes is 32.5 to 41.3 mV, centred in the window, with 2.5 mV of margin
+at slow_cold code 0 and 3.7 mV at fast_hot code 15. The balance is as steep as before: in the
+conductance table, 5% more tail width moves the predicted amplitude from 38 to 50 mV at tt. The
+mismatch samples have not been run.
