@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from micora import measure, trim
-from micora.benches import F_REF, Corner, Master, closed_loop, cpu_seconds, filter_response
+from micora.benches import F_REF, TRIM_TEMPERATURE, TRIM_VDD, Corner, Master, closed_loop, cpu_seconds, filter_response
 from micora.errors import MeasurementError
 
 MOVE_LIMIT = 1e-3
@@ -59,17 +59,20 @@ def main():
     code, history = trim.trim_part(part)
 
     # the corner's own temperature and supply, code held
-    master = Master(corner, "own")
     found = part.master.found
+    if (corner.temperature, corner.vdd) == (TRIM_TEMPERATURE, TRIM_VDD):
+        master = part.master
+    else:
+        master = Master(corner, "own")
     vtune_nominal, vtune_trimmed = master.vtune(8, code, guesses={8: found[8], code: found[code]})
-    locked, frequency, drift = closed_loop(corner, code, vtune_trimmed)
+    locked, locked_filter, frequency, drift = closed_loop(corner, code, vtune_trimmed)
     moved = locked - vtune_trimmed
     print(f"loop_moved_mv = {moved * 1e3:.3f}")
     if abs(moved) > MOVE_LIMIT:
         raise MeasurementError(f"the closed loop moved V_TUNE by {moved * 1e3:.2f} mV from the staircase's estimate")
 
     untrimmed, _, _ = response(corner, vtune_nominal, "untrimmed")
-    centre, ripple, rejection = response(corner, locked, "trimmed")
+    centre, ripple, rejection = response(corner, locked_filter, "trimmed")
 
     print(f"image_rejection_db = {rejection:.3f}")
     print(f"centre_error_pct = {abs(centre / F_REF - 1) * 100:.3f}")
@@ -78,6 +81,7 @@ def main():
     print(f"trim_code = {code}")
     print("trim search codes: " + ", ".join(str(step[0]) for step in history))
     print(f"vtune_v = {locked:.4f}")
+    print(f"vtune_filter_offset_mv = {(locked_filter - locked) * 1e3:.3f}")
     print(f"master_mhz = {frequency / 1e6:.5f}")
     print(f"lock_drift_mv = {drift * 1e3:.3f}")
     print(f"cpu_s = {cpu_seconds():.1f}")

@@ -313,9 +313,10 @@ LOOP_STEP = "2n"
 
 def closed_loop(corner, code, vtune, name="loop", t_stop=CLOSED_LOOP_TIME):
     """The product's loop at one trim code, started with V_TUNE at an estimate and the master given
-    a small kick, with the filter and the next stage on V_TUNE. Returns the final V_TUNE at the filter
-    (mean over the last four reference periods) and the master frequency at the end. Fails unless
-    the master ends locked, or when the PFD makes an illegal transition."""
+    a small kick, with the filter and the next stage on V_TUNE. Returns the final V_TUNE at the master
+    and at the filter (means over the last four reference periods; leakage through the ripple branch
+    can part them), the master frequency at the end and the drift. Fails unless the master ends
+    locked, or when the PFD makes an illegal transition."""
     deck = f"""Micora closed-loop check at trim code {code}
 {_supply(corner, "{vdd}")}
 {trim_sources(code)}
@@ -334,7 +335,7 @@ rsqn inn_q vcm 1k
 * The slicer releases fb at the first step, so the PFD's first dn is set by a real edge.
 .ic v(vtune)={vtune:.6f} v(vtune_f)={vtune:.6f} v(up)=0 v(dn)=0 v(fb)=0
 ikick vco_in vco_ip pulse(0 6.5u 0 1n 1n 48n 1)
-.save v(vtune_f) v(vco_ip) v(vco_in) v(ref) v(fb) v(up) v(dn)
+.save v(vtune) v(vtune_f) v(vco_ip) v(vco_in) v(ref) v(fb) v(up) v(dn)
 .tran {LOOP_STEP} {t_stop:.9g} 0 {LOOP_STEP}
 .control
 set num_threads=1
@@ -342,7 +343,7 @@ run
 let vco = v(vco_ip) - v(vco_in)
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(vtune_f) vco v(ref) v(fb) v(up) v(dn)
+wrdata {name}.txt v(vtune) v(vtune_f) vco v(ref) v(fb) v(up) v(dn)
 .endc
 .end
 """
@@ -354,8 +355,8 @@ wrdata {name}.txt v(vtune_f) vco v(ref) v(fb) v(up) v(dn)
     if illegal:
         raise MeasurementError(f"{name}: the PFD made {illegal} illegal transitions")
     frequency, drift = measure.lock_check(t, data["v(vtune_f)"], data["vco"])
-    final = _window_mean(t, data["v(vtune_f)"], t[-1] - 4 * REF_PERIOD, t[-1])
-    return final, frequency, drift
+    master, filter_side = (_window_mean(t, data[node], t[-1] - 4 * REF_PERIOD, t[-1]) for node in ("v(vtune)", "v(vtune_f)"))
+    return master, filter_side, frequency, drift
 
 
 def _window_mean(t, v, start, stop):
