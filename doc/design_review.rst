@@ -143,11 +143,13 @@ Review of the first cut
      - high
      - The nonlinear conductance's tail blends a bias mirror with a local Vgs/R share, and the
        top bench reports the settled amplitude and counts start-up only inside 30 to 45 mV.
-     - ``bench/design/kvco.py`` at commit b903254: 32.0 to 41.7 mV, settled in 5.1 to 6.4 us
-       at every corner and codes 0 and 15. After the bias's last change the whole circuit
-       read 5.3 mV at slow_cold and 45.7 mV at fast_hot, so the cell was tuned again
-       (doc/notes/master-amplitude-bias-change.md). The frequency still moves 0.46 to 0.77%
-       across 30 to 45 mV at slow_cold, over the 0.3% target.
+     - After the bias's last change the whole circuit read 5.3 mV at slow_cold and 45.7 mV
+       at fast_hot, so the cell's tail was moved onto vbn and its degeneration shortened
+       (doc/notes/master-amplitude-bias-change.md). ``bench/design/master_codes.py`` at commit
+       f7722cb: 32.5 to 41.3 mV at every corner and codes 0, 8 and 15, settled 4.9 to 5.5 us
+       after en, and the frequency moves at most 0.246% across 30 to 45 mV. The balance is
+       steep (5% of tail width moves the amplitude from 38 to 50 mV at tt), so mismatch can
+       move it far; the mismatch samples of the trim bench carry it.
    * - C5. At a 2 ns step the PFD changed state illegally and the loop wandered.
      - high
      - Slow latches (W 0.42, nfets L 4, pfets L 2) behind fast clock buffers, and a
@@ -241,8 +243,7 @@ Review of the second cut's plan
    * - P5. A 30 to 60 mV amplitude window breaks the 0.3% frequency rule.
      - medium
      - The window is 30 to 45 mV.
-     - Met at tt and fast_hot; at slow_cold the frequency moves 0.46 to 0.77% across the
-       window (see C4), listed as open.
+     - Met: at most 0.246% across the window, at slow_cold code 15 (C4).
 
 Second review of the plan
 -------------------------

@@ -18,11 +18,12 @@ out of date.
 | [design-bench-spiceinit](design-bench-spiceinit.md) | Parallel design runs lost their .spiceinit | second cut |
 | [im3-unit-null](im3-unit-null.md) | IM3 of -38.5 dBc at tt, 1.5 dB short of the row | first cut; the second-cut unit is in unit-im3-slow-cold.md |
 | [loop-limit-cycle](loop-limit-cycle.md) | Tuning loop wandering in a limit cycle | first cut; the loop was sized again (doc/loop.md) |
-| [master-amplitude-corners](master-amplitude-corners.md) | Master amplitude spread 20 to 66 mV over the corners | second cut |
+| [master-amplitude-bias-change](master-amplitude-bias-change.md) | Master amplitude out of its window after the bias change | second cut |
+| [master-amplitude-corners](master-amplitude-corners.md) | Master amplitude spread 20 to 66 mV over the corners | second cut, before the bias's last change; master-amplitude-bias-change.md has the present cell |
 | [mirror-finger-width](mirror-finger-width.md) | Mirror ratios off by 15% from unlike finger widths | first cut |
 | [nlc-common-mode](nlc-common-mode.md) | Nonlinear conductance moved the master's common mode | first cut |
 | [nlc-degeneration-gate](nlc-degeneration-gate.md) | Amplitude depended on the node's common mode | first cut |
-| [nlc-tracking](nlc-tracking.md) | Negative and positive conductance did not track over the corners | first cut |
+| [nlc-tracking](nlc-tracking.md) | Negative and positive conductance did not track over the corners | first cut; master-amplitude-bias-change.md has the present cell |
 | [node-two-capacitors-outside-benches](node-two-capacitors-outside-benches.md) | Node 2's capacitors were missing from the filter benches | second cut |
 | [pfd-slow-latches](pfd-slow-latches.md) | PFD latches slowed for the loop's 2 ns step | second cut |
 | [pfd-time-step](pfd-time-step.md) | PFD set wrongly when the simulator stepped over its edges | first cut; the slow latches of pfd-slow-latches.md replaced the 2 ns workaround as the fix |

@@ -1,5 +1,7 @@
 # Master amplitude spread 20 to 66 mV over the corners
 
+Status: second cut, before the bias's last change; master-amplitude-bias-change.md has the present cell.
+
 The master's amplitude is set where the cross-coupled pair of the nonlinear conductance, which
 compresses, meets the degenerated diode pair. Its net small-signal conductance is only a few percent
 of either side, so the amplitude follows every ratio between them. With the second-cut unit cell and
