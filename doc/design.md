@@ -10,9 +10,11 @@ Every transconductor is a whole number of unit cells of about 23 uS, and every n
 
 ## Unit transconductor
 
-The unit (cells/transconductor.spice) is a folded cascode with an NMOS input pair at 4 uA per side. The pair runs near weak inversion so that its sources sit about 0.25 V above ground at tt, leaving room for the tails. A triode nfet between the two sources, with its gate on V_TUNE, sets Gm = gm1/(2 + gm1 R). Two tails keep DC current out of the triode device, so it conducts only once V_TUNE exceeds the source voltage by a threshold, about 0.9 V. The unit reaches 23 uS near V_TUNE = 1.1 V at tt and covers roughly 0 to 33 uS across the tuning window.
+The unit (cells/transconductor.spice) is a folded cascode with an NMOS input pair (W 20 L 0.5) on two 6.1 uA tails at tt. A triode nfet (W 1.8 L 4) between the two sources, with its gate on V_TUNE, sets Gm = gm1/(2 + gm1 R). Two tails keep DC current out of the triode device, so it conducts only once V_TUNE exceeds the source voltage by a threshold, about 0.9 V. At lock it runs 0.26 to 0.49 V above that, and gm1 R stays between 2.8 and 4 at every corner and trim code, so the unit's own two-tone IM3 at 30 mV per tone is -53 dBc or better. The locked V_TUNE moves from about 1.15 V (slow_cold, code 0) to 1.44 V (fast_hot, code 15).
 
-Two details are worth knowing. A 59 fF MIM across the triode device adds phase lead that cancels the lag of the source nodes; without it the cell lagged by 0.37 degrees at 2 MHz and the ladder's upper ripple peak rose by about 0.9 dB. The CMFB senses the outputs through two differential pairs and steers 1 uA of each 8 uA top source; the sense pins are separate ports (tied to the outputs at every instance) so that the cmfb bench can break every common-mode loop of a node at once.
+The folding branches carry 2.9 uA, enough for the 1.5 uA that a unit delivers at two 30 mV tones, and the unit draws 18.9 uA at tt. The current sources run long and at low gm/Id, because the sinks and tails dominate the output noise at fast_hot.
+
+A 59 fF MIM across the triode device adds phase lead that cancels the lag of the source nodes; without it the ladder's upper ripple peak rose by about 0.9 dB. The CMFB senses the outputs through two weak-inversion pairs and steers 1.2 uA of each top source through a mirror of gain 2.5, with a replica cascode so that the mirror ratio holds at every corner. The sense pins are separate ports (tied to the outputs at every instance) so that the cmfb bench can break every common-mode loop of the filter at once. The I to Q cross-coupling closes a common-mode loop of its own, and nodes 1 and 2 carry 0.59 pF common-mode capacitors to keep the whole filter's common mode stable (doc/notes/common-mode-whole-filter.md).
 
 ## Master and tuning loop
 
@@ -20,21 +22,24 @@ The master VCO (cells/master_vco.spice) repeats resonator 2: two 5-unit cross-co
 
 The trim is a binary array of MIM capacitors switched by nfets on both master nodes. Code k sets the master capacitance to (0.92 + 0.01 k) of nominal, and the locked filter's centre moves by the same ratio, from -8% to +7%.
 
-The slicer turns the master's I node into a square wave for a NAND-gate PFD. The charge pump is source-switched and delivers 0.66 uA each way at tt, into a loop filter of 140 kohm and 40 pF with 2 pF across. With the master's K_vco of 5 to 7.5 MHz/V at lock, the loop crosses over near 90 kHz with 61 to 65 degrees of margin (doc/loop.md, doc/kvco.md). V_TUNE drives the master directly and reaches the filter through a 100 kohm and 4 pF ripple filter. While en is low both loop capacitors are precharged to 0.64 VDD.
+The slicer turns the master's I node into a square wave for a NAND-gate PFD, and an equal dummy of its input stage loads the Q node. The PFD's latches and the slicer's output stage are deliberately slow (long-channel gates with node time constants of several nanoseconds), because ngspice steps over fast latch edges at the benches' 2 ns step and lands them in wrong states (doc/notes/pfd-slow-latches.md). The charge pump's current is the gate-source voltage of an nfet over a res_high_po resistor of the loop R's type, about 1 uA each way, so the pump's I R follows that Vgs over the corners and the crossover spreads 1.8 to 1 where K_vco spreads 2.3 to 1. The loop filter is 250 kohm and 40 pF, with the master's triode gates as C2; the loop crosses over at 56 to 100 kHz with at least 57 degrees of margin, the PFD's sampling lag counted (doc/loop.md, doc/kvco.md). V_TUNE drives the master directly and reaches the filter through a 600 kohm ripple branch into 4 pF and the filter's gates. The pump's down side stops at a floor above the triode turn-on, so the master keeps running when the reference stops. While en is low the loop is precharged to 0.72 VDD.
 
-The bias block is a constant-gm reference with a start-up circuit, so the cells' gm follows 1/R of res_high_po. It also gives vcm (0.53 VDD) and the precharge level from a res_high_po divider.
+The nonlinear conductance's cross-coupled pair takes its tail from vbn, which tracks the diode pair that it works against, and the master settles at 32 to 41 mV peak differential at every corner and trim code (doc/notes/master-amplitude-bias-change.md).
+
+The bias block keeps a constant-gm core with its start-up circuit, and a separate Vgs/R reference sets the tails, which then move by only -4% to +6% from slow_cold to fast_hot. The loop holds Gm, so the bias need not, and a tail that holds at slow_cold keeps gm1 R and the IM3 there. It also gives vcm (0.53 VDD) and the precharge level from a res_high_po divider.
 
 ## Benches
 
 | Bench | Kind | What it does |
 |---|---|---|
-| top | deck | whole circuit from a 1 us supply ramp; en at 2 us; lock with no tone, a quiet window at 60 us, then +2 MHz and -2 MHz tones of 50 mV |
-| cmfb | deck | node 1's cells with every CMFB loop broken at once by double injection |
-| bias | deck | start-up of the bias lines after supply ramps of 1 us and 1 ms, loaded by 120 units |
-| noise | command | locks the master alone, then .noise of the filter at the held V_TUNE |
-| im3 | command | locks the master, then two positive-frequency tones at 1.9 and 2.1 MHz, 30 mV each |
-| trim | command | the trim procedure (tones at 0.5 and 3.5 MHz, binary search), then the response at the chosen code |
+| top | deck | whole circuit from a 1 us supply ramp; en at 2 us; lock with no tone, a quiet window from 44 us, then +2 MHz and -2 MHz tones of 50 mV, ending at 66 us |
+| cmfb | deck | the whole filter and master with every CMFB loop of nodes 1, 2, 3 and the master's I node broken in turn, worst margin |
+| bias | deck | start-up of the bias currents into their windows after supply ramps of 1 us and 1 ms |
+| noise | command | .noise of the filter at the V_TUNE of the master's staircase |
+| im3 | command | two positive-frequency tones at 1.9 and 2.1 MHz, 30 mV each, at the V_TUNE of the master's staircase |
+| trim | command | the production trim at 27 C and 1.8 V, then the response at the corner's own condition with the code held |
+| core | command | the extracted master at code 8 against extracted resonator 2, V_TUNE held |
 
-The command benches lock the master loop in one run and simulate the filter at the held V_TUNE in a second. Both runs share the same netlist up to the filter, so a mismatch sample draws the same devices in both. Every run with the loop's logic in it uses a 2 ns step limit (doc/notes/pfd-time-step.md).
+The command benches find the locked V_TUNE of a trim code from a staircase of held V_TUNE on the master alone: the master runs on three levels 12 mV apart and V_TUNE is interpolated where it runs at 2 MHz. The trim bench then runs the whole loop once at the chosen code, started from that V_TUNE, and fails unless the master ends locked within 1 mV of it, with no illegal PFD transition. Every deck writes the netlist in one order, so a mismatch sample draws the same devices in the staircases, the closed loop and the filter runs.
 
 The definitions are those of the measurement code in micora/measure.py. Image rejection is the I output's gain at +2 MHz over its gain at -2 MHz; in the top bench the quiet window's 2 MHz phasor is first subtracted from each tone window, since the reference and the master are coherent with the tones. The centre frequency is the mean of the two frequencies where the positive-frequency response is 3 dB below its peak, and the ripple is its spread from 1.0 to 3.0 MHz. Noise is referred per input port: the I output's density over the root mean square of the gains at +f and -f, which returns the source resistors' own 5.75 nV/sqrt(Hz) when only they are noisy. Lock time is the last moment that V_TUNE at the filter, sampled once per reference period, leaves a 1% band around its final value. VCO start-up is read as the time from power-up until the master's amplitude stays within 10% of its final value, because the kick starts the oscillation from above that amplitude.
