@@ -54,8 +54,10 @@ Plan review
      - medium
      - The quiet window's 2 MHz phasor is subtracted from each tone window, and the
        reference spur is read in the quiet window.
-     - ``bench/top_post.py`` subtracts the phasor. The run with the -2 MHz tone at
-       zero amplitude has not been run yet (open for the next stage). In the runs made, the quiet window's phasor was -86 to -113 dBc of the wanted tone, so the subtraction moved the readings by well under 0.1 dB.
+     - ``bench/top_post.py`` subtracts the phasor. ``signoff sim bench/design/image_zero.toml top
+       --corner tt`` at commit 54ae3ca (outside CI) runs the whole-circuit bench with the -2 MHz
+       tone at zero amplitude: the image reading is 98.1 dB, far below any feedthrough that could
+       move the 30 dB row.
    * - 5. A master copying a node with a different parasitic share sits several
        percent off before trim.
      - medium
