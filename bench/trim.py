@@ -44,10 +44,11 @@ class Part:
 
 
 def response(corner, vtune, name):
-    (f, gain_pos), (_, gain_neg) = filter_response(corner, vtune, (0.2e6, 4.2e6, 161), (F_REF, F_REF, 1), name)
+    sweep = (0.2e6, 4.2e6, 161)
+    (f, gain_pos), (_, gain_neg) = filter_response(corner, vtune, sweep, sweep, name)
     centre, ripple, _, _ = measure.centre_and_ripple(f, 20 * np.log10(np.abs(gain_pos)))
     at_f0 = np.argmin(np.abs(f - F_REF))
-    rejection = 20 * np.log10(np.abs(gain_pos[at_f0]) / np.abs(gain_neg[0]))
+    rejection = 20 * np.log10(np.abs(gain_pos[at_f0]) / np.abs(gain_neg[at_f0]))
     return centre, ripple, rejection
 
 

@@ -31,12 +31,12 @@ def main(folder, run):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
     upper.plot(t, top["vtune_f"], lw=0.8)
     upper.set_ylabel("V_TUNE at filter (V)")
-    upper.set_ylim(0.9, 1.3)
+    upper.set_ylim(1.1, 1.5)
     lower.plot(t, top["vco"] * 1e3, lw=0.3)
     lower.set_ylabel("master I node (mV)")
     lower.set_ylim(-80, 80)
     lower.set_xlabel("time from power-up (us)")
-    figure.suptitle(f"Whole circuit at tt, schematic ({run})", fontsize=9)
+    figure.suptitle(f"Whole circuit at tt ({run})", fontsize=9)
     figure.tight_layout()
     figure.savefig("doc/top_tt.png", dpi=90)
 
@@ -51,7 +51,7 @@ def main(folder, run):
     axis.set_ylim(-60, 5)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
-    axis.set_title(f"Locked and trimmed filter at tt, schematic ({run})", fontsize=9)
+    axis.set_title(f"Locked and trimmed filter at tt ({run})", fontsize=9)
     figure.tight_layout()
     figure.savefig("doc/response_tt.png", dpi=90)
 
