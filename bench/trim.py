@@ -43,13 +43,20 @@ class Part:
         return float(np.abs(gain[0])), float(np.abs(gain[-1]))
 
 
+SWEEP = (0.2e6, 4.2e6, 161)
+
+
+def centre(corner, vtune, name):
+    (f, gain_pos), = filter_response(corner, vtune, SWEEP, name=name)
+    return measure.centre_and_ripple(f, 20 * np.log10(np.abs(gain_pos)))[0]
+
+
 def response(corner, vtune, name):
-    sweep = (0.2e6, 4.2e6, 161)
-    (f, gain_pos), (_, gain_neg) = filter_response(corner, vtune, sweep, sweep, name)
-    centre, ripple, _, _ = measure.centre_and_ripple(f, 20 * np.log10(np.abs(gain_pos)))
+    (f, gain_pos), (_, gain_neg) = filter_response(corner, vtune, SWEEP, SWEEP, name)
+    centre_hz, ripple, _, _ = measure.centre_and_ripple(f, 20 * np.log10(np.abs(gain_pos)))
     at_f0 = np.argmin(np.abs(f - F_REF))
     rejection = 20 * np.log10(np.abs(gain_pos[at_f0]) / np.abs(gain_neg[at_f0]))
-    return centre, ripple, rejection
+    return centre_hz, ripple, rejection
 
 
 def main():
@@ -72,11 +79,11 @@ def main():
     if abs(moved) > MOVE_LIMIT:
         raise MeasurementError(f"the closed loop moved V_TUNE by {moved * 1e3:.2f} mV from the staircase's estimate")
 
-    untrimmed, _, _ = response(corner, vtune_nominal, "untrimmed")
-    centre, ripple, rejection = response(corner, locked_filter, "trimmed")
+    untrimmed = centre(corner, vtune_nominal, "untrimmed")
+    trimmed, ripple, rejection = response(corner, locked_filter, "trimmed")
 
     print(f"image_rejection_db = {rejection:.3f}")
-    print(f"centre_error_pct = {abs(centre / F_REF - 1) * 100:.3f}")
+    print(f"centre_error_pct = {abs(trimmed / F_REF - 1) * 100:.3f}")
     print(f"centre_error_untrimmed_pct = {(untrimmed / F_REF - 1) * 100:.3f}")
     print(f"ripple_db = {ripple:.3f}")
     print(f"trim_code = {code}")
