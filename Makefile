@@ -4,7 +4,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv sim test pytest signoff pending clean
+.PHONY: all venv sim test pytest signoff pending layout clean
 
 all: test
 
@@ -18,6 +18,11 @@ $(VENV)/.installed: requirements.txt
 # whole circuit at the typical corner
 sim: venv
 	signoff sim signoff/micora.toml top --corner tt
+
+# core layout, drawn by Magic into build/layout
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/micora_core.tcl </dev/null >build/layout/magic.log
 
 pytest: venv
 	python3 -m pytest -q -p no:cacheprovider tests

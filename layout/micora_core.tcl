@@ -1,0 +1,258 @@
+# Micora core layout: the master VCO beside resonator 2, drawn from the kit's device generators
+# Run headless from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/micora_core.tcl
+
+# unit transconductor sizes: name type W L fingers drain gate source
+# Widths are totals, as in the schematic, so a change there is copied here.
+set unit_devices {
+    M1a  n 16   0.5  4 fold_p inp    src_p
+    M1b  n 16   0.5  4 fold_n inn    src_n
+    M2   n 3    2    1 src_p  vtune  src_n
+    M3a  n 6    2    1 src_p  vbn    vss
+    M3b  n 6    2    1 src_n  vbn    vss
+    M4a  n 4    0.5  1 outn   vbnc   sink_p
+    M4b  n 4    0.5  1 outp   vbnc   sink_n
+    M5a  n 2    4    1 sink_p vbs    vss
+    M5b  n 2    4    1 sink_n vbs    vss
+    M9a  n 0.5  4    1 sense  senp   cm_a
+    M9b  n 0.5  4    1 cmfb   vcm    cm_a
+    M9c  n 0.5  4    1 sense  senn   cm_b
+    M9d  n 0.5  4    1 cmfb   vcm    cm_b
+    M10a n 1.5  2    1 cm_a   vbn    vss
+    M10b n 1.5  2    1 cm_b   vbn    vss
+    M6a  p 7    4    1 fold_p vbp    vdd
+    M6b  p 7    4    1 fold_n vbp    vdd
+    M7a  p 0.42 1.7  1 fold_p cmfb   vdd
+    M7b  p 0.42 1.7  1 fold_n cmfb   vdd
+    M8a  p 6    0.25 1 outn   vbpc   fold_p
+    M8b  p 6    0.25 1 outp   vbpc   fold_n
+    M11a p 0.42 1.7  1 sense  sense  vdd
+    M11b p 0.42 1.7  1 cmfb   cmfb   vdd
+}
+# phase lead capacitor: top plate, bottom plate, side
+set unit_lead {src_p src_n 5.3}
+
+# unit transconductor nets, bottom track first
+set unit_nets {vss vbn vbs vbnc vtune vcm inp inn src_p src_n sink_p sink_n cm_a cm_b
+    sense cmfb senp senn outp outn fold_p fold_n vbpc vbp vdd}
+
+# drawing grid
+set track_pitch 0.8
+set stub_pitch 1.0
+set device_gap 2.0
+
+# geometry helpers, in um
+proc um {x} { return [format %.3fum [expr {round($x * 200.0) / 200.0}]] }
+proc setbox {x1 y1 x2 y2} {
+    box values [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
+        [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+}
+proc rect {layer x1 y1 x2 y2} { setbox $x1 $y1 $x2 $y2; paint $layer }
+proc via {kind x y} {
+    set half [dict get {1 0.13 2 0.14 3 0.16} $kind]
+    setbox [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
+    sky130::via${kind}_draw
+}
+proc snap_up {x grid offset} { return [expr {ceil(($x - $offset) / $grid - 1e-6) * $grid + $offset}] }
+
+# vertical met2 stub from a device terminal to its met3 track
+proc stub {x y1 y2} {
+    rect metal2 [expr {$x-0.14}] $y1 [expr {$x+0.14}] $y2
+    via 2 $x $y2
+}
+
+# One MOSFET from the kit's generator, with its fingers joined.
+# Gates join on met1 at the channel side, drains on met2 at the channel end of the strips, and
+# sources on met2 beyond the far end of the strips. Stubs leave on the stub grid: the gate's left
+# of the device, the drain's over the first drain strip, the source's right of the device.
+# Returns the device's right edge.
+proc mos {name type w l nf x y flip drain_y gate_y source_y grid_offset} {
+    global stub_pitch
+    set finger_w [expr {double($w) / $nf}]
+    set pitch [expr {$l + 0.29}]
+    if {$type eq "n"} {
+        set ox 0.145; set oy 0.13; set pad_gap 0.16
+    } else {
+        set ox 0.325; set oy 0.31; set pad_gap 0.205
+    }
+    # first drain strip on the stub grid
+    set x0 [expr {[snap_up [expr {$x + $ox + $pitch + 0.9}] $stub_pitch $grid_offset] - $ox - $pitch}]
+    set params [sky130::sky130_fd_pr__${type}fet_01v8_defaults]
+    dict set params w $finger_w
+    dict set params l $l
+    dict set params nf $nf
+    dict set params guard 0
+    dict set params topc 1
+    dict set params botc 0
+    setbox $x0 $y $x0 $y
+    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name {*}$params
+    select cell $name
+    set height [expr {[magic::i2u [box height]]}]
+    if {$flip} { upsidedown }
+    select clear
+    set sign [expr {$flip ? -1 : 1}]
+    set base [expr {$flip ? $y + $height : $y}]
+
+    set strip_bottom [expr {$base + $sign * $oy}]
+    set strip_top [expr {$base + $sign * ($oy + $finger_w)}]
+    set gate_mid [expr {$base + $sign * ($oy + $finger_w + $pad_gap + 0.115)}]
+    set drain_mid [expr {$strip_top - $sign * 0.13}]
+    set source_mid [expr {$strip_bottom - $sign * 0.55}]
+    set last_strip [expr {$x0 + $ox + $nf * $pitch}]
+
+    # gate
+    set gate_x [expr {[snap_up [expr {$x0 + $ox - 0.7}] $stub_pitch $grid_offset] - $stub_pitch}]
+    set pad_half [expr {max($l - 0.04, 0.29) / 2.0}]
+    set pad_end [expr {$x0 + $ox + ($nf - 0.5) * $pitch + $pad_half}]
+    rect metal1 [expr {$gate_x - 0.18}] [expr {$gate_mid - 0.115}] $pad_end [expr {$gate_mid + 0.115}]
+    via 1 $gate_x $gate_mid
+    stub $gate_x $gate_mid $gate_y
+
+    # drains, odd strips
+    set drain_x [expr {$x0 + $ox + $pitch}]
+    for {set i 1} {$i <= $nf} {incr i 2} {
+        via 1 [expr {$x0 + $ox + $i * $pitch}] $drain_mid
+    }
+    if {$nf > 2} {
+        rect metal2 $drain_x [expr {$drain_mid - 0.14}] [expr {$x0 + $ox + ($nf - 1 + $nf % 2) * $pitch}] [expr {$drain_mid + 0.14}]
+    }
+    stub $drain_x $drain_mid $drain_y
+
+    # sources, even strips, reached past the strips' far end
+    set source_x [snap_up [expr {$last_strip + 0.75}] $stub_pitch $grid_offset]
+    for {set i 0} {$i <= $nf} {incr i 2} {
+        set strip_x [expr {$x0 + $ox + $i * $pitch}]
+        rect metal1 [expr {$strip_x - 0.115}] $strip_bottom [expr {$strip_x + 0.115}] $source_mid
+        via 1 $strip_x $source_mid
+    }
+    rect metal2 [expr {$x0 + $ox - 0.13}] [expr {$source_mid - 0.14}] [expr {$source_x + 0.14}] [expr {$source_mid + 0.14}]
+    stub $source_x $source_mid $source_y
+    return [expr {$source_x + 0.5}]
+}
+
+# MIM capacitor from the kit's generator; its two met4 terminals drop onto met3 tracks
+proc mim {name side x y top_y bottom_y} {
+    set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set params w $side
+    dict set params l $side
+    setbox $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
+    select clear
+    set top_x [expr {$x + 0.2 + $side / 2.0}]
+    set bottom_x [expr {$x + 6.9 - 5.3 + $side}]
+    rect metal4 [expr {$top_x - 0.2}] [expr {$y + 1}] [expr {$top_x + 0.2}] $top_y
+    via 3 $top_x $top_y
+    rect metal4 [expr {$bottom_x - 0.2}] [expr {$y + 1}] [expr {$bottom_x + 0.2}] $bottom_y
+    via 3 $bottom_x $bottom_y
+}
+
+# Row of unit transconductors on one channel of met3 tracks.
+# units: list of net maps (unit net -> row net), one for each tile, left to right.
+# tracks: row nets, bottom first. Returns the row's height.
+proc unit_row {prefix x y units tracks} {
+    global unit_devices unit_lead track_pitch device_gap
+    # heights
+    set nmos_height 0; set pmos_height 0
+    foreach {name type w l nf d g s} $unit_devices {
+        set h [expr {double($w) / $nf + ($type eq "n" ? 0.57 : 0.81)}]
+        if {$type eq "n"} { set nmos_height [expr {max($nmos_height, $h)}] } else { set pmos_height [expr {max($pmos_height, $h)}] }
+    }
+    set rail 0.6
+    set nmos_y [expr {$y + $rail + 1.3}]
+    set channel_y [expr {$nmos_y + $nmos_height + 0.8}]
+    set track_count [llength $tracks]
+    set pmos_y [expr {$channel_y + $track_count * $track_pitch + 0.8}]
+    set top [expr {$pmos_y + $pmos_height + 1.3 + $rail}]
+    set lead_side [lindex $unit_lead 2]
+    set pmos_height [expr {max($pmos_height, $lead_side + 1.5)}]
+    set top [expr {$pmos_y + $pmos_height + 1.3 + $rail}]
+    global track_ys
+    set track_ys {}
+    set index 0
+    foreach net $tracks {
+        dict set track_ys $net [expr {$channel_y + 0.4 + $track_pitch * $index}]
+        incr index
+    }
+
+    # tiles
+    set tile_x [expr {$x + 2.0}]
+    set index 0
+    foreach map $units {
+        set nmos_x $tile_x; set pmos_x $tile_x
+        foreach {name type w l nf d g s} $unit_devices {
+            set nets {}
+            foreach net [list $d $g $s] { lappend nets [dict get $map $net] }
+            lassign $nets dnet gnet snet
+            if {$type eq "n"} {
+                set nmos_x [expr {[mos ${prefix}${index}_$name n $w $l $nf $nmos_x $nmos_y 0 \
+                    [track_y $dnet] [track_y $gnet] [track_y $snet] 0.0] + $device_gap}]
+            } else {
+                set pmos_x [expr {[mos ${prefix}${index}_$name p $w $l $nf $pmos_x $pmos_y 1 \
+                    [track_y $dnet] [track_y $gnet] [track_y $snet] 0.5] + $device_gap}]
+            }
+        }
+        lassign $unit_lead lead_top lead_bottom
+        mim ${prefix}${index}_Clead $lead_side $pmos_x [expr {$pmos_y + 0.3}] \
+            [track_y [dict get $map $lead_top]] [track_y [dict get $map $lead_bottom]]
+        set pmos_x [expr {$pmos_x + $lead_side + 4.0}]
+        set tile_x [expr {max($nmos_x, $pmos_x)}]
+        incr index
+    }
+    set right [expr {$tile_x + 0.5}]
+
+    # tracks
+    foreach net $tracks {
+        set ty [track_y $net]
+        rect metal3 $x [expr {$ty - 0.2}] $right [expr {$ty + 0.2}]
+    }
+
+    # substrate rail and well rail
+    rect psd $x $y $right [expr {$y + $rail}]
+    rect psc [expr {$x + 0.2}] [expr {$y + 0.21}] [expr {$right - 0.2}] [expr {$y + 0.39}]
+    rect li [expr {$x + 0.1}] [expr {$y + 0.13}] [expr {$right - 0.1}] [expr {$y + 0.47}]
+    rect viali [expr {$x + 0.2}] [expr {$y + 0.21}] [expr {$right - 0.2}] [expr {$y + 0.39}]
+    rect metal1 [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$right - 0.1}] [expr {$y + 0.5}]
+    set well_y [expr {$top - $rail}]
+    rect nwell [expr {$x - 0.2}] [expr {$pmos_y - 0.5}] [expr {$right + 0.2}] [expr {$top + 0.2}]
+    rect nsd $x $well_y $right $top
+    rect nsc [expr {$x + 0.2}] [expr {$well_y + 0.21}] [expr {$right - 0.2}] [expr {$well_y + 0.39}]
+    rect li [expr {$x + 0.1}] [expr {$well_y + 0.13}] [expr {$right - 0.1}] [expr {$well_y + 0.47}]
+    rect viali [expr {$x + 0.2}] [expr {$well_y + 0.21}] [expr {$right - 0.2}] [expr {$well_y + 0.39}]
+    rect metal1 [expr {$x + 0.1}] [expr {$well_y + 0.1}] [expr {$right - 0.1}] [expr {$well_y + 0.5}]
+
+    # rails to their tracks
+    via 1 [expr {$x + 1.0}] [expr {$y + 0.3}]
+    stub [expr {$x + 1.0}] [expr {$y + 0.3}] [track_y vss]
+    via 1 [expr {$x + 1.5}] [expr {$well_y + 0.3}]
+    stub [expr {$x + 1.5}] [expr {$well_y + 0.3}] [track_y vdd]
+    return [list $right $top]
+}
+
+proc track_y {net} { global track_ys; return [dict get $track_ys $net] }
+
+proc port_label {name x y layer} {
+    setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name center $layer
+    port make
+}
+
+# Test cell: one transconductor of k units, the schematic's own pins
+proc transconductor_cell {cell units} {
+    global unit_nets track_pitch
+    load $cell
+    set map {}
+    foreach net $unit_nets { dict set map $net $net }
+    set maps [lrepeat $units $map]
+    lassign [unit_row x 0 0 $maps $unit_nets] right top
+    foreach net {inp inn outp outn senp senn vtune vcm vbn vbs vbnc vbp vbpc vdd vss} {
+        port_label $net 0.3 [track_y $net] metal3
+    }
+
+}
+
+if {![info exists only_procs]} {
+    file mkdir build/layout
+    transconductor_cell micora_core 1
+    gds write build/layout/micora_core.gds
+    quit -noprompt
+}
