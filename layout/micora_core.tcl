@@ -29,8 +29,10 @@ set unit_devices {
     M11a p 0.42 1.7  1 sense  sense  vdd
     M11b p 0.42 1.7  1 cmfb   cmfb   vdd
 }
-# phase lead capacitor: top plate, bottom plate, side
+# phase lead capacitor: top plate, bottom plate, width, and length as a function of the units
+# of its transconductor (one piece per unit, so the pieces add up to the schematic's area)
 set unit_lead {src_p src_n 5.3}
+proc lead_length {units} { return [expr {(5.45 * $units - 0.15) / $units}] }
 
 # unit transconductor nets, bottom track first
 set unit_nets {vss vbn vbs vbnc vtune vcm inp inn src_p src_n sink_p sink_n cm_a cm_b
@@ -131,15 +133,15 @@ proc mos {name type w l nf x y flip drain_y gate_y source_y grid_offset} {
 }
 
 # MIM capacitor from the kit's generator; its two met4 terminals drop onto met3 tracks
-proc mim {name side x y top_y bottom_y} {
+proc mim {name width length x y top_y bottom_y} {
     set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set params w $side
-    dict set params l $side
+    dict set params w $width
+    dict set params l $length
     setbox $x $y $x $y
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
     select clear
-    set top_x [expr {$x + 0.2 + $side / 2.0}]
-    set bottom_x [expr {$x + 6.9 - 5.3 + $side}]
+    set top_x [expr {$x + 0.2 + $width / 2.0}]
+    set bottom_x [expr {$x + 1.6 + $width}]
     rect metal4 [expr {$top_x - 0.2}] [expr {$y + 1}] [expr {$top_x + 0.2}] $top_y
     via 3 $top_x $top_y
     rect metal4 [expr {$bottom_x - 0.2}] [expr {$y + 1}] [expr {$bottom_x + 0.2}] $bottom_y
@@ -147,7 +149,8 @@ proc mim {name side x y top_y bottom_y} {
 }
 
 # Row of unit transconductors on one channel of met3 tracks.
-# units: list of net maps (unit net -> row net), one for each tile, left to right.
+# units: list of net maps (unit net -> row net, and "units" -> the size of its transconductor),
+# one for each tile, left to right.
 # tracks: row nets, bottom first. Returns the row's height.
 proc unit_row {prefix x y units tracks} {
     global unit_devices unit_lead track_pitch device_gap
@@ -163,8 +166,8 @@ proc unit_row {prefix x y units tracks} {
     set track_count [llength $tracks]
     set pmos_y [expr {$channel_y + $track_count * $track_pitch + 0.8}]
     set top [expr {$pmos_y + $pmos_height + 1.3 + $rail}]
-    set lead_side [lindex $unit_lead 2]
-    set pmos_height [expr {max($pmos_height, $lead_side + 1.5)}]
+    set lead_width [lindex $unit_lead 2]
+    set pmos_height [expr {max($pmos_height, [lead_length 1] + 1.5)}]
     set top [expr {$pmos_y + $pmos_height + 1.3 + $rail}]
     global track_ys
     set track_ys {}
@@ -192,9 +195,9 @@ proc unit_row {prefix x y units tracks} {
             }
         }
         lassign $unit_lead lead_top lead_bottom
-        mim ${prefix}${index}_Clead $lead_side $pmos_x [expr {$pmos_y + 0.3}] \
+        mim ${prefix}${index}_Clead $lead_width [lead_length [dict get $map units]] $pmos_x [expr {$pmos_y + 0.3}] \
             [track_y [dict get $map $lead_top]] [track_y [dict get $map $lead_bottom]]
-        set pmos_x [expr {$pmos_x + $lead_side + 4.0}]
+        set pmos_x [expr {$pmos_x + $lead_width + 4.0}]
         set tile_x [expr {max($nmos_x, $pmos_x)}]
         incr index
     }
@@ -240,7 +243,7 @@ proc port_label {name x y layer} {
 proc transconductor_cell {cell units} {
     global unit_nets track_pitch
     load $cell
-    set map {}
+    set map [dict create units $units]
     foreach net $unit_nets { dict set map $net $net }
     set maps [lrepeat $units $map]
     lassign [unit_row x 0 0 $maps $unit_nets] right top
