@@ -34,6 +34,33 @@ set unit_devices {
 set unit_lead {src_p src_n 5.3}
 proc lead_length {units} { return [expr {(5.45 * $units - 0.15) / $units}] }
 
+# nonlinear conductance sizes, as in its schematic
+set conductance_devices {
+    M1a  n 48   0.5  6 p      n      tail
+    M1b  n 48   0.5  6 n      p      tail
+    M2   n 9    2    1 tail   vbn    vss
+    M3a  n 20   0.5  2 p      p      deg_p
+    M3b  n 20   0.5  2 n      n      deg_n
+    M4a  n 18   2    3 deg_p  vbn    vss
+    M4b  n 18   2    3 deg_n  vbn    vss
+    M5a  n 2.95 1    1 deg_p  p      deg_n
+    M5b  n 2.95 1    1 deg_p  n      deg_n
+    M7a  n 2    8    1 sense  p      cm_a
+    M7b  n 2    8    1 ctl    vcm    cm_a
+    M7c  n 2    8    1 sense  n      cm_b
+    M7d  n 2    8    1 ctl    vcm    cm_b
+    M8a  n 3    2    1 cm_a   vbn    vss
+    M8b  n 3    2    1 cm_b   vbn    vss
+    M6a  p 11   4    1 p      vbp    vdd
+    M6b  p 11   4    1 n      vbp    vdd
+    M10a p 4    1    1 p      ctl    vdd
+    M10b p 4    1    1 n      ctl    vdd
+    M9a  p 4    1    1 sense  sense  vdd
+    M9b  p 4    1    1 ctl    sense  vdd
+}
+set conductance_capacitors {Cc 30 30 ctl vdd}
+set conductance_ports {p n vcm vbn vbs vbnc vbp vbpc vdd vss}
+
 # unit transconductor nets, bottom track first
 set unit_nets {vss vbn vbs vbnc vtune vcm inp inn src_p src_n sink_p sink_n cm_a cm_b
     sense cmfb senp senn outp outn fold_p fold_n vbpc vbp vdd}
@@ -148,28 +175,26 @@ proc mim {name width length x y top_y bottom_y} {
     via 3 $bottom_x $bottom_y
 }
 
-# Row of unit transconductors on one channel of met3 tracks.
-# units: list of net maps (unit net -> row net, and "units" -> the size of its transconductor),
-# one for each tile, left to right.
-# tracks: row nets, bottom first. Returns the row's height.
-proc unit_row {prefix x y units tracks} {
-    global unit_devices unit_lead track_pitch device_gap
-    # heights
+# Row of tiles on one channel of met3 tracks: NMOS below the channel, PMOS and capacitors above.
+# A tile is a dict: devices (name type W L fingers drain gate source, on row nets) and capacitors
+# (name W L top bottom). Records the row's track heights in track_ys and returns {right top}.
+proc device_row {prefix x y tiles tracks} {
+    global track_pitch device_gap track_ys
     set nmos_height 0; set pmos_height 0
-    foreach {name type w l nf d g s} $unit_devices {
-        set h [expr {double($w) / $nf + ($type eq "n" ? 0.57 : 0.81)}]
-        if {$type eq "n"} { set nmos_height [expr {max($nmos_height, $h)}] } else { set pmos_height [expr {max($pmos_height, $h)}] }
+    foreach tile $tiles {
+        foreach {name type w l nf d g s} [dict get $tile devices] {
+            set h [expr {double($w) / $nf + ($type eq "n" ? 0.57 : 0.81)}]
+            if {$type eq "n"} { set nmos_height [expr {max($nmos_height, $h)}] } else { set pmos_height [expr {max($pmos_height, $h)}] }
+        }
+        foreach {name w l top bottom} [dict get $tile capacitors] {
+            set pmos_height [expr {max($pmos_height, $l + 1.5)}]
+        }
     }
     set rail 0.6
     set nmos_y [expr {$y + $rail + 1.3}]
     set channel_y [expr {$nmos_y + $nmos_height + 0.8}]
-    set track_count [llength $tracks]
-    set pmos_y [expr {$channel_y + $track_count * $track_pitch + 0.8}]
+    set pmos_y [expr {$channel_y + [llength $tracks] * $track_pitch + 1.6}]
     set top [expr {$pmos_y + $pmos_height + 1.3 + $rail}]
-    set lead_width [lindex $unit_lead 2]
-    set pmos_height [expr {max($pmos_height, [lead_length 1] + 1.5)}]
-    set top [expr {$pmos_y + $pmos_height + 1.3 + $rail}]
-    global track_ys
     set track_ys {}
     set index 0
     foreach net $tracks {
@@ -180,24 +205,21 @@ proc unit_row {prefix x y units tracks} {
     # tiles
     set tile_x [expr {$x + 2.0}]
     set index 0
-    foreach map $units {
+    foreach tile $tiles {
         set nmos_x $tile_x; set pmos_x $tile_x
-        foreach {name type w l nf d g s} $unit_devices {
-            set nets {}
-            foreach net [list $d $g $s] { lappend nets [dict get $map $net] }
-            lassign $nets dnet gnet snet
+        foreach {name type w l nf d g s} [dict get $tile devices] {
             if {$type eq "n"} {
                 set nmos_x [expr {[mos ${prefix}${index}_$name n $w $l $nf $nmos_x $nmos_y 0 \
-                    [track_y $dnet] [track_y $gnet] [track_y $snet] 0.0] + $device_gap}]
+                    [track_y $d] [track_y $g] [track_y $s] 0.0] + $device_gap}]
             } else {
                 set pmos_x [expr {[mos ${prefix}${index}_$name p $w $l $nf $pmos_x $pmos_y 1 \
-                    [track_y $dnet] [track_y $gnet] [track_y $snet] 0.5] + $device_gap}]
+                    [track_y $d] [track_y $g] [track_y $s] 0.5] + $device_gap}]
             }
         }
-        lassign $unit_lead lead_top lead_bottom
-        mim ${prefix}${index}_Clead $lead_width [lead_length [dict get $map units]] $pmos_x [expr {$pmos_y + 0.3}] \
-            [track_y [dict get $map $lead_top]] [track_y [dict get $map $lead_bottom]]
-        set pmos_x [expr {$pmos_x + $lead_width + 4.0}]
+        foreach {name w l top_net bottom_net} [dict get $tile capacitors] {
+            mim ${prefix}${index}_$name $w $l $pmos_x [expr {$pmos_y + 0.3}] [track_y $top_net] [track_y $bottom_net]
+            set pmos_x [expr {$pmos_x + $w + 4.0}]
+        }
         set tile_x [expr {max($nmos_x, $pmos_x)}]
         incr index
     }
@@ -216,22 +238,85 @@ proc unit_row {prefix x y units tracks} {
     rect viali [expr {$x + 0.2}] [expr {$y + 0.21}] [expr {$right - 0.2}] [expr {$y + 0.39}]
     rect metal1 [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$right - 0.1}] [expr {$y + 0.5}]
     set well_y [expr {$top - $rail}]
-    rect nwell [expr {$x - 0.2}] [expr {$pmos_y - 0.5}] [expr {$right + 0.2}] [expr {$top + 0.2}]
+    rect nwell [expr {$x - 0.2}] [expr {$pmos_y - 1.1}] [expr {$right + 0.2}] [expr {$top + 0.2}]
     rect nsd $x $well_y $right $top
     rect nsc [expr {$x + 0.2}] [expr {$well_y + 0.21}] [expr {$right - 0.2}] [expr {$well_y + 0.39}]
     rect li [expr {$x + 0.1}] [expr {$well_y + 0.13}] [expr {$right - 0.1}] [expr {$well_y + 0.47}]
     rect viali [expr {$x + 0.2}] [expr {$well_y + 0.21}] [expr {$right - 0.2}] [expr {$well_y + 0.39}]
     rect metal1 [expr {$x + 0.1}] [expr {$well_y + 0.1}] [expr {$right - 0.1}] [expr {$well_y + 0.5}]
 
+    # second well tap below the PMOS, within latch-up reach of a tall row
+    set tap_y [expr {$pmos_y - 0.9}]
+    rect nsd $x $tap_y $right [expr {$tap_y + $rail}]
+    rect nsc [expr {$x + 0.2}] [expr {$tap_y + 0.21}] [expr {$right - 0.2}] [expr {$tap_y + 0.39}]
+    rect li [expr {$x + 0.1}] [expr {$tap_y + 0.13}] [expr {$right - 0.1}] [expr {$tap_y + 0.47}]
+    rect viali [expr {$x + 0.2}] [expr {$tap_y + 0.21}] [expr {$right - 0.2}] [expr {$tap_y + 0.39}]
+    rect metal1 [expr {$x + 0.1}] [expr {$tap_y + 0.1}] [expr {$right - 0.1}] [expr {$tap_y + 0.5}]
+    via 1 [expr {$x + 1.5}] [expr {$tap_y + 0.3}]
+
     # rails to their tracks
     via 1 [expr {$x + 1.0}] [expr {$y + 0.3}]
     stub [expr {$x + 1.0}] [expr {$y + 0.3}] [track_y vss]
     via 1 [expr {$x + 1.5}] [expr {$well_y + 0.3}]
     stub [expr {$x + 1.5}] [expr {$well_y + 0.3}] [track_y vdd]
-    return [list $right $top]
+    return [list $right [expr {$top + 0.2}]]
 }
 
 proc track_y {net} { global track_ys; return [dict get $track_ys $net] }
+
+# one unit of a transconductor: map takes unit nets to row nets, prefix names its inner nets
+proc unit_tile {map prefix units} {
+    global unit_devices unit_lead
+    set devices {}
+    foreach {name type w l nf d g s} $unit_devices {
+        set nets {}
+        foreach net [list $d $g $s] {
+            lappend nets [expr {[dict exists $map $net] ? [dict get $map $net] : "$prefix.$net"}]
+        }
+        lappend devices $name $type [expr {double($w)}] $l $nf {*}$nets
+    }
+    lassign $unit_lead top bottom width
+    foreach side {top bottom} {
+        set $side [expr {[dict exists $map [set $side]] ? [dict get $map [set $side]] : "$prefix.[set $side]"}]
+    }
+    return [dict create devices $devices capacitors [list Clead $width [lead_length $units] $top $bottom]]
+}
+
+# row nets, shared bias first and supplies at the ends
+proc row_tracks {tiles} {
+    set nets {}
+    foreach tile $tiles {
+        foreach {name type w l nf d g s} [dict get $tile devices] { lappend nets $d $g $s }
+        foreach {name w l top bottom} [dict get $tile capacitors] { lappend nets $top $bottom }
+    }
+    set tracks {vss}
+    foreach net [lsort -unique $nets] {
+        if {$net ni {vss vdd}} { lappend tracks $net }
+    }
+    lappend tracks vdd
+    return $tracks
+}
+
+# a cell's devices on the nets of map; other nets are named prefix.net
+proc map_tile {devices capacitors map prefix} {
+    set mapped {}
+    foreach {name type w l nf d g s} $devices {
+        set nets {}
+        foreach net [list $d $g $s] {
+            lappend nets [expr {[dict exists $map $net] ? [dict get $map $net] : "$prefix.$net"}]
+        }
+        lappend mapped $name $type [expr {double($w)}] $l $nf {*}$nets
+    }
+    set caps {}
+    foreach {name w l top bottom} $capacitors {
+        set nets {}
+        foreach net [list $top $bottom] {
+            lappend nets [expr {[dict exists $map $net] ? [dict get $map $net] : "$prefix.$net"}]
+        }
+        lappend caps $name $w $l {*}$nets
+    }
+    return [dict create devices $mapped capacitors $caps]
+}
 
 proc port_label {name x y layer} {
     setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -241,16 +326,26 @@ proc port_label {name x y layer} {
 
 # Test cell: one transconductor of k units, the schematic's own pins
 proc transconductor_cell {cell units} {
-    global unit_nets track_pitch
+    global unit_nets
     load $cell
-    set map [dict create units $units]
+    set map {}
     foreach net $unit_nets { dict set map $net $net }
-    set maps [lrepeat $units $map]
-    lassign [unit_row x 0 0 $maps $unit_nets] right top
+    set tiles [lrepeat $units [unit_tile $map x $units]]
+    device_row x 0 0 $tiles $unit_nets
     foreach net {inp inn outp outn senp senn vtune vcm vbn vbs vbnc vbp vbpc vdd vss} {
         port_label $net 0.3 [track_y $net] metal3
     }
+}
 
+# Test cell: one nonlinear conductance
+proc conductance_cell {cell} {
+    global conductance_devices conductance_capacitors conductance_ports
+    load $cell
+    set map {}
+    foreach net $conductance_ports { dict set map $net $net }
+    set tiles [list [map_tile $conductance_devices $conductance_capacitors $map x]]
+    device_row x 0 0 $tiles [linsert [row_tracks $tiles] 1 vbs vbnc vbpc]
+    foreach net $conductance_ports { port_label $net 0.3 [track_y $net] metal3 }
 }
 
 if {![info exists only_procs]} {
