@@ -9,8 +9,27 @@
 * nonlinear conductance adds 152 fF at tt (162 slow_cold, 145 fast_hot), measured with its diode
 * pair at W 14; the present W 20 adds a little more, not yet measured. At code 8 a master node then
 * carries what filter node 2 carries, within that difference.
-XCi ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={30.15*4.6-0.15-467/60.3}
-XCq qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={30.15*4.6-0.15-467/60.3}
+* Each node is cut into ten pieces, as in the resonator.
+XCi0 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCi1 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCi2 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCi3 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCi4 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCi5 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCi6 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCi7 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCi8 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCi9 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCq0 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCq1 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCq2 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCq3 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCq4 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCq5 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCq6 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCq7 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCq8 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCq9 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
 
 * cross-coupling
 Xq2i qp qn in ip in ip vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=5

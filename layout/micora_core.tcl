@@ -61,6 +61,13 @@ set conductance_devices {
 set conductance_capacitors {Cc 30 30 ctl vdd}
 set conductance_ports {p n vcm vbn vbs vbnc vbp vbpc vdd vss}
 
+# node capacitor pieces and trim bits, as in the schematics (ten pieces a node, W 30)
+proc resonator_piece {units parasitic} { return [expr {(30.15 * $units - 0.15 - $parasitic / 60.3 - 9 * 0.1888) / 10}] }
+set master_piece [expr {(30.15 * 4.6 - 0.15 - 467 / 60.3 - 9 * 0.1888) / 10}]
+set trim_lengths {2.865 5.88 11.91 23.97}
+set trim_widths {1 2 4 8}
+set dummy_length 10
+
 # unit transconductor nets, bottom track first
 set unit_nets {vss vbn vbs vbnc vtune vcm inp inn src_p src_n sink_p sink_n cm_a cm_b
     sense cmfb senp senn outp outn fold_p fold_n vbpc vbp vdd}
@@ -318,6 +325,182 @@ proc map_tile {devices capacitors map prefix} {
     return [dict create devices $mapped capacitors $caps]
 }
 
+# Row of MIM capacitors over one channel: slots are {column name L top bottom}.
+# Records the row's track heights in track_ys and returns the row's top.
+proc capacitor_row {prefix x y slots} {
+    global track_pitch track_ys
+    set nets {}
+    set longest 0
+    foreach slot $slots {
+        lassign $slot column name length top bottom
+        lappend nets $top $bottom
+        set longest [expr {max($longest, $length)}]
+    }
+    set tracks [lsort -unique $nets]
+    set track_ys {}
+    set index 0
+    foreach net $tracks {
+        dict set track_ys $net [expr {$y + 0.8 + $track_pitch * $index}]
+        incr index
+    }
+    set band_y [expr {$y + 0.8 + [llength $tracks] * $track_pitch + 1.0}]
+    set right $x
+    foreach slot $slots {
+        lassign $slot column name length top bottom
+        set cap_x [expr {$x + 1.0 + 35.0 * $column}]
+        mim $prefix$name 30 $length $cap_x [expr {$band_y + ($longest - $length) / 2.0}] [track_y $top] [track_y $bottom]
+        set right [expr {max($right, $cap_x + 33.0)}]
+    }
+    foreach net $tracks {
+        set ty [track_y $net]
+        rect metal3 $x [expr {$ty - 0.2}] $right [expr {$ty + 0.2}]
+    }
+    return [expr {$band_y + $longest + 0.4}]
+}
+
+# The core. Rows of eleven units hold the integrators of the master and of resonator 2
+# interdigitated about one centroid, with a dummy-load unit at the centre; two more rows hold
+# the dummy loads. Every row net that leaves its row goes through a vertical met4 trunk at the left.
+proc core_cell {cell} {
+    global conductance_devices conductance_capacitors master_piece trim_lengths trim_widths dummy_length track_ys
+    load $cell
+    set shared {vcm vcm vbn vbn vbs vbs vbnc vbnc vbp vbp vbpc vbpc vdd vdd vss vss}
+    foreach {name inp inn outp outn vt} {
+        m_q2i vco_qp vco_qn vco_in vco_ip vtune
+        m_i2q vco_ip vco_in vco_qp vco_qn vtune
+        m_din_i vco_ip vco_in dummy_i dummy_i vtune
+        m_dout_i vcm vcm vco_ip vco_in vtune
+        m_din_q vco_qp vco_qn dummy_q dummy_q vtune
+        m_dout_q vcm vcm vco_qp vco_qn vtune
+        r_q2i n2p_q n2n_q n2n_i n2p_i vtune_f
+        r_i2q n2p_i n2n_i n2p_q n2n_q vtune_f
+    } {
+        set units [expr {[string match *_d* $name] ? 6 : 5}]
+        set map [dict create inp $inp inn $inn outp $outp outn $outn senp $outp senn $outn vtune $vt {*}$shared]
+        set tile($name) [unit_tile $map $name $units]
+    }
+
+    # unit rows: a for the master, b for resonator 2, d for a dummy-load unit
+    set rows {}
+    foreach {master resonator centre} {m_q2i r_q2i m_din_i  m_i2q r_i2q m_din_q} {
+        set tiles {}
+        foreach slot [split "abbaadbbaba" ""] {
+            lappend tiles $tile([dict get [list a $master b $resonator d $centre] $slot])
+        }
+        lappend rows $tiles
+    }
+    foreach {input output} {m_din_i m_dout_i  m_din_q m_dout_q} {
+        set tiles {}
+        foreach slot [split "oioioioioio" ""] {
+            lappend tiles $tile([dict get [list i $input o $output] $slot])
+        }
+        lappend rows $tiles
+    }
+
+    # amplitude control
+    set tiles {}
+    foreach {name p n level} {nl_i vco_ip vco_in dummy_i nl_q vco_qp vco_qn dummy_q} {
+        set map [dict create {*}$shared p $p n $n vcm $level]
+        lappend tiles [map_tile $conductance_devices $conductance_capacitors $map $name]
+    }
+    lappend rows $tiles
+
+    # trim switches and start-up kick
+    set devices {}
+    foreach bit {0 1 2 3} {
+        set w [lindex $trim_widths $bit]
+        # At L 0.15 the generator puts alternate gate contacts at the far end, so a two-finger
+        # switch is drawn as two single-finger halves.
+        foreach node {ip in qp qn} {
+            if {$w > 4} {
+                lappend devices S${bit}${node}a n [expr {$w / 2}] 0.15 1 sw${bit}_$node trim$bit vss
+                lappend devices S${bit}${node}b n [expr {$w / 2}] 0.15 1 sw${bit}_$node trim$bit vss
+            } else {
+                lappend devices S$bit$node n $w 0.15 1 sw${bit}_$node trim$bit vss
+            }
+        }
+    }
+    lappend devices Men0 p 1 0.15 1 en_b en vdd  Men1 n 0.5 0.15 1 en_b en vss  Mkick n 1 0.5 1 vco_ip en_b vss
+    lappend rows [list [dict create devices $devices capacitors {}]]
+
+    # draw the rows, leaving room for the trunks at the left
+    set trunk_room 80.0
+    set y 0.0
+    set row_tracks {}
+    set index 0
+    foreach tiles $rows {
+        lassign [device_row r${index}_ $trunk_room $y $tiles [row_tracks $tiles]] right top
+        lappend row_tracks $track_ys
+        set y [expr {$top + 3.0}]
+        incr index
+    }
+
+    # Capacitor array: resonator 2 (a, b) and master (c, d) node pieces about one centroid,
+    # trim bits mirrored about the centre, and a ring of dummies with both plates on vss.
+    set pieces(a) {n2p_i n2n_i} ; set pieces(b) {n2p_q n2n_q}
+    set pieces(c) {vco_ip vco_in} ; set pieces(d) {vco_qp vco_qn}
+    set length(a) [resonator_piece 5 315] ; set length(b) $length(a)
+    set length(c) $master_piece ; set length(d) $master_piece
+    set array_rows {}
+    set ring {}
+    foreach column {0 1 2 3 4 5 6 7 8 9} { lappend ring [list $column D$column $dummy_length vss vss] }
+    lappend array_rows $ring
+    foreach {left right} {in qn  ip qp} {
+        set slots {}
+        foreach bit {3 2 1 0} column {1 2 3 4} { lappend slots [list $column C$bit$left [lindex $trim_lengths $bit] vco_$left sw${bit}_$left] }
+        foreach bit {0 1 2 3} column {5 6 7 8} { lappend slots [list $column C$bit$right [lindex $trim_lengths $bit] vco_$right sw${bit}_$right] }
+        lappend slots [list 0 D0 [lindex $trim_lengths 3] vss vss] [list 9 D9 [lindex $trim_lengths 3] vss vss]
+        lappend array_rows $slots
+        if {$left eq "in"} {
+            foreach pattern {acbddbca bdaccadb acbddbca bdaccadb acbddbca} {
+                set slots [list [list 0 D0 $length(a) vss vss] [list 9 D9 $length(a) vss vss]]
+                set column 1
+                foreach group [split $pattern ""] {
+                    lassign $pieces($group) top bottom
+                    lappend slots [list $column C$group$column $length($group) $top $bottom]
+                    incr column
+                }
+                lappend array_rows $slots
+            }
+        }
+    }
+    lappend array_rows $ring
+    set index 0
+    foreach slots $array_rows {
+        set top [capacitor_row a${index}_ $trunk_room $y $slots]
+        lappend row_tracks $track_ys
+        set y [expr {$top + 2.0}]
+        incr index
+    }
+
+    # trunks: every net in more than one row, and every port
+    set ports {n2p_i n2n_i n2p_q n2n_q vco_ip vco_in vco_qp vco_qn vtune vtune_f en trim0 trim1 trim2 trim3 vcm vbn vbs vbnc vbp vbpc vdd vss}
+    set count [dict create]
+    foreach ys $row_tracks { foreach net [dict keys $ys] { dict incr count $net } }
+    set trunks $ports
+    foreach net [lsort [dict keys $count]] {
+        if {[dict get $count $net] > 1 && $net ni $trunks} { lappend trunks $net }
+    }
+    if {[llength $trunks] > $trunk_room - 2} { error "too many trunks" }
+    set column 0
+    foreach net $trunks {
+        set trunk_x [expr {1.0 + $column}]
+        set low {} ; set high {}
+        foreach ys $row_tracks {
+            if {![dict exists $ys $net]} continue
+            set ty [dict get $ys $net]
+            rect metal3 [expr {$trunk_x - 0.25}] [expr {$ty - 0.2}] $trunk_room [expr {$ty + 0.2}]
+            via 3 $trunk_x $ty
+            if {$low eq "" || $ty < $low} { set low $ty }
+            if {$high eq "" || $ty > $high} { set high $ty }
+        }
+        set high [expr {$high + 0.6}]
+        rect metal4 [expr {$trunk_x - 0.2}] [expr {$low - 0.2}] [expr {$trunk_x + 0.2}] $high
+        if {$net in $ports} { port_label $net $trunk_x $high metal4 }
+        incr column
+    }
+}
+
 proc port_label {name x y layer} {
     setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name center $layer
@@ -350,7 +533,7 @@ proc conductance_cell {cell} {
 
 if {![info exists only_procs]} {
     file mkdir build/layout
-    transconductor_cell micora_core 1
+    core_cell micora_core
     gds write build/layout/micora_core.gds
     quit -noprompt
 }
