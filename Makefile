@@ -27,7 +27,7 @@ layout:
 pytest: venv
 	python3 -m pytest -q -p no:cacheprovider tests
 
-signoff: venv
+signoff: venv layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

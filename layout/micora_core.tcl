@@ -73,9 +73,9 @@ set unit_nets {vss vbn vbs vbnc vtune vcm inp inn src_p src_n sink_p sink_n cm_a
     sense cmfb senp senn outp outn fold_p fold_n vbpc vbp vdd}
 
 # drawing grid
-set track_pitch 0.8
+set track_pitch 1.0
 set stub_pitch 1.0
-set device_gap 2.0
+set device_gap 0.5
 
 # geometry helpers, in um
 proc um {x} { return [format %.3fum [expr {round($x * 200.0) / 200.0}]] }
@@ -289,19 +289,49 @@ proc unit_tile {map prefix units} {
     return [dict create devices $devices capacitors [list Clead $width [lead_length $units] $top $bottom]]
 }
 
-# row nets, shared bias first and supplies at the ends
-proc row_tracks {tiles} {
+# Each master node and its resonator 2 counterpart. A node's track sits between two quiet
+# tracks (bias, or a vss shield), in the same pattern for both, so that their couplings match.
+set counterparts {vco_ip n2p_i vco_in n2n_i vco_qp n2p_q vco_qn n2n_q}
+set quiet_nets {vcm vbn vbs vbnc vbp vbpc vtune vtune_f}
+
+proc order_tracks {nets} {
+    global counterparts quiet_nets
+    set nets [lsort -unique $nets]
+    set quiet {}
+    set others {}
+    foreach net $nets {
+        if {$net in $quiet_nets} { lappend quiet $net } elseif {$net ni $counterparts && $net ni {vss vdd}} { lappend others $net }
+    }
+    set tracks {vss}
+    set shield 0
+    foreach node $counterparts {
+        if {$node ni $nets} continue
+        lappend tracks $node
+        if {[llength $quiet]} {
+            set quiet [lassign $quiet filler]
+        } else {
+            set filler vss/[incr shield]
+        }
+        lappend tracks $filler
+    }
+    return [concat $tracks $quiet $others vdd]
+}
+
+# row nets; balance adds the counterpart of every node in the row, as a plain wire
+proc row_tracks {tiles {balance 0}} {
+    global counterparts
     set nets {}
     foreach tile $tiles {
         foreach {name type w l nf d g s} [dict get $tile devices] { lappend nets $d $g $s }
         foreach {name w l top bottom} [dict get $tile capacitors] { lappend nets $top $bottom }
     }
-    set tracks {vss}
-    foreach net [lsort -unique $nets] {
-        if {$net ni {vss vdd}} { lappend tracks $net }
+    if {$balance} {
+        foreach {master resonator} $counterparts {
+            if {$master in $nets} { lappend nets $resonator }
+            if {$resonator in $nets} { lappend nets $master }
+        }
     }
-    lappend tracks vdd
-    return $tracks
+    return [order_tracks $nets]
 }
 
 # a cell's devices on the nets of map; other nets are named prefix.net
@@ -336,7 +366,7 @@ proc capacitor_row {prefix x y slots} {
         lappend nets $top $bottom
         set longest [expr {max($longest, $length)}]
     }
-    set tracks [lsort -unique $nets]
+    set tracks [order_tracks $nets]
     set track_ys {}
     set index 0
     foreach net $tracks {
@@ -429,7 +459,7 @@ proc core_cell {cell} {
     set row_tracks {}
     set index 0
     foreach tiles $rows {
-        lassign [device_row r${index}_ $trunk_room $y $tiles [row_tracks $tiles]] right top
+        lassign [device_row r${index}_ $trunk_room $y $tiles [row_tracks $tiles 1]] right top
         lappend row_tracks $track_ys
         set y [expr {$top + 3.0}]
         incr index
@@ -475,9 +505,12 @@ proc core_cell {cell} {
 
     # trunks: every net in more than one row, and every port
     set ports {n2p_i n2n_i n2p_q n2n_q vco_ip vco_in vco_qp vco_qn vtune vtune_f en trim0 trim1 trim2 trim3 vcm vbn vbs vbnc vbp vbpc vdd vss}
+    # trunks in the rows' track order, so that the nodes' trunks lie between quiet ones
+    set trunk_order [order_tracks $ports]
     set count [dict create]
-    foreach ys $row_tracks { foreach net [dict keys $ys] { dict incr count $net } }
-    set trunks $ports
+    foreach ys $row_tracks { foreach net [dict keys $ys] { dict incr count [lindex [split $net /] 0] } }
+    set trunks {}
+    foreach net $trunk_order { if {[string first / $net] < 0 && $net ni $trunks} { lappend trunks $net } }
     foreach net [lsort [dict keys $count]] {
         if {[dict get $count $net] > 1 && $net ni $trunks} { lappend trunks $net }
     }
@@ -487,12 +520,13 @@ proc core_cell {cell} {
         set trunk_x [expr {1.0 + $column}]
         set low {} ; set high {}
         foreach ys $row_tracks {
-            if {![dict exists $ys $net]} continue
-            set ty [dict get $ys $net]
-            rect metal3 [expr {$trunk_x - 0.25}] [expr {$ty - 0.2}] $trunk_room [expr {$ty + 0.2}]
-            via 3 $trunk_x $ty
-            if {$low eq "" || $ty < $low} { set low $ty }
-            if {$high eq "" || $ty > $high} { set high $ty }
+            dict for {name ty} $ys {
+                if {[lindex [split $name /] 0] ne $net} continue
+                rect metal3 [expr {$trunk_x - 0.25}] [expr {$ty - 0.2}] $trunk_room [expr {$ty + 0.2}]
+                via 3 $trunk_x $ty
+                if {$low eq "" || $ty < $low} { set low $ty }
+                if {$high eq "" || $ty > $high} { set high $ty }
+            }
         }
         set high [expr {$high + 0.6}]
         rect metal4 [expr {$trunk_x - 0.2}] [expr {$low - 0.2}] [expr {$trunk_x + 0.2}] $high
