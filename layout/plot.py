@@ -1,4 +1,4 @@
-"""Render a GDS to a PNG with KLayout (klayout -b -r layout/plot.py -rd gds=... -rd png=...)."""
+"""Render a GDS to a PNG: klayout -zz -r layout/plot.py -rd gds=GDS -rd png=PNG [-rd size=PIXELS -rd window=X1,Y1,X2,Y2]"""
 import pya
 
 gds = globals().get("gds", "build/layout/micora_core.gds")
@@ -31,6 +31,6 @@ if window:
     view.zoom_box(pya.DBox(x1, y1, x2, y2))
 else:
     view.zoom_fit()
-box = view.box()
+box = view.box() if window else view.active_cellview().layout().top_cell().dbbox()
 height = int(size * box.height() / box.width())
 view.save_image(png, size, max(height, 100))
