@@ -111,8 +111,10 @@ proc mos {name type w l nf x y flip drain_y gate_y source_y grid_offset} {
     } else {
         set ox 0.325; set oy 0.31; set pad_gap 0.205
     }
-    # first drain strip on the stub grid
-    set x0 [expr {[snap_up [expr {$x + $ox + $pitch + 0.9}] $stub_pitch $grid_offset] - $ox - $pitch}]
+    # gate stub at the first grid point, first drain strip a whole number of grid steps later
+    set gate_x [snap_up $x $stub_pitch $grid_offset]
+    set steps [expr {ceil(($pitch + 0.45) / $stub_pitch - 1e-6)}]
+    set x0 [expr {$gate_x + $steps * $stub_pitch - $pitch - $ox}]
     set params [sky130::sky130_fd_pr__${type}fet_01v8_defaults]
     dict set params w $finger_w
     dict set params l $l
@@ -137,7 +139,6 @@ proc mos {name type w l nf x y flip drain_y gate_y source_y grid_offset} {
     set last_strip [expr {$x0 + $ox + $nf * $pitch}]
 
     # gate
-    set gate_x [expr {[snap_up [expr {$x0 + $ox - 0.7}] $stub_pitch $grid_offset] - $stub_pitch}]
     set pad_half [expr {max($l - 0.04, 0.29) / 2.0}]
     set pad_end [expr {$x0 + $ox + ($nf - 0.5) * $pitch + $pad_half}]
     rect metal1 [expr {$gate_x - 0.18}] [expr {$gate_mid - 0.115}] $pad_end [expr {$gate_mid + 0.115}]
@@ -155,7 +156,7 @@ proc mos {name type w l nf x y flip drain_y gate_y source_y grid_offset} {
     stub $drain_x $drain_mid $drain_y
 
     # sources, even strips, reached past the strips' far end
-    set source_x [snap_up [expr {$last_strip + 0.75}] $stub_pitch $grid_offset]
+    set source_x [snap_up [expr {$last_strip + 0.45}] $stub_pitch $grid_offset]
     for {set i 0} {$i <= $nf} {incr i 2} {
         set strip_x [expr {$x0 + $ox + $i * $pitch}]
         rect metal1 [expr {$strip_x - 0.115}] $strip_bottom [expr {$strip_x + 0.115}] $source_mid
@@ -163,7 +164,7 @@ proc mos {name type w l nf x y flip drain_y gate_y source_y grid_offset} {
     }
     rect metal2 [expr {$x0 + $ox - 0.13}] [expr {$source_mid - 0.14}] [expr {$source_x + 0.14}] [expr {$source_mid + 0.14}]
     stub $source_x $source_mid $source_y
-    return [expr {$source_x + 0.5}]
+    return [expr {$source_x + 0.14}]
 }
 
 # MIM capacitor from the kit's generator; its two met4 terminals drop onto met3 tracks
@@ -234,6 +235,7 @@ proc device_row {prefix x y tiles tracks} {
 
     # tracks
     foreach net $tracks {
+        if {[string match gap/* $net]} continue
         set ty [track_y $net]
         rect metal3 $x [expr {$ty - 0.2}] $right [expr {$ty + 0.2}]
     }
@@ -289,32 +291,25 @@ proc unit_tile {map prefix units} {
     return [dict create devices $devices capacitors [list Clead $width [lead_length $units] $top $bottom]]
 }
 
-# Each master node and its resonator 2 counterpart. A node's track sits between two quiet
-# tracks (bias, or a vss shield), in the same pattern for both, so that their couplings match.
+# Each master node and its resonator 2 counterpart. Every node track has an empty slot on
+# each side and a vss shield beyond, in the same pattern for both, which keeps their couplings
+# small and matched and keeps the master's swing off resonator 2.
 set counterparts {vco_ip n2p_i vco_in n2n_i vco_qp n2p_q vco_qn n2n_q}
-set quiet_nets {vcm vbn vbs vbnc vbp vbpc vtune vtune_f}
 
 proc order_tracks {nets} {
-    global counterparts quiet_nets
+    global counterparts
     set nets [lsort -unique $nets]
-    set quiet {}
-    set others {}
-    foreach net $nets {
-        if {$net in $quiet_nets} { lappend quiet $net } elseif {$net ni $counterparts && $net ni {vss vdd}} { lappend others $net }
-    }
     set tracks {vss}
+    set gap 0
     set shield 0
     foreach node $counterparts {
         if {$node ni $nets} continue
-        lappend tracks $node
-        if {[llength $quiet]} {
-            set quiet [lassign $quiet filler]
-        } else {
-            set filler vss/[incr shield]
-        }
-        lappend tracks $filler
+        lappend tracks gap/[incr gap] $node gap/[incr gap] vss/[incr shield]
     }
-    return [concat $tracks $quiet $others vdd]
+    foreach net $nets {
+        if {$net ni $counterparts && $net ni {vss vdd}} { lappend tracks $net }
+    }
+    return [concat $tracks vdd]
 }
 
 # row nets; balance adds the counterpart of every node in the row, as a plain wire
@@ -382,6 +377,7 @@ proc capacitor_row {prefix x y slots} {
         set right [expr {max($right, $cap_x + 33.0)}]
     }
     foreach net $tracks {
+        if {[string match gap/* $net]} continue
         set ty [track_y $net]
         rect metal3 $x [expr {$ty - 0.2}] $right [expr {$ty + 0.2}]
     }
@@ -454,7 +450,7 @@ proc core_cell {cell} {
     lappend rows [list [dict create devices $devices capacitors {}]]
 
     # draw the rows, leaving room for the trunks at the left
-    set trunk_room 80.0
+    set trunk_room 120.0
     set y 0.0
     set row_tracks {}
     set index 0
@@ -505,19 +501,20 @@ proc core_cell {cell} {
 
     # trunks: every net in more than one row, and every port
     set ports {n2p_i n2n_i n2p_q n2n_q vco_ip vco_in vco_qp vco_qn vtune vtune_f en trim0 trim1 trim2 trim3 vcm vbn vbs vbnc vbp vbpc vdd vss}
-    # trunks in the rows' track order, so that the nodes' trunks lie between quiet ones
+    # trunks in the rows' track order, with empty columns beside the nodes' trunks
     set trunk_order [order_tracks $ports]
     set count [dict create]
     foreach ys $row_tracks { foreach net [dict keys $ys] { dict incr count [lindex [split $net /] 0] } }
     set trunks {}
-    foreach net $trunk_order { if {[string first / $net] < 0 && $net ni $trunks} { lappend trunks $net } }
+    foreach net $trunk_order { if {$net ni $trunks} { lappend trunks $net } }
     foreach net [lsort [dict keys $count]] {
-        if {[dict get $count $net] > 1 && $net ni $trunks} { lappend trunks $net }
+        if {[dict get $count $net] > 1 && $net ni $trunks && $net ne "gap"} { lappend trunks $net }
     }
     if {[llength $trunks] > $trunk_room - 2} { error "too many trunks" }
     set column 0
     foreach net $trunks {
         set trunk_x [expr {1.0 + $column}]
+        if {[string first / $net] >= 0} { incr column; continue }
         set low {} ; set high {}
         foreach ys $row_tracks {
             dict for {name ty} $ys {
@@ -565,9 +562,12 @@ proc conductance_cell {cell} {
     foreach net $conductance_ports { port_label $net 0.3 [track_y $net] metal3 }
 }
 
+# A failure must stop make, so it leaves Magic with a non-zero status.
 if {![info exists only_procs]} {
     file mkdir build/layout
-    core_cell micora_core
-    gds write build/layout/micora_core.gds
+    if {[catch {core_cell micora_core; gds write build/layout/micora_core.gds} problem]} {
+        puts stderr "micora_core.tcl: $problem"
+        exit 1
+    }
     quit -noprompt
 }
