@@ -95,6 +95,19 @@ proc snap_up {x grid offset} { return [expr {ceil(($x - $offset) / $grid - 1e-6)
 proc stub {x y1 y2} {
     rect metal2 [expr {$x-0.14}] $y1 [expr {$x+0.14}] $y2
     via 2 $x $y2
+    reach $x $y2
+}
+
+# how far each track is reached, so that a local net's track can stop there
+proc reach {x y} {
+    global reaches
+    set key [format %.3f $y]
+    if {[dict exists $reaches $key]} {
+        lassign [dict get $reaches $key] low high
+        dict set reaches $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set reaches $key [list $x $x]
+    }
 }
 
 # One MOSFET from the kit's generator, with its fingers joined.
@@ -179,15 +192,20 @@ proc mim {name width length x y top_y bottom_y} {
     set bottom_x [expr {$x + 1.6 + $width}]
     rect metal4 [expr {$top_x - 0.2}] [expr {$y + 1}] [expr {$top_x + 0.2}] $top_y
     via 3 $top_x $top_y
+    reach $top_x $top_y
     rect metal4 [expr {$bottom_x - 0.2}] [expr {$y + 1}] [expr {$bottom_x + 0.2}] $bottom_y
     via 3 $bottom_x $bottom_y
+    reach $bottom_x $bottom_y
 }
 
 # Row of tiles on one channel of met3 tracks: NMOS below the channel, PMOS and capacitors above.
 # A tile is a dict: devices (name type W L fingers drain gate source, on row nets) and capacitors
-# (name W L top bottom). Records the row's track heights in track_ys and returns {right top}.
-proc device_row {prefix x y tiles tracks} {
-    global track_pitch device_gap track_ys
+# (name W L top bottom). Tracks of local nets stop where they are last reached; the others run
+# to the row's left end for the trunks. Records the row's track heights in track_ys and
+# returns {right top}.
+proc device_row {prefix x y tiles tracks {local {}}} {
+    global track_pitch device_gap track_ys reaches
+    set reaches {}
     set nmos_height 0; set pmos_height 0
     foreach tile $tiles {
         foreach {name type w l nf d g s} [dict get $tile devices] {
@@ -226,7 +244,7 @@ proc device_row {prefix x y tiles tracks} {
         }
         foreach {name w l top_net bottom_net} [dict get $tile capacitors] {
             mim ${prefix}${index}_$name $w $l $pmos_x [expr {$pmos_y + 0.3}] [track_y $top_net] [track_y $bottom_net]
-            set pmos_x [expr {$pmos_x + $w + 4.0}]
+            set pmos_x [expr {$pmos_x + $w + 5.0}]
         }
         set tile_x [expr {max($nmos_x, $pmos_x)}]
         incr index
@@ -237,7 +255,12 @@ proc device_row {prefix x y tiles tracks} {
     foreach net $tracks {
         if {[string match gap/* $net]} continue
         set ty [track_y $net]
-        rect metal3 $x [expr {$ty - 0.2}] $right [expr {$ty + 0.2}]
+        if {$net in $local} {
+            lassign [dict get $reaches [format %.3f $ty]] low high
+            rect metal3 [expr {$low - 0.3}] [expr {$ty - 0.2}] [expr {$high + 0.3}] [expr {$ty + 0.2}]
+        } else {
+            rect metal3 $x [expr {$ty - 0.2}] $right [expr {$ty + 0.2}]
+        }
     }
 
     # substrate rail and well rail
@@ -353,7 +376,8 @@ proc map_tile {devices capacitors map prefix} {
 # Row of MIM capacitors over one channel: slots are {column name L top bottom}.
 # Records the row's track heights in track_ys and returns the row's top.
 proc capacitor_row {prefix x y slots} {
-    global track_pitch track_ys
+    global track_pitch track_ys reaches
+    set reaches {}
     set nets {}
     set longest 0
     foreach slot $slots {
@@ -431,22 +455,8 @@ proc core_cell {cell} {
     }
     lappend rows $tiles
 
-    # trim switches and start-up kick
-    set devices {}
-    foreach bit {0 1 2 3} {
-        set w [lindex $trim_widths $bit]
-        # At L 0.15 the generator puts alternate gate contacts at the far end, so a two-finger
-        # switch is drawn as two single-finger halves.
-        foreach node {ip in qp qn} {
-            if {$w > 4} {
-                lappend devices S${bit}${node}a n [expr {$w / 2}] 0.15 1 sw${bit}_$node trim$bit vss
-                lappend devices S${bit}${node}b n [expr {$w / 2}] 0.15 1 sw${bit}_$node trim$bit vss
-            } else {
-                lappend devices S$bit$node n $w 0.15 1 sw${bit}_$node trim$bit vss
-            }
-        }
-    }
-    lappend devices Men0 p 1 0.15 1 en_b en vdd  Men1 n 0.5 0.15 1 en_b en vss  Mkick n 1 0.5 1 vco_ip en_b vss
+    # start-up kick
+    set devices {Men0 p 1 0.15 1 en_b en vdd  Men1 n 0.5 0.15 1 en_b en vss  Mkick n 1 0.5 1 vco_ip en_b vss}
     lappend rows [list [dict create devices $devices capacitors {}]]
 
     # draw the rows, leaving room for the trunks at the left
@@ -470,13 +480,15 @@ proc core_cell {cell} {
     set array_rows {}
     set ring {}
     foreach column {0 1 2 3 4 5 6 7 8 9} { lappend ring [list $column D$column $dummy_length vss vss] }
-    lappend array_rows $ring
+    lappend array_rows [list capacitors $ring]
+    # Trim rows hold each bit's switch under its capacitor, so that an open switch's node stays
+    # small: its wiring shunts the open bit's capacitance to ground.
     foreach {left right} {in qn  ip qp} {
-        set slots {}
-        foreach bit {3 2 1 0} column {1 2 3 4} { lappend slots [list $column C$bit$left [lindex $trim_lengths $bit] vco_$left sw${bit}_$left] }
-        foreach bit {0 1 2 3} column {5 6 7 8} { lappend slots [list $column C$bit$right [lindex $trim_lengths $bit] vco_$right sw${bit}_$right] }
-        lappend slots [list 0 D0 [lindex $trim_lengths 3] vss vss] [list 9 D9 [lindex $trim_lengths 3] vss vss]
-        lappend array_rows $slots
+        set slots [list [list D0 [lindex $trim_lengths 3] vss vss {}]]
+        foreach bit {3 2 1 0} { lappend slots [list $bit $left] }
+        foreach bit {0 1 2 3} { lappend slots [list $bit $right] }
+        lappend slots [list D9 [lindex $trim_lengths 3] vss vss {}]
+        lappend array_rows [list trim $slots]
         if {$left eq "in"} {
             foreach pattern {acbddbca bdaccadb acbddbca bdaccadb acbddbca} {
                 set slots [list [list 0 D0 $length(a) vss vss] [list 9 D9 $length(a) vss vss]]
@@ -486,14 +498,42 @@ proc core_cell {cell} {
                     lappend slots [list $column C$group$column $length($group) $top $bottom]
                     incr column
                 }
-                lappend array_rows $slots
+                lappend array_rows [list capacitors $slots]
             }
         }
     }
-    lappend array_rows $ring
+    lappend array_rows [list capacitors $ring]
     set index 0
-    foreach slots $array_rows {
-        set top [capacitor_row a${index}_ $trunk_room $y $slots]
+    foreach row $array_rows {
+        lassign $row kind slots
+        if {$kind eq "capacitors"} {
+            set top [capacitor_row a${index}_ $trunk_room $y $slots]
+        } else {
+            set tiles {}
+            set local {}
+            foreach slot $slots {
+                if {[llength $slot] == 5} {
+                    lassign $slot name size top bottom
+                    lappend tiles [dict create devices {} capacitors [list $name 30 $size $top $bottom]]
+                    continue
+                }
+                lassign $slot bit node
+                set w [lindex $trim_widths $bit]
+                set switch sw${bit}_$node
+                lappend local $switch
+                # At L 0.15 the generator puts alternate gate contacts at the far end, so a
+                # two-finger switch is drawn as two single-finger halves.
+                if {$w > 4} {
+                    set devices [list S${bit}${node}a n [expr {$w / 2}] 0.15 1 $switch trim$bit vss \
+                        S${bit}${node}b n [expr {$w / 2}] 0.15 1 $switch trim$bit vss]
+                } else {
+                    set devices [list S$bit$node n $w 0.15 1 $switch trim$bit vss]
+                }
+                lappend tiles [dict create devices $devices \
+                    capacitors [list C$bit$node 30 [lindex $trim_lengths $bit] vco_$node $switch]]
+            }
+            lassign [device_row a${index}_ $trunk_room $y $tiles [row_tracks $tiles] $local] right top
+        }
         lappend row_tracks $track_ys
         set y [expr {$top + 2.0}]
         incr index
