@@ -14,8 +14,8 @@ from micora.spice import read_wrdata, run_ngspice
 # near the 2 MHz point at code 8 (Master VCO tuning curve)
 VTUNE_2MHZ = {"tt": 1.1, "slow_cold": 1.0, "fast_hot": 1.18}
 T_EN = 1e-6
-T_STOP = 25e-6
-WINDOW = 8e-6
+T_STOP = 20e-6
+WINDOW = 6e-6
 
 
 def deck(corner, vtune):

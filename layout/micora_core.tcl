@@ -532,7 +532,7 @@ proc core_cell {cell} {
                 lappend tiles [dict create devices $devices \
                     capacitors [list C$bit$node 30 [lindex $trim_lengths $bit] vco_$node $switch]]
             }
-            lassign [device_row a${index}_ $trunk_room $y $tiles [row_tracks $tiles] $local] right top
+            lassign [device_row a${index}_ $trunk_room $y $tiles [row_tracks $tiles 1] $local] right top
         }
         lappend row_tracks $track_ys
         set y [expr {$top + 2.0}]
