@@ -91,6 +91,31 @@ proc via {kind x y} {
 }
 proc snap_up {x grid offset} { return [expr {ceil(($x - $offset) / $grid - 1e-6) * $grid + $offset}] }
 
+# tap strip: diffusion (psd or nsd) with its contacts, li and met1 along the long side
+proc tap_strip {diffusion x1 y1 x2 y2} {
+    set contact [dict get {psd psc nsd nsc} $diffusion]
+    rect $diffusion $x1 $y1 $x2 $y2
+    if {$x2 - $x1 >= $y2 - $y1} {
+        rect $contact [expr {$x1 + 0.2}] [expr {$y1 + 0.21}] [expr {$x2 - 0.2}] [expr {$y2 - 0.21}]
+        rect li [expr {$x1 + 0.1}] [expr {$y1 + 0.13}] [expr {$x2 - 0.1}] [expr {$y2 - 0.13}]
+        rect viali [expr {$x1 + 0.2}] [expr {$y1 + 0.21}] [expr {$x2 - 0.2}] [expr {$y2 - 0.21}]
+        rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    } else {
+        rect $contact [expr {$x1 + 0.21}] [expr {$y1 + 0.2}] [expr {$x2 - 0.21}] [expr {$y2 - 0.2}]
+        rect li [expr {$x1 + 0.13}] [expr {$y1 + 0.1}] [expr {$x2 - 0.13}] [expr {$y2 - 0.1}]
+        rect viali [expr {$x1 + 0.21}] [expr {$y1 + 0.2}] [expr {$x2 - 0.21}] [expr {$y2 - 0.2}]
+        rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    }
+}
+
+# substrate guard ring on vss, 0.6 um wide, outside the box
+proc guard_ring {x1 y1 x2 y2} {
+    tap_strip psd [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] $y1
+    tap_strip psd [expr {$x1 - 0.6}] $y2 [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+    tap_strip psd [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] $x1 [expr {$y2 + 0.6}]
+    tap_strip psd $x2 [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+}
+
 # vertical met2 stub from a device terminal to its met3 track
 proc stub {x y1 y2} {
     rect metal2 [expr {$x-0.14}] $y1 [expr {$x+0.14}] $y2
@@ -263,27 +288,16 @@ proc device_row {prefix x y tiles tracks {local {}}} {
         }
     }
 
-    # substrate rail and well rail
-    rect psd $x $y $right [expr {$y + $rail}]
-    rect psc [expr {$x + 0.2}] [expr {$y + 0.21}] [expr {$right - 0.2}] [expr {$y + 0.39}]
-    rect li [expr {$x + 0.1}] [expr {$y + 0.13}] [expr {$right - 0.1}] [expr {$y + 0.47}]
-    rect viali [expr {$x + 0.2}] [expr {$y + 0.21}] [expr {$right - 0.2}] [expr {$y + 0.39}]
-    rect metal1 [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$right - 0.1}] [expr {$y + 0.5}]
+    # substrate rail, well rails and a guard ring that closes on the substrate rail
+    tap_strip psd $x $y $right [expr {$y + $rail}]
     set well_y [expr {$top - $rail}]
     rect nwell [expr {$x - 0.2}] [expr {$pmos_y - 1.1}] [expr {$right + 0.2}] [expr {$top + 0.2}]
-    rect nsd $x $well_y $right $top
-    rect nsc [expr {$x + 0.2}] [expr {$well_y + 0.21}] [expr {$right - 0.2}] [expr {$well_y + 0.39}]
-    rect li [expr {$x + 0.1}] [expr {$well_y + 0.13}] [expr {$right - 0.1}] [expr {$well_y + 0.47}]
-    rect viali [expr {$x + 0.2}] [expr {$well_y + 0.21}] [expr {$right - 0.2}] [expr {$well_y + 0.39}]
-    rect metal1 [expr {$x + 0.1}] [expr {$well_y + 0.1}] [expr {$right - 0.1}] [expr {$well_y + 0.5}]
+    tap_strip nsd $x $well_y $right $top
+    guard_ring [expr {$x - 0.9}] [expr {$y + 0.6}] [expr {$right + 0.9}] [expr {$top + 0.9}]
 
     # second well tap below the PMOS, within latch-up reach of a tall row
     set tap_y [expr {$pmos_y - 0.9}]
-    rect nsd $x $tap_y $right [expr {$tap_y + $rail}]
-    rect nsc [expr {$x + 0.2}] [expr {$tap_y + 0.21}] [expr {$right - 0.2}] [expr {$tap_y + 0.39}]
-    rect li [expr {$x + 0.1}] [expr {$tap_y + 0.13}] [expr {$right - 0.1}] [expr {$tap_y + 0.47}]
-    rect viali [expr {$x + 0.2}] [expr {$tap_y + 0.21}] [expr {$right - 0.2}] [expr {$tap_y + 0.39}]
-    rect metal1 [expr {$x + 0.1}] [expr {$tap_y + 0.1}] [expr {$right - 0.1}] [expr {$tap_y + 0.5}]
+    tap_strip nsd $x $tap_y $right [expr {$tap_y + $rail}]
     via 1 [expr {$x + 1.5}] [expr {$tap_y + 0.3}]
 
     # rails to their tracks
@@ -291,7 +305,7 @@ proc device_row {prefix x y tiles tracks {local {}}} {
     stub [expr {$x + 1.0}] [expr {$y + 0.3}] [track_y vss]
     via 1 [expr {$x + 1.5}] [expr {$well_y + 0.3}]
     stub [expr {$x + 1.5}] [expr {$well_y + 0.3}] [track_y vdd]
-    return [list $right [expr {$top + 0.2}]]
+    return [list $right [expr {$top + 1.5}]]
 }
 
 proc track_y {net} { global track_ys; return [dict get $track_ys $net] }
@@ -405,6 +419,8 @@ proc capacitor_row {prefix x y slots} {
         set ty [track_y $net]
         rect metal3 $x [expr {$ty - 0.2}] $right [expr {$ty + 0.2}]
     }
+    global row_right
+    set row_right $right
     return [expr {$band_y + $longest + 0.4}]
 }
 
@@ -478,6 +494,7 @@ proc core_cell {cell} {
     set length(a) [resonator_piece 5 315] ; set length(b) $length(a)
     set length(c) $master_piece ; set length(d) $master_piece
     set array_rows {}
+    set array_vss {}
     set ring {}
     foreach column {0 1 2 3 4 5 6 7 8 9} { lappend ring [list $column D$column $dummy_length vss vss] }
     lappend array_rows [list capacitors $ring]
@@ -503,11 +520,14 @@ proc core_cell {cell} {
         }
     }
     lappend array_rows [list capacitors $ring]
+    set array_y [expr {$y - 1.0}]
+    set array_right 0
     set index 0
     foreach row $array_rows {
         lassign $row kind slots
         if {$kind eq "capacitors"} {
             set top [capacitor_row a${index}_ $trunk_room $y $slots]
+            set right $::row_right
         } else {
             set tiles {}
             set local {}
@@ -535,8 +555,19 @@ proc core_cell {cell} {
             lassign [device_row a${index}_ $trunk_room $y $tiles [row_tracks $tiles 1] $local] right top
         }
         lappend row_tracks $track_ys
+        set array_right [expr {max($array_right, $right)}]
+        if {[dict exists $track_ys vss]} { lappend array_vss [dict get $track_ys vss] }
         set y [expr {$top + 2.0}]
         incr index
+    }
+
+    # guard ring round the array, tied to each row's vss track
+    set ring_x [expr {$trunk_room - 1.5}]
+    guard_ring [expr {$ring_x + 0.6}] $array_y [expr {$array_right + 1.5}] [expr {$y - 1.0}]
+    foreach ty $array_vss {
+        via 1 [expr {$ring_x + 0.3}] $ty
+        rect metal2 [expr {$ring_x + 0.3}] [expr {$ty - 0.14}] [expr {$ring_x + 1.0}] [expr {$ty + 0.14}]
+        via 2 [expr {$ring_x + 1.0}] $ty
     }
 
     # trunks: every net in more than one row, and every port
