@@ -62,4 +62,4 @@ The core bench (bench/core.py) runs the extracted core at trim code 8 with V_TUN
 
 The extracted figures come from `signoff run signoff/micora_core.toml` at commit dcb98a1, which passed every check. The schematic column is the same bench on the schematic core (`signoff sim signoff/micora_core.toml core --corner CORNER --schematic`, tt with a 25 us run). The row allows -8% to +7%, and the layout moves the master down by a further 0.7% to 2.5% against resonator 2. Of that, about 0.5% is the open trim bits at code 8, whose switch nodes still carry 20 to 90 fF, and the rest is the master's extra wiring to its dummy loads, its nonlinear conductances and the start-up kick.
 
-Extracted, each node of resonator 2 carries about 1.3 pF of wiring and each master node about 1.6 pF, summed over every neighbour. That is far above the 315 fF that resonator 2's schematic gives up, mostly because each unit row is about 850 um long, so node 2 of the filter will sit well below nodes 1 and 3 until the allowance or the rows change.
+Extracted, each node of resonator 2 carries about 1.3 pF of wiring and each master node about 1.6 pF, summed over every neighbour. About 0.39 pF of each is the wiring between the two plates of the node's own capacitor. That is far above the 315 fF that resonator 2's schematic gives up, mostly because each unit row is about 850 um long, so node 2 of the filter will sit well below nodes 1 and 3 until the allowance or the rows change.
