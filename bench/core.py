@@ -11,17 +11,16 @@ from micora.benches import ROOT, Corner, cpu_seconds, trim_sources
 from micora.errors import MeasurementError
 from micora.spice import read_wrdata, run_ngspice
 
-# first guesses near the 2 MHz point at code 8 (Master VCO tuning curve)
-VTUNE_2MHZ = {"tt": 1.1, "slow_cold": 1.0, "fast_hot": 1.18}
-VTUNE_STEP = 0.05
-F0 = 2e6
+# Where the extracted resonator 2 resonates near 2 MHz at code 8. The master's tuning curve
+# gives 1.0 V at slow_cold and 1.18 V at fast_hot for the schematic, where there is less wiring.
+VTUNE_2MHZ = {"tt": 1.1, "slow_cold": 1.12, "fast_hot": 1.13}
 T_EN = 1e-6
 T_STOP = 16e-6
 WINDOW = 5e-6
 
 
-def deck(corner, vtune, analyses):
-    return f"""Micora core, master against resonator 2 at V_TUNE {vtune:.4f} V
+def deck(corner, vtune):
+    return f"""Micora core, master against resonator 2 at V_TUNE {vtune} V
 .include {corner.header}
 .include {corner.netlist}
 .include {ROOT}/cells/transconductor.spice
@@ -32,7 +31,7 @@ vsup vdd 0 {{vdd}}
 vss vss 0 0
 ven en 0 pwl(0 0 {T_EN} 0 {T_EN + 2e-9} {{vdd}})
 vbias_en bias_en 0 {{vdd}}
-vt vtune 0 {vtune:.4f}
+vt vtune 0 {vtune}
 {trim_sources(8)}
 xbias bias_en vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
 xcore n2p_i n2n_i n2p_q n2n_q vco_ip vco_in vco_qp vco_qn vtune vtune en trim0 trim1 trim2 trim3 vcm vbn vbs vbnc vbp vbpc vdd vss micora_core
@@ -48,19 +47,18 @@ iprobe n2n_i n2p_i dc 0 ac 1
 
 .control
 set num_threads=1
+save v(n2p_i) v(n2n_i) v(vco_ip) v(vco_in)
+ac lin 401 1.4meg 2.6meg
+let z = v(n2p_i) - v(n2n_i)
 set wr_singlescale
 set wr_vecnames
-save v(n2p_i) v(n2n_i) v(vco_ip) v(vco_in)
-{analyses}
+wrdata resonator.txt z
+tran 5n {T_STOP} 0 5n
+let vi = v(vco_ip) - v(vco_in)
+wrdata master.txt vi
 .endc
 .end
 """
-
-
-def sweep(name):
-    return f"""ac lin 201 1.2meg 2.8meg
-let z = v(n2p_i) - v(n2n_i)
-wrdata {name}.txt z"""
 
 
 def resonance(f, z):
@@ -76,21 +74,10 @@ def resonance(f, z):
 
 def main():
     corner = Corner()
-    guess = VTUNE_2MHZ.get(corner.name)
-    if guess is None:
+    vtune = VTUNE_2MHZ.get(corner.name)
+    if vtune is None:
         raise MeasurementError(f"no V_TUNE for corner {corner.name}")
-
-    # V_TUNE that puts resonator 2 at 2 MHz, from two sweeps and a straight line
-    steps = f"{sweep('low')}\nalter vt dc={guess + VTUNE_STEP:.4f}\n{sweep('high')}"
-    run_ngspice(deck(corner, guess, steps), corner.folder, "tuning")
-    low, high = (read_wrdata(os.path.join(corner.folder, f"{name}.txt")) for name in ("low", "high"))
-    f_low, f_high = resonance(low["frequency"], low["z"]), resonance(high["frequency"], high["z"])
-    if f_high <= f_low:
-        raise MeasurementError(f"resonator 2 does not rise with V_TUNE: {f_low:.4g} to {f_high:.4g} Hz")
-    vtune = guess + VTUNE_STEP * (F0 - f_low) / (f_high - f_low)
-
-    final = f"{sweep('resonator')}\ntran 5n {T_STOP} 0 5n\nlet vi = v(vco_ip) - v(vco_in)\nwrdata master.txt vi"
-    run_ngspice(deck(corner, vtune, final), corner.folder, "core")
+    run_ngspice(deck(corner, vtune), corner.folder, "core")
     ac = read_wrdata(os.path.join(corner.folder, "resonator.txt"))
     tran = read_wrdata(os.path.join(corner.folder, "master.txt"))
     f_resonator = resonance(ac["frequency"], ac["z"])
@@ -98,7 +85,7 @@ def main():
     late = tran["time"] >= T_STOP - WINDOW
     amplitude = (tran["vi"][late].max() - tran["vi"][late].min()) / 2
 
-    print(f"vtune_v = {vtune:.4f}")
+    print(f"vtune_v = {vtune:.3f}")
     print(f"resonator_mhz = {f_resonator / 1e6:.5f}")
     print(f"master_mhz = {f_master / 1e6:.5f}")
     print(f"master_amplitude_mv = {amplitude * 1e3:.2f}")

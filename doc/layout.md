@@ -52,7 +52,7 @@ Every net that leaves its row runs down a vertical met4 trunk at the left edge, 
 | Extraction | C only |
 | Layout fault | one master capacitor piece drawn at half length, caught by LVS |
 
-The core bench (bench/core.py) runs the extracted core at trim code 8 with V_TUNE held near each corner's 2 MHz point (1.10, 1.00 and 1.18 V at tt, slow_cold and fast_hot). It finds resonator 2's resonance as the peak of the impedance across its I node in an .ac sweep, with the ladder's six input and six output units on each node as schematic transconductors, and the master's frequency from the zero crossings of a 20 us transient. The ladder's own wiring, which the filter adds to node 2, is not in this bench.
+The core bench (bench/core.py) runs the extracted core at trim code 8 with V_TUNE held where resonator 2 resonates near 2 MHz (1.10, 1.12 and 1.13 V at tt, slow_cold and fast_hot). It finds resonator 2's resonance as the peak of the impedance across its I node in an .ac sweep, with the ladder's six input and six output units on each node as schematic transconductors. The master's frequency comes from the zero crossings of the last 5 us of a 16 us transient. The ladder's own wiring, which the filter adds to node 2, is not in this bench. A first version found V_TUNE from two sweeps and a straight line, but the curve bends too much at fast_hot for one step, and the extra operating points cost 40 s a corner.
 
 | Corner | Resonator 2 (MHz) | Master (MHz) | Master amplitude (mV) | Difference (%) | Schematic (%) | CPU (s) |
 |---|---|---|---|---|---|---|
