@@ -59,7 +59,6 @@ set conductance_devices {
     M9b  p 4    1    1 ctl    sense  vdd
 }
 set conductance_capacitors {Cc 30 30 ctl vdd}
-set conductance_ports {p n vcm vbn vbs vbnc vbp vbpc vdd vss}
 
 # node capacitor pieces and trim bits, as in the schematics (ten pieces a node, W 30)
 proc resonator_piece {units parasitic} { return [expr {(30.15 * $units - 0.15 - $parasitic / 60.3 - 9 * 0.1888) / 10}] }
@@ -67,10 +66,6 @@ set master_piece [expr {(30.15 * 4.6 - 0.15 - 467 / 60.3 - 9 * 0.1888) / 10}]
 set trim_lengths {2.865 5.88 11.91 23.97}
 set trim_widths {1 2 4 8}
 set dummy_length 10
-
-# unit transconductor nets, bottom track first
-set unit_nets {vss vbn vbs vbnc vtune vcm inp inn src_p src_n sink_p sink_n cm_a cm_b
-    sense cmfb senp senn outp outn fold_p fold_n vbpc vbp vdd}
 
 # drawing grid
 set track_pitch 1.0
@@ -607,30 +602,6 @@ proc port_label {name x y layer} {
     setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name center $layer
     port make
-}
-
-# Test cell: one transconductor of k units, the schematic's own pins
-proc transconductor_cell {cell units} {
-    global unit_nets
-    load $cell
-    set map {}
-    foreach net $unit_nets { dict set map $net $net }
-    set tiles [lrepeat $units [unit_tile $map x $units]]
-    device_row x 0 0 $tiles $unit_nets
-    foreach net {inp inn outp outn senp senn vtune vcm vbn vbs vbnc vbp vbpc vdd vss} {
-        port_label $net 0.3 [track_y $net] metal3
-    }
-}
-
-# Test cell: one nonlinear conductance
-proc conductance_cell {cell} {
-    global conductance_devices conductance_capacitors conductance_ports
-    load $cell
-    set map {}
-    foreach net $conductance_ports { dict set map $net $net }
-    set tiles [list [map_tile $conductance_devices $conductance_capacitors $map x]]
-    device_row x 0 0 $tiles [linsert [row_tracks $tiles] 1 vbs vbnc vbpc]
-    foreach net $conductance_ports { port_label $net 0.3 [track_y $net] metal3 }
 }
 
 # A failure must stop make, so it leaves Magic with a non-zero status.
