@@ -11,11 +11,12 @@ from micora.benches import ROOT, Corner, cpu_seconds, trim_sources
 from micora.errors import MeasurementError
 from micora.spice import read_wrdata, run_ngspice
 
-# near the 2 MHz point at code 8 (Master VCO tuning curve)
-VTUNE_2MHZ = {"tt": 1.1, "slow_cold": 1.0, "fast_hot": 1.18}
+# Where the extracted resonator 2 resonates near 2 MHz at code 8. The master's tuning curve
+# gives 1.0 V at slow_cold and 1.18 V at fast_hot for the schematic, where there is less wiring.
+VTUNE_2MHZ = {"tt": 1.1, "slow_cold": 1.12, "fast_hot": 1.13}
 T_EN = 1e-6
-T_STOP = 25e-6
-WINDOW = 8e-6
+T_STOP = 16e-6
+WINDOW = 5e-6
 
 
 def deck(corner, vtune):
@@ -84,6 +85,7 @@ def main():
     late = tran["time"] >= T_STOP - WINDOW
     amplitude = (tran["vi"][late].max() - tran["vi"][late].min()) / 2
 
+    print(f"vtune_v = {vtune:.3f}")
     print(f"resonator_mhz = {f_resonator / 1e6:.5f}")
     print(f"master_mhz = {f_master / 1e6:.5f}")
     print(f"master_amplitude_mv = {amplitude * 1e3:.2f}")

@@ -59,7 +59,6 @@ set conductance_devices {
     M9b  p 4    1    1 ctl    sense  vdd
 }
 set conductance_capacitors {Cc 30 30 ctl vdd}
-set conductance_ports {p n vcm vbn vbs vbnc vbp vbpc vdd vss}
 
 # node capacitor pieces and trim bits, as in the schematics (ten pieces a node, W 30)
 proc resonator_piece {units parasitic} { return [expr {(30.15 * $units - 0.15 - $parasitic / 60.3 - 9 * 0.1888) / 10}] }
@@ -67,10 +66,6 @@ set master_piece [expr {(30.15 * 4.6 - 0.15 - 467 / 60.3 - 9 * 0.1888) / 10}]
 set trim_lengths {2.865 5.88 11.91 23.97}
 set trim_widths {1 2 4 8}
 set dummy_length 10
-
-# unit transconductor nets, bottom track first
-set unit_nets {vss vbn vbs vbnc vtune vcm inp inn src_p src_n sink_p sink_n cm_a cm_b
-    sense cmfb senp senn outp outn fold_p fold_n vbpc vbp vdd}
 
 # drawing grid
 set track_pitch 1.0
@@ -91,10 +86,48 @@ proc via {kind x y} {
 }
 proc snap_up {x grid offset} { return [expr {ceil(($x - $offset) / $grid - 1e-6) * $grid + $offset}] }
 
+# tap strip: diffusion (psd or nsd) with its contacts, li and met1 along the long side
+proc tap_strip {diffusion x1 y1 x2 y2} {
+    set contact [dict get {psd psc nsd nsc} $diffusion]
+    rect $diffusion $x1 $y1 $x2 $y2
+    if {$x2 - $x1 >= $y2 - $y1} {
+        rect $contact [expr {$x1 + 0.2}] [expr {$y1 + 0.21}] [expr {$x2 - 0.2}] [expr {$y2 - 0.21}]
+        rect li [expr {$x1 + 0.1}] [expr {$y1 + 0.13}] [expr {$x2 - 0.1}] [expr {$y2 - 0.13}]
+        rect viali [expr {$x1 + 0.2}] [expr {$y1 + 0.21}] [expr {$x2 - 0.2}] [expr {$y2 - 0.21}]
+        rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    } else {
+        rect $contact [expr {$x1 + 0.21}] [expr {$y1 + 0.2}] [expr {$x2 - 0.21}] [expr {$y2 - 0.2}]
+        rect li [expr {$x1 + 0.13}] [expr {$y1 + 0.1}] [expr {$x2 - 0.13}] [expr {$y2 - 0.1}]
+        rect viali [expr {$x1 + 0.21}] [expr {$y1 + 0.2}] [expr {$x2 - 0.21}] [expr {$y2 - 0.2}]
+        rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    }
+}
+
+# substrate guard ring on vss, 0.6 um wide, outside the box
+proc guard_ring {x1 y1 x2 y2} {
+    tap_strip psd [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] $y1
+    tap_strip psd [expr {$x1 - 0.6}] $y2 [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+    tap_strip psd [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] $x1 [expr {$y2 + 0.6}]
+    tap_strip psd $x2 [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+}
+
 # vertical met2 stub from a device terminal to its met3 track
 proc stub {x y1 y2} {
     rect metal2 [expr {$x-0.14}] $y1 [expr {$x+0.14}] $y2
     via 2 $x $y2
+    reach $x $y2
+}
+
+# how far each track is reached, so that a local net's track can stop there
+proc reach {x y} {
+    global reaches
+    set key [format %.3f $y]
+    if {[dict exists $reaches $key]} {
+        lassign [dict get $reaches $key] low high
+        dict set reaches $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set reaches $key [list $x $x]
+    }
 }
 
 # One MOSFET from the kit's generator, with its fingers joined.
@@ -179,15 +212,20 @@ proc mim {name width length x y top_y bottom_y} {
     set bottom_x [expr {$x + 1.6 + $width}]
     rect metal4 [expr {$top_x - 0.2}] [expr {$y + 1}] [expr {$top_x + 0.2}] $top_y
     via 3 $top_x $top_y
+    reach $top_x $top_y
     rect metal4 [expr {$bottom_x - 0.2}] [expr {$y + 1}] [expr {$bottom_x + 0.2}] $bottom_y
     via 3 $bottom_x $bottom_y
+    reach $bottom_x $bottom_y
 }
 
 # Row of tiles on one channel of met3 tracks: NMOS below the channel, PMOS and capacitors above.
 # A tile is a dict: devices (name type W L fingers drain gate source, on row nets) and capacitors
-# (name W L top bottom). Records the row's track heights in track_ys and returns {right top}.
-proc device_row {prefix x y tiles tracks} {
-    global track_pitch device_gap track_ys
+# (name W L top bottom). Tracks of local nets stop where they are last reached; the others run
+# to the row's left end for the trunks. Records the row's track heights in track_ys and
+# returns {right top}.
+proc device_row {prefix x y tiles tracks {local {}}} {
+    global track_pitch device_gap track_ys reaches
+    set reaches {}
     set nmos_height 0; set pmos_height 0
     foreach tile $tiles {
         foreach {name type w l nf d g s} [dict get $tile devices] {
@@ -226,7 +264,7 @@ proc device_row {prefix x y tiles tracks} {
         }
         foreach {name w l top_net bottom_net} [dict get $tile capacitors] {
             mim ${prefix}${index}_$name $w $l $pmos_x [expr {$pmos_y + 0.3}] [track_y $top_net] [track_y $bottom_net]
-            set pmos_x [expr {$pmos_x + $w + 4.0}]
+            set pmos_x [expr {$pmos_x + $w + 5.0}]
         }
         set tile_x [expr {max($nmos_x, $pmos_x)}]
         incr index
@@ -237,30 +275,24 @@ proc device_row {prefix x y tiles tracks} {
     foreach net $tracks {
         if {[string match gap/* $net]} continue
         set ty [track_y $net]
-        rect metal3 $x [expr {$ty - 0.2}] $right [expr {$ty + 0.2}]
+        if {$net in $local} {
+            lassign [dict get $reaches [format %.3f $ty]] low high
+            rect metal3 [expr {$low - 0.3}] [expr {$ty - 0.2}] [expr {$high + 0.3}] [expr {$ty + 0.2}]
+        } else {
+            rect metal3 $x [expr {$ty - 0.2}] $right [expr {$ty + 0.2}]
+        }
     }
 
-    # substrate rail and well rail
-    rect psd $x $y $right [expr {$y + $rail}]
-    rect psc [expr {$x + 0.2}] [expr {$y + 0.21}] [expr {$right - 0.2}] [expr {$y + 0.39}]
-    rect li [expr {$x + 0.1}] [expr {$y + 0.13}] [expr {$right - 0.1}] [expr {$y + 0.47}]
-    rect viali [expr {$x + 0.2}] [expr {$y + 0.21}] [expr {$right - 0.2}] [expr {$y + 0.39}]
-    rect metal1 [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$right - 0.1}] [expr {$y + 0.5}]
+    # substrate rail, well rails and a guard ring that closes on the substrate rail
+    tap_strip psd $x $y $right [expr {$y + $rail}]
     set well_y [expr {$top - $rail}]
     rect nwell [expr {$x - 0.2}] [expr {$pmos_y - 1.1}] [expr {$right + 0.2}] [expr {$top + 0.2}]
-    rect nsd $x $well_y $right $top
-    rect nsc [expr {$x + 0.2}] [expr {$well_y + 0.21}] [expr {$right - 0.2}] [expr {$well_y + 0.39}]
-    rect li [expr {$x + 0.1}] [expr {$well_y + 0.13}] [expr {$right - 0.1}] [expr {$well_y + 0.47}]
-    rect viali [expr {$x + 0.2}] [expr {$well_y + 0.21}] [expr {$right - 0.2}] [expr {$well_y + 0.39}]
-    rect metal1 [expr {$x + 0.1}] [expr {$well_y + 0.1}] [expr {$right - 0.1}] [expr {$well_y + 0.5}]
+    tap_strip nsd $x $well_y $right $top
+    guard_ring [expr {$x - 0.9}] [expr {$y + 0.6}] [expr {$right + 0.9}] [expr {$top + 0.9}]
 
     # second well tap below the PMOS, within latch-up reach of a tall row
     set tap_y [expr {$pmos_y - 0.9}]
-    rect nsd $x $tap_y $right [expr {$tap_y + $rail}]
-    rect nsc [expr {$x + 0.2}] [expr {$tap_y + 0.21}] [expr {$right - 0.2}] [expr {$tap_y + 0.39}]
-    rect li [expr {$x + 0.1}] [expr {$tap_y + 0.13}] [expr {$right - 0.1}] [expr {$tap_y + 0.47}]
-    rect viali [expr {$x + 0.2}] [expr {$tap_y + 0.21}] [expr {$right - 0.2}] [expr {$tap_y + 0.39}]
-    rect metal1 [expr {$x + 0.1}] [expr {$tap_y + 0.1}] [expr {$right - 0.1}] [expr {$tap_y + 0.5}]
+    tap_strip nsd $x $tap_y $right [expr {$tap_y + $rail}]
     via 1 [expr {$x + 1.5}] [expr {$tap_y + 0.3}]
 
     # rails to their tracks
@@ -268,7 +300,7 @@ proc device_row {prefix x y tiles tracks} {
     stub [expr {$x + 1.0}] [expr {$y + 0.3}] [track_y vss]
     via 1 [expr {$x + 1.5}] [expr {$well_y + 0.3}]
     stub [expr {$x + 1.5}] [expr {$well_y + 0.3}] [track_y vdd]
-    return [list $right [expr {$top + 0.2}]]
+    return [list $right [expr {$top + 1.5}]]
 }
 
 proc track_y {net} { global track_ys; return [dict get $track_ys $net] }
@@ -353,7 +385,8 @@ proc map_tile {devices capacitors map prefix} {
 # Row of MIM capacitors over one channel: slots are {column name L top bottom}.
 # Records the row's track heights in track_ys and returns the row's top.
 proc capacitor_row {prefix x y slots} {
-    global track_pitch track_ys
+    global track_pitch track_ys reaches
+    set reaches {}
     set nets {}
     set longest 0
     foreach slot $slots {
@@ -381,6 +414,8 @@ proc capacitor_row {prefix x y slots} {
         set ty [track_y $net]
         rect metal3 $x [expr {$ty - 0.2}] $right [expr {$ty + 0.2}]
     }
+    global row_right
+    set row_right $right
     return [expr {$band_y + $longest + 0.4}]
 }
 
@@ -431,22 +466,8 @@ proc core_cell {cell} {
     }
     lappend rows $tiles
 
-    # trim switches and start-up kick
-    set devices {}
-    foreach bit {0 1 2 3} {
-        set w [lindex $trim_widths $bit]
-        # At L 0.15 the generator puts alternate gate contacts at the far end, so a two-finger
-        # switch is drawn as two single-finger halves.
-        foreach node {ip in qp qn} {
-            if {$w > 4} {
-                lappend devices S${bit}${node}a n [expr {$w / 2}] 0.15 1 sw${bit}_$node trim$bit vss
-                lappend devices S${bit}${node}b n [expr {$w / 2}] 0.15 1 sw${bit}_$node trim$bit vss
-            } else {
-                lappend devices S$bit$node n $w 0.15 1 sw${bit}_$node trim$bit vss
-            }
-        }
-    }
-    lappend devices Men0 p 1 0.15 1 en_b en vdd  Men1 n 0.5 0.15 1 en_b en vss  Mkick n 1 0.5 1 vco_ip en_b vss
+    # start-up kick
+    set devices {Men0 p 1 0.15 1 en_b en vdd  Men1 n 0.5 0.15 1 en_b en vss  Mkick n 1 0.5 1 vco_ip en_b vss}
     lappend rows [list [dict create devices $devices capacitors {}]]
 
     # draw the rows, leaving room for the trunks at the left
@@ -468,15 +489,18 @@ proc core_cell {cell} {
     set length(a) [resonator_piece 5 315] ; set length(b) $length(a)
     set length(c) $master_piece ; set length(d) $master_piece
     set array_rows {}
+    set array_vss {}
     set ring {}
     foreach column {0 1 2 3 4 5 6 7 8 9} { lappend ring [list $column D$column $dummy_length vss vss] }
-    lappend array_rows $ring
+    lappend array_rows [list capacitors $ring]
+    # Trim rows hold each bit's switch under its capacitor, so that an open switch's node stays
+    # small: its wiring shunts the open bit's capacitance to ground.
     foreach {left right} {in qn  ip qp} {
-        set slots {}
-        foreach bit {3 2 1 0} column {1 2 3 4} { lappend slots [list $column C$bit$left [lindex $trim_lengths $bit] vco_$left sw${bit}_$left] }
-        foreach bit {0 1 2 3} column {5 6 7 8} { lappend slots [list $column C$bit$right [lindex $trim_lengths $bit] vco_$right sw${bit}_$right] }
-        lappend slots [list 0 D0 [lindex $trim_lengths 3] vss vss] [list 9 D9 [lindex $trim_lengths 3] vss vss]
-        lappend array_rows $slots
+        set slots [list [list D0 [lindex $trim_lengths 3] vss vss {}]]
+        foreach bit {3 2 1 0} { lappend slots [list $bit $left] }
+        foreach bit {0 1 2 3} { lappend slots [list $bit $right] }
+        lappend slots [list D9 [lindex $trim_lengths 3] vss vss {}]
+        lappend array_rows [list trim $slots]
         if {$left eq "in"} {
             foreach pattern {acbddbca bdaccadb acbddbca bdaccadb acbddbca} {
                 set slots [list [list 0 D0 $length(a) vss vss] [list 9 D9 $length(a) vss vss]]
@@ -486,17 +510,59 @@ proc core_cell {cell} {
                     lappend slots [list $column C$group$column $length($group) $top $bottom]
                     incr column
                 }
-                lappend array_rows $slots
+                lappend array_rows [list capacitors $slots]
             }
         }
     }
-    lappend array_rows $ring
+    lappend array_rows [list capacitors $ring]
+    set array_y [expr {$y - 1.0}]
+    set array_right 0
     set index 0
-    foreach slots $array_rows {
-        set top [capacitor_row a${index}_ $trunk_room $y $slots]
+    foreach row $array_rows {
+        lassign $row kind slots
+        if {$kind eq "capacitors"} {
+            set top [capacitor_row a${index}_ $trunk_room $y $slots]
+            set right $::row_right
+        } else {
+            set tiles {}
+            set local {}
+            foreach slot $slots {
+                if {[llength $slot] == 5} {
+                    lassign $slot name size top bottom
+                    lappend tiles [dict create devices {} capacitors [list $name 30 $size $top $bottom]]
+                    continue
+                }
+                lassign $slot bit node
+                set w [lindex $trim_widths $bit]
+                set switch sw${bit}_$node
+                lappend local $switch
+                # At L 0.15 the generator puts alternate gate contacts at the far end, so a
+                # two-finger switch is drawn as two single-finger halves.
+                if {$w > 4} {
+                    set devices [list S${bit}${node}a n [expr {$w / 2}] 0.15 1 $switch trim$bit vss \
+                        S${bit}${node}b n [expr {$w / 2}] 0.15 1 $switch trim$bit vss]
+                } else {
+                    set devices [list S$bit$node n $w 0.15 1 $switch trim$bit vss]
+                }
+                lappend tiles [dict create devices $devices \
+                    capacitors [list C$bit$node 30 [lindex $trim_lengths $bit] vco_$node $switch]]
+            }
+            lassign [device_row a${index}_ $trunk_room $y $tiles [row_tracks $tiles 1] $local] right top
+        }
         lappend row_tracks $track_ys
+        set array_right [expr {max($array_right, $right)}]
+        if {[dict exists $track_ys vss]} { lappend array_vss [dict get $track_ys vss] }
         set y [expr {$top + 2.0}]
         incr index
+    }
+
+    # guard ring round the array, tied to each row's vss track
+    set ring_x [expr {$trunk_room - 1.5}]
+    guard_ring [expr {$ring_x + 0.6}] $array_y [expr {$array_right + 1.5}] [expr {$y - 1.0}]
+    foreach ty $array_vss {
+        via 1 [expr {$ring_x + 0.3}] $ty
+        rect metal2 [expr {$ring_x + 0.3}] [expr {$ty - 0.14}] [expr {$ring_x + 1.0}] [expr {$ty + 0.14}]
+        via 2 [expr {$ring_x + 1.0}] $ty
     }
 
     # trunks: every net in more than one row, and every port
@@ -536,30 +602,6 @@ proc port_label {name x y layer} {
     setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name center $layer
     port make
-}
-
-# Test cell: one transconductor of k units, the schematic's own pins
-proc transconductor_cell {cell units} {
-    global unit_nets
-    load $cell
-    set map {}
-    foreach net $unit_nets { dict set map $net $net }
-    set tiles [lrepeat $units [unit_tile $map x $units]]
-    device_row x 0 0 $tiles $unit_nets
-    foreach net {inp inn outp outn senp senn vtune vcm vbn vbs vbnc vbp vbpc vdd vss} {
-        port_label $net 0.3 [track_y $net] metal3
-    }
-}
-
-# Test cell: one nonlinear conductance
-proc conductance_cell {cell} {
-    global conductance_devices conductance_capacitors conductance_ports
-    load $cell
-    set map {}
-    foreach net $conductance_ports { dict set map $net $net }
-    set tiles [list [map_tile $conductance_devices $conductance_capacitors $map x]]
-    device_row x 0 0 $tiles [linsert [row_tracks $tiles] 1 vbs vbnc vbpc]
-    foreach net $conductance_ports { port_label $net 0.3 [track_y $net] metal3 }
 }
 
 # A failure must stop make, so it leaves Magic with a non-zero status.
