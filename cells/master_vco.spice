@@ -104,12 +104,4 @@ XMsd3b sd_right sd_right vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16
 XMen0 en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMen1 en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMkick ip en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire loads, per side
-* The master's nodes stay inside the core, about 0.8 mm of metal 2 per side, 100 fF, the 50 fF
-* differential that its MIM gives up for wiring.
-Cw_ip ip vss 100f
-Cw_in in vss 100f
-Cw_qp qp vss 100f
-Cw_qn qn vss 100f
 .ends

@@ -5,64 +5,80 @@
 # unit transconductor sizes: name type W L fingers drain gate source
 # Widths are totals, as in the schematic, so a change there is copied here.
 set unit_devices {
-    M1a  n 16   0.5  4 fold_p inp    src_p
-    M1b  n 16   0.5  4 fold_n inn    src_n
-    M2   n 3    2    1 src_p  vtune  src_n
-    M3a  n 6    2    1 src_p  vbn    vss
-    M3b  n 6    2    1 src_n  vbn    vss
+    M1a  n 20   0.5  4 fold_p inp    src_p
+    M1b  n 20   0.5  4 fold_n inn    src_n
+    M2   n 1.8  4    1 src_p  vtune  src_n
+    M3a  n 7.8  2    1 src_p  vbn    vss
+    M3b  n 7.8  2    1 src_n  vbn    vss
     M4a  n 4    0.5  1 outn   vbnc   sink_p
     M4b  n 4    0.5  1 outp   vbnc   sink_n
-    M5a  n 2    4    1 sink_p vbs    vss
-    M5b  n 2    4    1 sink_n vbs    vss
-    M9a  n 0.5  4    1 sense  senp   cm_a
-    M9b  n 0.5  4    1 cmfb   vcm    cm_a
-    M9c  n 0.5  4    1 sense  senn   cm_b
-    M9d  n 0.5  4    1 cmfb   vcm    cm_b
-    M10a n 1.5  2    1 cm_a   vbn    vss
-    M10b n 1.5  2    1 cm_b   vbn    vss
-    M6a  p 7    4    1 fold_p vbp    vdd
-    M6b  p 7    4    1 fold_n vbp    vdd
-    M7a  p 0.42 1.7  1 fold_p cmfb   vdd
-    M7b  p 0.42 1.7  1 fold_n cmfb   vdd
+    M5a  n 1.37 4    1 sink_p vbs    vss
+    M5b  n 1.37 4    1 sink_n vbs    vss
+    M9a  n 2    1    1 sense  senp   cm_a
+    M9b  n 2    1    1 cmfb   vcm    cm_a
+    M9c  n 2    1    1 sense  senn   cm_b
+    M9d  n 2    1    1 cmfb   vcm    cm_b
+    M10a n 1.28 4    1 cm_a   vbn    vss
+    M10b n 1.28 4    1 cm_b   vbn    vss
+    M6a  p 6.51 4    1 fold_p vbp    vdd
+    M6b  p 6.51 4    1 fold_n vbp    vdd
+    M7a  p 2.1  0.5  5 fold_p cmfb   vdd
+    M7b  p 2.1  0.5  5 fold_n cmfb   vdd
     M8a  p 6    0.25 1 outn   vbpc   fold_p
     M8b  p 6    0.25 1 outp   vbpc   fold_n
-    M11a p 0.42 1.7  1 sense  sense  vdd
-    M11b p 0.42 1.7  1 cmfb   cmfb   vdd
+    M11a p 0.84 0.5  2 sense  sense  vdd
+    M11b p 0.84 0.5  2 cmfb_x cmfb   vdd
+    M12  p 0.96 0.25 1 cmfb   vbpc   cmfb_x
 }
 # phase lead capacitor: top plate, bottom plate, width, and length as a function of the units
 # of its transconductor (one piece per unit, so the pieces add up to the schematic's area)
 set unit_lead {src_p src_n 5.3}
 proc lead_length {units} { return [expr {(5.45 * $units - 0.15) / $units}] }
 
-# nonlinear conductance sizes, as in its schematic
+# nonlinear conductance sizes, as in its schematic (nlvt: low-threshold nfet)
 set conductance_devices {
-    M1a  n 48   0.5  6 p      n      tail
-    M1b  n 48   0.5  6 n      p      tail
-    M2   n 9    2    1 tail   vbn    vss
-    M3a  n 20   0.5  2 p      p      deg_p
-    M3b  n 20   0.5  2 n      n      deg_n
-    M4a  n 18   2    3 deg_p  vbn    vss
-    M4b  n 18   2    3 deg_n  vbn    vss
-    M5a  n 2.95 1    1 deg_p  p      deg_n
-    M5b  n 2.95 1    1 deg_p  n      deg_n
-    M7a  n 2    8    1 sense  p      cm_a
-    M7b  n 2    8    1 ctl    vcm    cm_a
-    M7c  n 2    8    1 sense  n      cm_b
-    M7d  n 2    8    1 ctl    vcm    cm_b
-    M8a  n 3    2    1 cm_a   vbn    vss
-    M8b  n 3    2    1 cm_b   vbn    vss
-    M6a  p 11   4    1 p      vbp    vdd
-    M6b  p 11   4    1 n      vbp    vdd
-    M10a p 4    1    1 p      ctl    vdd
-    M10b p 4    1    1 n      ctl    vdd
-    M9a  p 4    1    1 sense  sense  vdd
-    M9b  p 4    1    1 ctl    sense  vdd
+    M1a     n    48   0.5  6 p       n       tail
+    M1b     n    48   0.5  6 n       p       tail
+    M2      n    5.45 2    1 tail    vbn     vss
+    M2b     n    2.6  2    1 tail    share   vss
+    Mshare  n    2    2    1 share   share   vss
+    Mfollow n    4    1    1 copy    sense_d vgs
+    Msense  nlvt 8    1    2 sense_d vgs     vss
+    M3a     n    20   0.5  2 p       p       deg_p
+    M3b     n    20   0.5  2 n       n       deg_n
+    M4a     n    18   2    3 deg_p   vbn     vss
+    M4b     n    18   2    3 deg_n   vbn     vss
+    M5a     n    2.95 1    1 deg_p   p       deg_n
+    M5b     n    2.95 1    1 deg_p   n       deg_n
+    M7a     n    2    8    1 sense   p       cm_a
+    M7b     n    2    8    1 ctl     vcm     cm_a
+    M7c     n    2    8    1 sense   n       cm_b
+    M7d     n    2    8    1 ctl     vcm     cm_b
+    M8a     n    3    2    1 cm_a    vbn     vss
+    M8b     n    3    2    1 cm_b    vbn     vss
+    M6a     p    11   4    1 p       vbp     vdd
+    M6b     p    11   4    1 n       vbp     vdd
+    M10a    p    4    1    1 p       ctl     vdd
+    M10b    p    4    1    1 n       ctl     vdd
+    M9a     p    4    1    1 sense   sense   vdd
+    M9b     p    4    1    1 ctl     sense   vdd
+    Mshare_p p   1    1    1 share   copy    vdd
+    Mcopy   p    4    1    1 copy    copy    vdd
+    Msense_p p   1    4    1 sense_d vbp     vdd
+}
+# its Vgs / R resistors, high-resistance poly on the substrate: name W L ends
+set conductance_resistors {
+    Rvgs1 1 116 vgs r_1
+    Rvgs2 1 116 r_1 vss
 }
 set conductance_capacitors {Cc 30 30 ctl vdd}
 
 # node capacitor pieces and trim bits, as in the schematics (ten pieces a node, W 30)
 proc resonator_piece {units parasitic} { return [expr {(30.15 * $units - 0.15 - $parasitic / 60.3 - 9 * 0.1888) / 10}] }
-set master_piece [expr {(30.15 * 4.6 - 0.15 - 467 / 60.3 - 9 * 0.1888) / 10}]
+# allowances (fF, differential) that the node capacitors give up, as in the schematics
+set resonator_parasitic 661
+set master_parasitic 467
+set master_piece [expr {(30.15 * 4.6 - 0.15 - $master_parasitic / 60.3 - 9 * 0.1888) / 10}]
 set trim_lengths {2.865 5.88 11.91 23.97}
 set trim_widths {1 2 4 8}
 set dummy_length 10
@@ -139,7 +155,8 @@ proc mos {name type w l nf x y flip drain_y gate_y source_y grid_offset} {
     global stub_pitch
     set finger_w [expr {double($w) / $nf}]
     set pitch [expr {$l + 0.29}]
-    if {$type eq "n"} {
+    set generator [dict get {n nfet_01v8 nlvt nfet_01v8_lvt p pfet_01v8} $type]
+    if {[polarity $type] eq "n"} {
         set ox 0.145; set oy 0.13; set pad_gap 0.16
     } else {
         set ox 0.325; set oy 0.31; set pad_gap 0.205
@@ -148,7 +165,7 @@ proc mos {name type w l nf x y flip drain_y gate_y source_y grid_offset} {
     set gate_x [snap_up $x $stub_pitch $grid_offset]
     set steps [expr {ceil(($pitch + 0.45) / $stub_pitch - 1e-6)}]
     set x0 [expr {$gate_x + $steps * $stub_pitch - $pitch - $ox}]
-    set params [sky130::sky130_fd_pr__${type}fet_01v8_defaults]
+    set params [sky130::sky130_fd_pr__${generator}_defaults]
     dict set params w $finger_w
     dict set params l $l
     dict set params nf $nf
@@ -156,7 +173,7 @@ proc mos {name type w l nf x y flip drain_y gate_y source_y grid_offset} {
     dict set params topc 1
     dict set params botc 0
     setbox $x0 $y $x0 $y
-    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name {*}$params
+    magic::gencell sky130::sky130_fd_pr__$generator $name {*}$params
     select cell $name
     set height [expr {[magic::i2u [box height]]}]
     if {$flip} { upsidedown }
@@ -200,6 +217,36 @@ proc mos {name type w l nf x y flip drain_y gate_y source_y grid_offset} {
     return [expr {$source_x + 0.14}]
 }
 
+proc polarity {type} { return [string index $type 0] }
+
+# High-resistance poly resistor from the kit's generator, laid along the row with its lower left
+# at x y. Each end's met1 drops to a via1 on the stub grid and a met2 stub to its track.
+# Returns the resistor's right edge.
+proc poly_resistor {name w l x y a_y b_y} {
+    global stub_pitch
+    set params [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params wmin $w
+    dict set params wmax $w
+    dict set params guard 0
+    setbox $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name {*}$params
+    select cell $name
+    clockwise 90
+    select clear
+    # the generator's ends are 2.16 um long, the body l - 0.16, the width 1.41 um
+    set length [expr {$l + 4.16}]
+    set mid [expr {$y + 0.705}]
+    foreach {end_x end_y} [list [expr {$x + 1.08}] $a_y [expr {$x + $length - 1.08}] $b_y] {
+        set via_x [expr {round($end_x / $stub_pitch) * $stub_pitch}]
+        rect metal1 [expr {min($end_x, $via_x) - 0.2}] [expr {$mid - 0.2}] [expr {max($end_x, $via_x) + 0.2}] [expr {$mid + 0.2}]
+        via 1 $via_x $mid
+        stub $via_x $mid $end_y
+    }
+    return [expr {$x + $length}]
+}
+
 # MIM capacitor from the kit's generator; its two met4 terminals drop onto met3 tracks
 proc mim {name width length x y top_y bottom_y} {
     set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
@@ -229,8 +276,8 @@ proc device_row {prefix x y tiles tracks {local {}}} {
     set nmos_height 0; set pmos_height 0
     foreach tile $tiles {
         foreach {name type w l nf d g s} [dict get $tile devices] {
-            set h [expr {double($w) / $nf + ($type eq "n" ? 0.57 : 0.81)}]
-            if {$type eq "n"} { set nmos_height [expr {max($nmos_height, $h)}] } else { set pmos_height [expr {max($pmos_height, $h)}] }
+            set h [expr {double($w) / $nf + ([polarity $type] eq "n" ? 0.57 : 0.81)}]
+            if {[polarity $type] eq "n"} { set nmos_height [expr {max($nmos_height, $h)}] } else { set pmos_height [expr {max($pmos_height, $h)}] }
         }
         foreach {name w l top bottom} [dict get $tile capacitors] {
             set pmos_height [expr {max($pmos_height, $l + 1.5)}]
@@ -254,13 +301,17 @@ proc device_row {prefix x y tiles tracks {local {}}} {
     foreach tile $tiles {
         set nmos_x $tile_x; set pmos_x $tile_x
         foreach {name type w l nf d g s} [dict get $tile devices] {
-            if {$type eq "n"} {
-                set nmos_x [expr {[mos ${prefix}${index}_$name n $w $l $nf $nmos_x $nmos_y 0 \
+            if {[polarity $type] eq "n"} {
+                set nmos_x [expr {[mos ${prefix}${index}_$name $type $w $l $nf $nmos_x $nmos_y 0 \
                     [track_y $d] [track_y $g] [track_y $s] 0.0] + $device_gap}]
             } else {
                 set pmos_x [expr {[mos ${prefix}${index}_$name p $w $l $nf $pmos_x $pmos_y 1 \
                     [track_y $d] [track_y $g] [track_y $s] 0.5] + $device_gap}]
             }
+        }
+        foreach {name w l a b} [resistors $tile] {
+            set nmos_x [expr {[poly_resistor ${prefix}${index}_$name $w $l [expr {$nmos_x + 1.0}] $nmos_y \
+                [track_y $a] [track_y $b]] + 1.0 + $device_gap}]
         }
         foreach {name w l top_net bottom_net} [dict get $tile capacitors] {
             mim ${prefix}${index}_$name $w $l $pmos_x [expr {$pmos_y + 0.3}] [track_y $top_net] [track_y $bottom_net]
@@ -302,6 +353,8 @@ proc device_row {prefix x y tiles tracks {local {}}} {
     stub [expr {$x + 1.5}] [expr {$well_y + 0.3}] [track_y vdd]
     return [list $right [expr {$top + 1.5}]]
 }
+
+proc resistors {tile} { return [expr {[dict exists $tile resistors] ? [dict get $tile resistors] : {}}] }
 
 proc track_y {net} { global track_ys; return [dict get $track_ys $net] }
 
@@ -351,6 +404,7 @@ proc row_tracks {tiles {balance 0}} {
     foreach tile $tiles {
         foreach {name type w l nf d g s} [dict get $tile devices] { lappend nets $d $g $s }
         foreach {name w l top bottom} [dict get $tile capacitors] { lappend nets $top $bottom }
+        foreach {name w l a b} [resistors $tile] { lappend nets $a $b }
     }
     if {$balance} {
         foreach {master resonator} $counterparts {
@@ -362,7 +416,7 @@ proc row_tracks {tiles {balance 0}} {
 }
 
 # a cell's devices on the nets of map; other nets are named prefix.net
-proc map_tile {devices capacitors map prefix} {
+proc map_tile {devices capacitors map prefix {resistors {}}} {
     set mapped {}
     foreach {name type w l nf d g s} $devices {
         set nets {}
@@ -379,7 +433,15 @@ proc map_tile {devices capacitors map prefix} {
         }
         lappend caps $name $w $l {*}$nets
     }
-    return [dict create devices $mapped capacitors $caps]
+    set bars {}
+    foreach {name w l a b} $resistors {
+        set nets {}
+        foreach net [list $a $b] {
+            lappend nets [expr {[dict exists $map $net] ? [dict get $map $net] : "$prefix.$net"}]
+        }
+        lappend bars $name $w $l {*}$nets
+    }
+    return [dict create devices $mapped capacitors $caps resistors $bars]
 }
 
 # Row of MIM capacitors over one channel: slots are {column name L top bottom}.
@@ -423,7 +485,7 @@ proc capacitor_row {prefix x y slots} {
 # interdigitated about one centroid, with a dummy-load unit at the centre; two more rows hold
 # the dummy loads. Every row net that leaves its row goes through a vertical met4 trunk at the left.
 proc core_cell {cell} {
-    global conductance_devices conductance_capacitors master_piece trim_lengths trim_widths dummy_length track_ys
+    global conductance_devices conductance_capacitors conductance_resistors master_piece trim_lengths trim_widths dummy_length track_ys
     load $cell
     set shared {vcm vcm vbn vbn vbs vbs vbnc vbnc vbp vbp vbpc vbpc vdd vdd vss vss}
     foreach {name inp inn outp outn vt} {
@@ -462,13 +524,20 @@ proc core_cell {cell} {
     set tiles {}
     foreach {name p n level} {nl_i vco_ip vco_in dummy_i nl_q vco_qp vco_qn dummy_q} {
         set map [dict create {*}$shared p $p n $n vcm $level]
-        lappend tiles [map_tile $conductance_devices $conductance_capacitors $map $name]
+        lappend tiles [map_tile $conductance_devices $conductance_capacitors $map $name $conductance_resistors]
     }
     lappend rows $tiles
 
-    # start-up kick
+    # start-up kick, and the slicer dummy on Q
     set devices {Men0 p 1 0.15 1 en_b en vdd  Men1 n 0.5 0.15 1 en_b en vss  Mkick n 1 0.5 1 vco_ip en_b vss}
-    lappend rows [list [dict create devices $devices capacitors {}]]
+    set slicer {
+        Msd1a n 8 1 2 sd_left  vco_qn   sd_tail
+        Msd1b n 8 1 2 sd_right vco_qp   sd_tail
+        Msd2  n 6 2 1 sd_tail  vbn      vss
+        Msd3a p 4 1 1 sd_left  sd_left  vdd
+        Msd3b p 4 1 1 sd_right sd_right vdd
+    }
+    lappend rows [list [dict create devices $devices capacitors {}] [dict create devices $slicer capacitors {}]]
 
     # draw the rows, leaving room for the trunks at the left
     set trunk_room 120.0
@@ -486,7 +555,7 @@ proc core_cell {cell} {
     # trim bits mirrored about the centre, and a ring of dummies with both plates on vss.
     set pieces(a) {n2p_i n2n_i} ; set pieces(b) {n2p_q n2n_q}
     set pieces(c) {vco_ip vco_in} ; set pieces(d) {vco_qp vco_qn}
-    set length(a) [resonator_piece 5 315] ; set length(b) $length(a)
+    set length(a) [resonator_piece 5 $::resonator_parasitic] ; set length(b) $length(a)
     set length(c) $master_piece ; set length(d) $master_piece
     set array_rows {}
     set array_vss {}
