@@ -78,7 +78,6 @@ def deck(corner, vtune):
 .include {corner.netlist}
 .include {ROOT}/cells/transconductor.spice
 .include {ROOT}/cells/bias.spice
-.include {ROOT}/cells/slicer.spice
 .param vdd={corner.vdd}
 
 vsup vdd 0 {{vdd}}
@@ -89,8 +88,13 @@ vt vtune 0 {vtune}
 {trim_sources(8)}
 xbias bias_en vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
 xcore n2p_i n2n_i n2p_q n2n_q vco_ip vco_in vco_qp vco_qn vtune vtune en trim0 trim1 trim2 trim3 vcm vbn vbs vbnc vbp vbpc vdd vss micora_core
-* the slicer on the master's I node, as in the top
-xslicer vco_ip vco_in fb vbn vdd vss slicer
+* the slicer's input stage on the master's I node, as the slicer dummy on Q; its output stage
+* doesn't load the node and only slows the transient
+xmsl1a sl_left vco_in sl_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xmsl1b sl_right vco_ip sl_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xmsl2 sl_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsl3a sl_left sl_left vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsl3b sl_right sl_right vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 {NODE_TWO}
 .control
 set num_threads=1
