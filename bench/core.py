@@ -11,8 +11,8 @@ from micora.benches import ROOT, Corner, cpu_seconds, trim_sources
 from micora.errors import MeasurementError
 from micora.spice import read_wrdata, run_ngspice
 
-# Near the master's 2 MHz points at codes 0 and 15 (K_vco and amplitude document).
-VTUNE_2MHZ = {"tt": 1.32, "slow_cold": 1.28, "fast_hot": 1.36}
+# Where the schematic reference resonator 2 resonates near 2 MHz.
+VTUNE_2MHZ = {"tt": 1.32, "slow_cold": 1.17, "fast_hot": 1.36}
 # A schematic resonator 2 that gives up only node 2's unit parasitics (11 output units at 6.8 fF
 # and 11 input units at 17.3 fF) and its outside loads (100 and 296 fF), as resonators 1 and 3
 # give up theirs: where node 2 should resonate in the whole filter.

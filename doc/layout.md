@@ -18,8 +18,8 @@ A transconductor of k units is k tiles on the same tracks, one unit each, so the
 | 1 | the same for the I to Q integrators, D from the Q input dummy | |
 | 2 | O I O I ... O | the master's I dummy loads, O: output dummy, I: input dummy |
 | 3 | the same on the Q node | |
-| 4 | two nonlinear conductances | amplitude control of the I and Q nodes |
-| 5 | en inverter and start-up kick | |
+| 4 | two nonlinear conductances | amplitude control of the I and Q nodes, each with its two 116 um Vgs / R resistors laid along the row |
+| 5 | en inverter and start-up kick, slicer dummy on Q | |
 
 In rows 0 and 1 each master integrator and its resonator 2 counterpart take five of the eleven places, at positions whose sums are equal (0, 3, 4, 8, 10 and 1, 2, 6, 7, 9), so the two share one centroid with a dummy-load unit at the centre.
 
