@@ -48,18 +48,14 @@ Every net that leaves its row runs down a vertical met4 trunk at the left edge, 
 | Check | Result |
 |---|---|
 | DRC (Magic and KLayout) | clean |
-| LVS (Magic and netgen) | 311 devices and 23 ports match |
+| LVS (Magic and netgen) | 327 devices and 23 ports match |
 | Extraction | C only |
 | Layout fault | one master capacitor piece drawn at half length, caught by LVS |
 
-The core bench (bench/core.py) runs the extracted core at trim code 8 with V_TUNE held where resonator 2 resonates near 2 MHz (1.10, 1.12 and 1.13 V at tt, slow_cold and fast_hot). It finds resonator 2's resonance as the peak of the impedance across its I node in an .ac sweep, with the ladder's six input and six output units on each node as schematic transconductors. The master's frequency comes from the zero crossings of the last 5 us of a 16 us transient. The ladder's own wiring, which the filter adds to node 2, is not in this bench. A first version found V_TUNE from two sweeps and a straight line, but the curve bends too much at fast_hot for one step, and the extra operating points cost 40 s a corner.
+The core bench (bench/core.py) runs the extracted core at trim code 8 with V_TUNE held where a schematic resonator 2 resonates near 2 MHz (1.32, 1.17 and 1.36 V at tt, slow_cold and fast_hot). Node 2 carries what the filter puts on it outside the core: the ladder's six input and six output units on each node as schematic transconductors, 200 fF of wiring per side and the common-mode capacitors. The master's I node carries the slicer's input stage, as its Q node carries the slicer dummy. Resonator 2's resonance is the peak of the impedance across its I node in an .ac sweep. A second deck finds the same peak for a schematic resonator 2 that gives up only its units' parasitics and node 2's outside loads (661 fF), which is where resonators 1 and 3 resonate: the reference. The master's frequency comes from the zero crossings of the last 5 us of a 16 us transient.
 
-| Corner | V_TUNE (V) | Resonator 2 (MHz) | Master (MHz) | Master amplitude (mV) | Difference (%) | Schematic (%) | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.10 | 2.0209 | 1.9618 | 44.8 | -2.92 | -1.34 | 143 |
-| slow_cold | 1.12 | 1.9684 | 1.8965 | 32.9 | -3.65 | -1.02 | 144 |
-| fast_hot | 1.13 | 2.0095 | 2.0044 | 59.2 | -0.26 | -0.14 | 111 |
+RESULTS_TABLE
 
-The extracted figures come from `signoff run signoff/micora_core.toml` at commit 42e280a, which passed every check. The schematic column is the same bench on the schematic core (`signoff sim signoff/micora_core.toml core --corner CORNER --schematic`). The row allows -8% to +7%. The layout moves the master down against resonator 2 by a further 0.1% to 2.6%. About 0.5% of that is the open trim bits at code 8, whose switch nodes still carry 20 to 90 fF, and the rest is the master's extra wiring to its dummy loads, its nonlinear conductances and the start-up kick. The spread over corners follows the master's amplitude more than its capacitance.
+## Allowances
 
-Extracted, each node of resonator 2 carries about 1.3 pF of wiring and each master node about 1.6 pF, summed over every neighbour. About 0.39 pF of each is the wiring between the two plates of the node's own capacitor. That is far above the 315 fF that resonator 2's schematic gives up, mostly because each unit row is about 850 um long, so node 2 of the filter will sit well below nodes 1 and 3 until the allowance or the rows change.
+Extracted, each node of resonator 2 carries about 860 to 890 fF of differential wiring and each master node about 1000 fF, counting the node's complement whole and every other neighbour at half. Most of it lies along the 850 um unit rows. The schematics now give it up from the node capacitors: resonator 2 gives up 1520 fF (its units' 265 fF, node 2's 396 fF outside the core, and the wiring) and the master 1505 fF (its units, the wiring, and the loads of its nonlinear conductance and slicer). With 661 fF, the extracted resonator 2 ran 8.9% below the reference at tt (the note on resonator 2's wiring allowance). The layout script holds both figures as `resonator_parasitic` and `master_parasitic`, which must follow the schematics for LVS.
