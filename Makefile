@@ -4,7 +4,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv sim test pytest signoff pending crossings clean
+.PHONY: all venv sim test pytest signoff pending layout crossings clean
 
 all: test
 
@@ -19,10 +19,15 @@ $(VENV)/.installed: requirements.txt
 sim: venv
 	signoff sim signoff/micora.toml top --corner tt
 
+# core layout, drawn by Magic into build/layout
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/micora_core.tcl </dev/null >build/layout/magic.log
+
 pytest: venv
 	python3 -m pytest -q -p no:cacheprovider tests
 
-signoff: venv
+signoff: venv layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI

@@ -6,11 +6,29 @@
 
 * fixed node capacitors, 0.92 of 5 units less 467 fF
 * Resonator 2 gives up 315 fF for the same 11 output and 11 input units and their wiring, and each
-* nonlinear conductance adds 152 fF at tt (162 slow_cold, 145 fast_hot), measured with its diode
-* pair at W 14; the present W 20 adds a little more, not yet measured. At code 8 a master node then
-* carries what filter node 2 carries, within that difference.
-XCi ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={30.15*4.6-0.15-467/60.3}
-XCq qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={30.15*4.6-0.15-467/60.3}
+* nonlinear conductance adds about 152 fF. The master's own wiring is estimated on the core's ports
+* by the level above, until the drawn core's extraction is simulated in its place.
+* Each node is cut into ten pieces, as in the resonator.
+XCi0 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCi1 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCi2 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCi3 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCi4 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCi5 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCi6 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCi7 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCi8 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCi9 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCq0 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCq1 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCq2 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCq3 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCq4 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCq5 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCq6 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCq7 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCq8 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCq9 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
 
 * cross-coupling
 Xq2i qp qn in ip in ip vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=5
@@ -85,12 +103,4 @@ XMsd3b sd_right sd_right vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16
 XMen0 en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMen1 en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMkick ip en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire loads, per side
-* The master's nodes stay inside the core, about 0.8 mm of metal 2 per side, 100 fF, the 50 fF
-* differential that its MIM gives up for wiring.
-Cw_ip ip vss 100f
-Cw_in in vss 100f
-Cw_qp qp vss 100f
-Cw_qn qn vss 100f
 .ends

@@ -102,6 +102,12 @@ MASTER = """* bias, master core and slicer
 xbias en vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
 xcore n2p_i n2n_i n2p_q n2n_q vco_ip vco_in vco_qp vco_qn vtune vtf en trim0 trim1 trim2 trim3 vcm vbn vbs vbnc vbp vbpc vdd vss micora_core
 xslicer vco_ip vco_in fb vbn vdd vss slicer
+
+* the master's estimated wiring, 100 fF per side, as in the whole circuit
+cw_vco_ip vco_ip vss 100f
+cw_vco_in vco_in vss 100f
+cw_vco_qp vco_qp vss 100f
+cw_vco_qn vco_qn vss 100f
 """
 
 LOOP = """* tuning loop
