@@ -54,7 +54,13 @@ Every net that leaves its row runs down a vertical met4 trunk at the left edge, 
 
 The core bench (bench/core.py) runs the extracted core at trim code 8 with V_TUNE held where a schematic resonator 2 resonates near 2 MHz (1.32, 1.17 and 1.36 V at tt, slow_cold and fast_hot). Node 2 carries what the filter puts on it outside the core: the ladder's six input and six output units on each node as schematic transconductors, 200 fF of wiring per side and the common-mode capacitors. The master's I node carries the slicer's input stage, as its Q node carries the slicer dummy. Resonator 2's resonance is the peak of the impedance across its I node in an .ac sweep. A second deck finds the same peak for a schematic resonator 2 that gives up only its units' parasitics and node 2's outside loads (661 fF), which is where resonators 1 and 3 resonate: the reference. The master's frequency comes from the zero crossings of the last 5 us of a 16 us transient.
 
-RESULTS_TABLE
+| Corner | V_TUNE (V) | Reference (MHz) | Resonator 2 (MHz) | Against reference (%) | Master (MHz) | Master amplitude (mV) | Difference (%) | Schematic (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.32 | 2.0515 | 2.0535 | +0.10 | 2.0555 | 45.3 | +0.10 | +2.29 | 261 |
+| slow_cold | 1.17 | 1.9499 | 1.9599 | +0.51 | 1.9662 | 16.7 | +0.32 | +2.49 | 449 |
+| fast_hot | 1.36 | 1.9138 | 1.8998 | -0.73 | 1.9037 | 48.2 | +0.20 | +2.45 | 209 |
+
+The extracted figures come from `signoff run signoff/micora_core.toml -j 1` on the merged schematics (commit 578d1bb, allowances as at 7e4e00a). The schematic column is the same bench on the schematic core (`signoff sim signoff/micora_core.toml core --corner CORNER --schematic`), where both run about 10.5% above the reference because no wiring is there to take the allowances' place. The bench takes 15 CPU minutes over the three corners, above the 9 that the architecture budgets for it; the extracted netlist holds about 2,000 devices and their wiring capacitors. The row allows -8% to +7%. At slow_cold the master's amplitude is still falling at the end of the transient, on the schematic core too (68 mV at 2 us to 9 mV at 16 us), so at code 8 and 1.17 V the master may not hold its oscillation there; the amplitude control was sized on the master alone at its own 2 MHz points.
 
 ## Allowances
 
