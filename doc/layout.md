@@ -58,9 +58,9 @@ The core bench (bench/core.py) runs the extracted core at trim code 8 with V_TUN
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 1.32 | 2.0515 | 2.0535 | +0.10 | 2.0555 | 45.3 | +0.10 | +2.29 | 261 |
 | slow_cold | 1.17 | 1.9499 | 1.9599 | +0.51 | 1.9662 | 16.7 | +0.32 | +2.49 | 449 |
-| fast_hot | 1.36 | 1.9138 | 1.8998 | -0.73 | 1.9037 | 48.2 | +0.20 | +2.45 | 209 |
+| fast_hot | 1.36 | 1.9138 | 1.8998 | -0.73 | 1.9037 | 48.2 | +0.20 | +2.45 | 187 |
 
-The extracted figures come from `signoff run signoff/micora_core.toml -j 1` on the merged schematics (commit 578d1bb, allowances as at 7e4e00a). The schematic column is the same bench on the schematic core (`signoff sim signoff/micora_core.toml core --corner CORNER --schematic`), where both run about 10.5% above the reference because no wiring is there to take the allowances' place. The bench takes 15 CPU minutes over the three corners, above the 9 that the architecture budgets for it; the extracted netlist holds about 2,000 devices and their wiring capacitors. The row allows -8% to +7%. At slow_cold the master's amplitude is still falling at the end of the transient, on the schematic core too (68 mV at 2 us to 9 mV at 16 us), so at code 8 and 1.17 V the master may not hold its oscillation there; the amplitude control was sized on the master alone at its own 2 MHz points.
+The extracted figures come from `signoff run signoff/micora_core.toml -j 1` on the merged schematics (the files of commit 953a486, where every check passed). The schematic column is the same bench on the schematic core (`signoff sim signoff/micora_core.toml core --corner CORNER --schematic`), where both run about 10.5% above the reference because no wiring is there to take the allowances' place. The bench takes 15 CPU minutes over the three corners, above the 9 that the architecture budgets for it; the extracted netlist holds about 2,000 devices and their wiring capacitors. The row allows -8% to +7%. At slow_cold the master's amplitude is still falling at the end of the transient, on the schematic core too (68 mV at 2 us to 9 mV at 16 us), so at code 8 and 1.17 V the master may not hold its oscillation there; the amplitude control was sized on the master alone at its own 2 MHz points.
 
 ## Allowances
 
