@@ -48,20 +48,14 @@ Every net that leaves its row runs down a vertical met4 trunk at the left edge, 
 | Check | Result |
 |---|---|
 | DRC (Magic and KLayout) | clean |
-| LVS (Magic and netgen) | 327 devices and 23 ports match |
+| LVS (Magic and netgen) | devices and 23 ports match |
 | Extraction | C only |
 | Layout fault | one master capacitor piece drawn at half length, caught by LVS |
 
-The core bench (bench/core.py) runs the extracted core at trim code 8 with V_TUNE held where a schematic resonator 2 resonates near 2 MHz (1.32, 1.17 and 1.36 V at tt, slow_cold and fast_hot). Node 2 carries what the filter puts on it outside the core: the ladder's six input and six output units on each node as schematic transconductors, 200 fF of wiring per side and the common-mode capacitors. The master's I node carries the slicer's input stage, as its Q node carries the slicer dummy. Resonator 2's resonance is the peak of the impedance across its I node in an .ac sweep. A second deck finds the same peak for a schematic resonator 2 that gives up only its units' parasitics and node 2's outside loads (661 fF), which is where resonators 1 and 3 resonate: the reference. The master's frequency comes from the zero crossings of the last 5 us of a 16 us transient.
-
-| Corner | V_TUNE (V) | Reference (MHz) | Resonator 2 (MHz) | Against reference (%) | Master (MHz) | Master amplitude (mV) | Difference (%) | Schematic (%) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.32 | 2.0515 | 2.0535 | +0.10 | 2.0555 | 45.3 | +0.10 | +2.29 | 261 |
-| slow_cold | 1.17 | 1.9499 | 1.9599 | +0.51 | 1.9662 | 16.7 | +0.32 | +2.49 | 449 |
-| fast_hot | 1.36 | 1.9138 | 1.8998 | -0.73 | 1.9037 | 48.2 | +0.20 | +2.45 | 187 |
-
-The extracted figures come from `signoff run signoff/micora_core.toml -j 1` on the merged schematics (the files of commit 953a486, where every check passed). The schematic column is the same bench on the schematic core (`signoff sim signoff/micora_core.toml core --corner CORNER --schematic`), where both run about 10.5% above the reference because no wiring is there to take the allowances' place. The bench takes 15 CPU minutes over the three corners, above the 9 that the architecture budgets for it; the extracted netlist holds about 2,000 devices and their wiring capacitors. The row allows -8% to +7%. At slow_cold the master's amplitude is still falling at the end of the transient, on the schematic core too (68 mV at 2 us to 9 mV at 16 us), so at code 8 and 1.17 V the master may not hold its oscillation there; the amplitude control was sized on the master alone at its own 2 MHz points.
+The core bench (bench/core.py) runs the extracted core at trim code 8 with V_TUNE held where a schematic resonator 2 resonates near 2 MHz (1.32, 1.17 and 1.36 V at tt, slow_cold and fast_hot). Node 2 carries what the filter puts on it outside the core: the ladder's six input and six output units on each node as schematic transconductors, 200 fF of wiring per side and the common-mode capacitors. The master's I node carries the slicer's input stage, as its Q node carries the slicer dummy. Resonator 2's resonance is the peak of the impedance across its I node in an .ac sweep. A second deck finds the same peak for a schematic resonator 2 with the same allowance, which is where resonators 1 and 3 resonate: the reference. The master's frequency comes from the zero crossings of the last 5 us of a 16 us transient. It prints master_section_difference_pct (the row, -8% to +7%) and resonator_reference_difference_pct. Its figures in the CI run are in the README.
 
 ## Allowances
 
-Extracted, each node of resonator 2 carries about 860 to 890 fF of differential wiring and each master node about 1000 fF, counting the node's complement whole and every other neighbour at half. Most of it lies along the 850 um unit rows. The schematics now give it up from the node capacitors: resonator 2 gives up 1520 fF (its units' 265 fF, node 2's 396 fF outside the core, and the wiring) and the master 1505 fF (its units, the wiring, and the loads of its nonlinear conductance and slicer). With 661 fF, the extracted resonator 2 ran 8.9% below the reference at tt (the note on resonator 2's wiring allowance). The layout script holds both figures as `resonator_parasitic` and `master_parasitic`, which must follow the schematics for LVS.
+Extracted, each node of resonator 2 carries about 860 to 890 fF of differential wiring and each master node about 1000 fF, counting the node's complement whole and every other neighbour at half. Most of it lies along the 850 um unit rows. The schematics give up only their estimates: resonator 2 its units' parasitics and node 2's loads outside the core (661 fF), the master 467 fF, with the master's wiring estimated on the core's ports. The master and resonator 2 then slow alike, and the core row holds (-1.7% at tt, `signoff sim signoff/micora_core.toml core --corner tt` at commit 1f1ab3d), but resonator 2 runs about 9% below the reference, so in the whole filter node 2 would sit about 9% below nodes 1 and 3 (doc/notes/resonator-two-wiring-allowance.md).
+
+Raising the allowances to the extracted wiring (1520 and 1505 fF) put resonator 2 within 1% of the reference and the core row within 0.4% at every corner, and that state passed DRC, LVS and the core row (commit 953a486). With it in the models configuration, though, the trim bench's closed loop settled about 5 mV above the master's staircase (doc/notes/trim-lock-extracted-core.md), and the cause is not found. So the committed schematics keep the estimates, the models configuration still simulates the core's schematic, and the extracted core's place there is an open item. Shorter unit rows would cut the wiring itself. The layout script holds both figures as `resonator_parasitic` and `master_parasitic`, which must follow the schematics for LVS.

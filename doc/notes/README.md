@@ -15,6 +15,7 @@ out of date.
 | [cmfb-mirror-pole](cmfb-mirror-pole.md) | Common-mode loop with 31 degrees of phase margin | first cut |
 | [common-mode-steering-spread](common-mode-steering-spread.md) | Node common mode 14 mV off at the extreme corners | second cut |
 | [common-mode-whole-filter](common-mode-whole-filter.md) | Common mode stable at one node, unstable in the whole filter | second cut |
+| [core-node-track-coupling](core-node-track-coupling.md) | Core nodes coupled along their met3 tracks | second cut |
 | [design-bench-spiceinit](design-bench-spiceinit.md) | Parallel design runs lost their .spiceinit | second cut |
 | [im3-unit-null](im3-unit-null.md) | IM3 of -38.5 dBc at tt, 1.5 dB short of the row | first cut; the second-cut unit is in unit-im3-slow-cold.md |
 | [loop-limit-cycle](loop-limit-cycle.md) | Tuning loop wandering in a limit cycle | first cut; the loop was sized again (doc/loop.md) |
@@ -33,11 +34,14 @@ out of date.
 | [pump-reference-headroom](pump-reference-headroom.md) | Pump reference had no headroom at slow_cold | second cut |
 | [pump-up-headroom](pump-up-headroom.md) | Up current 10% low near the top of the tuning window | first cut |
 | [reference-loss-floor](reference-loss-floor.md) | Master kept running after the reference stopped | second cut |
+| [resonator-two-wiring-allowance](resonator-two-wiring-allowance.md) | Resonator 2 slowed by the core's wiring | the raised allowances were taken back, because the closed loop did not hold the staircase's V_TUNE with them (doc/layout.md, Allowances); open |
 | [ripple-excess-phase](ripple-excess-phase.md) | Passband ripple of 1.5 to 2.0 dB from the cells' excess phase | first cut |
 | [slicer-miller](slicer-miller.md) | Slicer loaded the master's I node through the Miller effect | first cut |
 | [transconductor-output-clipping](transconductor-output-clipping.md) | Transconductor output clipped at half the tail current | first cut; the second-cut unit runs 2.9 uA branches on 6.1 uA tails, sized for the 30 mV two-tone swing |
+| [trim-lock-extracted-core](trim-lock-extracted-core.md) | Trim bench not locked with the extracted core | second cut |
 | [trim-lock-settling](trim-lock-settling.md) | Master lock runs that had not settled in the trim bench | first cut; the trim bench now takes V_TUNE from staircases of the master and checks one closed loop |
 | [trim-relock](trim-relock.md) | Trim codes started from the previous V_TUNE cycle-slipped | first cut; the trim bench now takes V_TUNE from staircases of the master and checks one closed loop |
+| [two-finger-switch-gate-contacts](two-finger-switch-gate-contacts.md) | Two-finger trim switch shorted its gate to its source | second cut |
 | [unit-im3-slow-cold](unit-im3-slow-cold.md) | The unit's IM3 at slow_cold is set by current, not by the triode | second cut |
 | [vco-amplitude-compression](vco-amplitude-compression.md) | Master ran 1.6% slow at its working amplitude | first cut; master-amplitude-corners.md has the second cut |
 | [vco-amplitude-loop-ringing](vco-amplitude-loop-ringing.md) | Tuning loop ringing with a 43 mV master amplitude | first cut; master-amplitude-corners.md has the second cut |
