@@ -182,8 +182,8 @@ Review of the first cut
        On a copy at commit 4eedc4e, start_us read 40 us (the whole record) at every corner.
    * - C9. No wire capacitors on the signal nodes.
      - medium
-     - 100 fF per side on nodes 1 and 3, 200 fF per side on node 2's nets between the core
-       and the filter. The core's own wiring comes from its extraction.
+     - 100 fF per side on nodes 1 and 3 and on the master's nodes (on the core's ports), 200 fF
+       per side on node 2's nets between the core and the filter.
      - All sign-off figures carry them.
    * - C10. Successive approximation stopped one code below balance.
      - medium
@@ -276,7 +276,10 @@ Second review of the plan
        the pulses all equal.
    * - R3. No bench measured image rejection with the extracted core.
      - high
-     - micora_core is drawn (layout/micora_core.tcl), and the models configuration gives it its
-       layout, so top, trim, noise and im3 simulate its extracted netlist.
-     - The core bench compares the extracted master with extracted resonator 2 at every
-       corner; the README marks the extracted figures.
+     - micora_core is drawn (layout/micora_core.tcl) and judged extracted in its own
+       configuration. Its place in the models configuration is still open: extracted,
+       resonator 2 runs about 9% below a schematic copy, and with allowances raised to the
+       extraction the trim bench's closed loop settled 5 mV off the staircase (doc/layout.md).
+     - The core bench compares the extracted master with extracted resonator 2 at every corner
+       and prints resonator 2 against a schematic copy; the README marks the extracted figures.
+       Listed as open (extracted_core).
