@@ -19,7 +19,33 @@ The unit cell is a folded-cascode transconductor with an NMOS input pair, a trio
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit 1f1ab3d on 2026-12-22 (empty HOME, 8 cores, 33 minutes). The models configuration (signoff/micora.toml) ended SIGNOFF OPEN, its open rows being those of the third stage, and the core's configuration (signoff/micora_core.toml) ended SIGNOFF PASS. Figures marked schematic come from the transistor netlists with estimated wire loads; the core's row comes from its extracted layout (C only). The commits after 1f1ab3d change documents and plots only.
+
+| Row | Limit | slow_cold | tt | fast_hot | Source | State |
+|---|---|---|---|---|---|---|
+| Image rejection, whole circuit locked (top, transient) | at least 30 dB | 36.59 | 36.57 | 36.53 | schematic | met |
+| Lock from power-up (top) | at most 60 us | 6.13 | 4.13 | 1.63 | schematic | met |
+| VCO start-up (top) | at most 20 us | 4.48 | 5.64 | 5.68 | schematic | met |
+| Settled master amplitude (top, reported) | 30 to 45 mV | 33.7 | 38.3 | 39.9 | schematic | met |
+| Supply current (top) | at most 3 mA at tt | | 2.70 | | schematic | met |
+| Reference spur (top, stretch) | at most -50 dBc | -121.7 | -122.0 | -123.0 | schematic | met |
+| Image rejection after lock and trim (trim, .ac) | at least 30 dB | 36.65 | 36.53 | 36.39 | schematic | met |
+| Image rejection, 8 mismatch samples at tt (trim) | at least 30 dB | | 35.47 worst of 8 | | schematic | met |
+| Centre-frequency error after trim (trim) | at most 4% | 1.61 | 0.51 | 0.44 | schematic | met |
+| Centre-frequency error, 8 mismatch samples at tt (trim) | at most 4% | | 0.81 worst of 8 | | schematic | met |
+| Centre-frequency error before trim (trim, reported) | | -0.57 | -0.47 | -0.56 | schematic | reported |
+| Passband ripple, 1.0 to 3.0 MHz (trim) | at most 1.5 dB | 1.10 | 1.10 | 1.13 | schematic | met |
+| Input-referred noise per port, 0.8 to 3.2 MHz (noise, .noise) | at most 180 uVrms | 115.8 | 138.5 | 165.2 | schematic | met |
+| IM3, tones at 1.9 and 2.1 MHz, 30 mV each (im3) | at most -40 dBc | -42.5 | -46.3 | -50.8 | schematic | met |
+| Worst common-mode phase margin, whole filter and master (cmfb) | at least 45 deg | 55.4 | 56.2 | 54.9 | schematic | met |
+| Bias start-up after a 1 us ramp (bias; 0 us after a 1 ms ramp) | at most 10 us | 2.04 | 2.03 | 1.79 | schematic | met |
+| Extracted master at code 8 against extracted resonator 2 (core) | -8 to +7% | -1.69 | -1.72 | -1.57 | extracted | met |
+| Extracted resonator 2 against a schematic copy (core, reported) | | -8.57 | -8.94 | -9.65 | extracted | open (extracted_core) |
+| Model agreement, 200 dies, logic and flow | | | | | | not built yet |
+
+The trim is a production trim: each corner's part is trimmed at 27 C and 1.8 V and measured at its own temperature and supply with the code held. Both planted faults were caught in that run: the bias with its start-up device disabled fails the bias row, and one master capacitor piece drawn at half length fails LVS. DRC (Magic and KLayout) and LVS of the core are clean. The noise bench checks its own referral: with only the four 1 kohm source resistors counted it reads 5.07, 5.76 and 6.29 nV/sqrt(Hz) at the three temperatures, their own thermal noise.
+
+The image rejection and centre error rows are not yet judged with the extracted core, because extracted resonator 2 runs about 9% below the filter's other nodes (doc/layout.md, Allowances). That and every other open part stand in signoff/pending.
 
 ![V_TUNE and master start-up at tt](doc/top_tt.png)
 
@@ -52,7 +78,18 @@ make crossings  # each block's shortest bench at the crossings of the specificat
 
 `make test` is what CI runs (`.ci/run` installs the Python packages first). Each bench can also be run alone at one corner, for example `signoff sim signoff/micora.toml trim --corner tt`.
 
-CPU_TABLE
+CPU time of each bench in the CI run of commit 1f1ab3d, from the cpu_s figure that each command bench and the whole-circuit bench print (ngspice's own time for top). The whole run used about 150 CPU minutes against the project's budget of 200.
+
+| Bench | CPU per run | Runs | Target per run |
+|---|---|---|---|
+| top | 7.6 to 8.0 minutes | 3 corners | 15 minutes |
+| trim | 7.2 to 12.8 minutes (8.6 on average) | 3 corners and 8 mismatch samples | 6 minutes |
+| noise | 1.3 to 1.6 minutes | 3 corners | 2 minutes |
+| im3 | 1.8 to 2.4 minutes | 3 corners | 3 minutes |
+| core | 2.1 to 6.5 minutes | 3 corners | 3 minutes |
+| cmfb, bias | not printed by these two decks yet; from the run's file times, 24 to 30 s a cmfb run and at most 5 s a bias run | 3 corners (bias at two ramps) | 1 minute |
+
+The trim bench is over its target, mostly in the staircases (about 2.6 CPU seconds per simulated microsecond of the second-cut master) and the 30 us closed-loop check (about 10 s/us).
 
 ## Tools
 
