@@ -19,7 +19,7 @@ The unit cell is a folded-cascode transconductor with an NMOS input pair, a trio
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit 1f1ab3d on 2026-12-22 (empty HOME, 8 cores, 33 minutes). The models configuration (signoff/micora.toml) ended SIGNOFF OPEN, its open rows being those of the third stage, and the core's configuration (signoff/micora_core.toml) ended SIGNOFF PASS. Figures marked schematic come from the transistor netlists with estimated wire loads; the core's row comes from its extracted layout (C only). The commits after 1f1ab3d change documents and plots only.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit 1f1ab3d on 2026-12-22 (empty HOME, 8 cores, 33 minutes). The models configuration (signoff/micora.toml) ended SIGNOFF OPEN, its open rows being those of the third stage, and the core's configuration (signoff/micora_core.toml) ended SIGNOFF PASS. Figures marked schematic come from the transistor netlists with estimated wire loads; the core's row comes from its extracted layout (C only). The commits after 1f1ab3d change documents, plots and the open items' wording only, and a second run of `.ci/run` on a clean clone of commit a26e114 ended the same way (exit 0, 40 minutes).
 
 | Row | Limit | slow_cold | tt | fast_hot | Source | State |
 |---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ Every figure below comes from the sign-off run that `.ci/run` made on a clean cl
 
 The trim is a production trim: each corner's part is trimmed at 27 C and 1.8 V and measured at its own temperature and supply with the code held. Both planted faults were caught in that run: the bias with its start-up device disabled fails the bias row, and one master capacitor piece drawn at half length fails LVS. DRC (Magic and KLayout) and LVS of the core are clean. The noise bench checks its own referral: with only the four 1 kohm source resistors counted it reads 5.07, 5.76 and 6.29 nV/sqrt(Hz) at the three temperatures, their own thermal noise.
 
-The image rejection and centre error rows are not yet judged with the extracted core, because extracted resonator 2 runs about 9% below the filter's other nodes (doc/layout.md, Allowances). That and every other open part stand in signoff/pending. Outside CI, `make crossings` was run once on the same commit (doc/crossings.md): at crossings of the transistor and passive corners that the signed-off corners do not pair, the tails follow the resistor corner, the locked V_TUNE leaves the pump's range at ff and hot with a low supply or high passives, and the master stops at ss and cold with low passives. Those failures are not mended yet.
+The image rejection and centre error rows are not yet judged with the extracted core, because extracted resonator 2 runs about 9% below the filter's other nodes (doc/layout.md, Allowances). That and every other open part stand in signoff/pending. Outside CI, `make crossings` was run once on the same commit (doc/crossings.md): at crossings of the transistor and passive corners that the signed-off corners do not pair, the tails follow the resistor corner, the locked V_TUNE leaves the pump's range at ff and hot with high passives, and the master stops at ss and cold with low passives. Those failures are not mended yet.
 
 ![V_TUNE and master start-up at tt](doc/top_tt.png)
 
