@@ -196,7 +196,7 @@ Review of the first cut
        responses of both signs in one ngspice session, noise and IM3 on the staircase's
        V_TUNE, IM3 over a 10 us window.
      - Not closed. The README's CPU table gives each bench's CPU in the CI run; the trim
-       bench costs about 10 CPU minutes a run against its 6-minute target, because the
+       bench costs 8.6 CPU minutes a run on average (7.2 to 12.8) against its 6-minute target, because the
        second-cut circuit takes about 2.6 CPU seconds per simulated microsecond in the
        staircases and about 10 in the closed loop.
    * - C12. The records disagreed with the CI run.
