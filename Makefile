@@ -16,13 +16,17 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # whole circuit at the typical corner
-sim: venv
+sim: venv layout
 	signoff sim signoff/micora.toml top --corner tt
 
-# core layout, drawn by Magic into build/layout
+# core layout, drawn by Magic into build/layout, and its C-only extraction with merged fingers
+# (build/layout/micora_core.spice), which the benches of signoff/micora.toml simulate
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/micora_core.tcl </dev/null >build/layout/magic.log
+	$(MAGIC) layout/micora_core.tcl </dev/null >build/layout/magic.log
+	$(MAGIC) layout/extract.tcl </dev/null >build/layout/extract.log
+	python3 layout/merge_fingers.py build/layout/micora_core_ext.spice cells/micora_core.spice build/layout/micora_core.spice
 
 pytest: venv
 	python3 -m pytest -q -p no:cacheprovider tests
@@ -33,7 +37,7 @@ signoff: venv layout
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold ff_hot_low_supply tt_passives_high tt_passives_low ss_cold_passives_low ff_hot_passives_high
 CROSSING_BENCHES := bias cmfb noise im3 trim
-crossings: venv
+crossings: venv layout
 	@mkdir -p build/crossings
 	@echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 5 -I BENCH sh -c \
 	  'for corner in $(CROSSINGS); do signoff sim bench/crossings/crossings.toml BENCH --corner $$corner \

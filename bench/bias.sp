@@ -53,5 +53,6 @@ echo "start_us = $&start_us"
 echo "tail_final_ua = $&tail_final_ua"
 echo "sink_final_ua = $&sink_final_ua"
 echo "top_final_ua = $&top_final_ua"
+rusage time
 .endc
 .end

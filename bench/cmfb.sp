@@ -248,5 +248,6 @@ let t_n3 = ac6.t_n3
 set wr_singlescale
 set wr_vecnames
 wrdata cmfb.txt t_n1 t_n2 t_n3 t_mi
+rusage time
 .endc
 .end

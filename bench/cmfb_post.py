@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from micora import measure
-from micora.spice import read_wrdata
+from micora.spice import analysis_cpu_seconds, read_wrdata
 
 NODES = ("n1", "n2", "n3", "mi")
 
@@ -33,7 +33,8 @@ def margin_deg(f, loop):
 
 
 def main():
-    data = read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "cmfb.txt"))
+    folder = os.environ["SIGNOFF_DIR"]
+    data = read_wrdata(os.path.join(folder, "cmfb.txt"))
     f = np.real(data["frequency"])
     margins = {}
     for node in NODES:
@@ -48,6 +49,7 @@ def main():
         print(f"crossover_{node}_mhz = {f[crossing] / 1e6:.4f}")
         print(f"loop_gain_{node}_db = {20 * np.log10(abs(loop[0])):.3f}")
     print(f"phase_margin_deg = {min(margins.values()):.3f}")
+    print(f"cpu_s = {analysis_cpu_seconds(folder):.1f}")
 
 
 if __name__ == "__main__":

@@ -18,6 +18,8 @@ def output_noise(corner, vtune):
     body = f"""{quadrature_ac_sources(1)}
 .control
 set num_threads=1
+* ngspice has no .noise under KLU, which the configuration sets for every run
+option sparse
 set sqrnoise
 noise v(outp_i, outn_i) vsip lin {POINTS} {F_START:.6g} {F_STOP:.6g} 1
 setplot noise1

@@ -1,8 +1,6 @@
 Micora whole circuit: power-up, lock, quiet window, +2 MHz and -2 MHz tones
 .include $ROOT/cells/resonator.spice
 .include $ROOT/cells/complex_filter.spice
-.include $ROOT/cells/master_vco.spice
-.include $ROOT/cells/micora_core.spice
 .include $ROOT/cells/micora.spice
 
 .param tone=0.05 image_tone=tone

@@ -1,8 +1,6 @@
 """Figures of the whole-circuit bench from its transient record."""
 
-import glob
 import os
-import re
 import sys
 
 import numpy as np
@@ -10,23 +8,13 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from micora import measure
 from micora.errors import MeasurementError
-from micora.spice import read_wrdata
+from micora.spice import analysis_cpu_seconds, read_wrdata
 
 REF_PERIOD = 500e-9
 T_EN = 2e-6
 T_QUIET, T_POS, T_NEG, T_END = 44e-6, 50e-6, 58e-6, 66e-6
 SETTLE = 4e-6
 AMPLITUDE_WINDOW = (30e-3, 45e-3)
-
-
-def cpu_seconds(folder):
-    """Analysis time that ngspice's rusage wrote to the run's log."""
-    for log in [os.path.join(folder, "run.log")] + sorted(glob.glob(os.path.join(folder, "*.log"))):
-        if os.path.isfile(log):
-            found = re.findall(r"Total analysis time \(seconds\) = (\S+)", open(log, errors="replace").read())
-            if found:
-                return float(found[-1])
-    return None
 
 
 def main():
@@ -83,9 +71,7 @@ def main():
     idd = np.trapezoid(data["idd"][quiet_window], t[quiet_window]) / (T_POS - T_QUIET)
     print(f"idd_ma = {idd * 1e3:.4f}")
 
-    cpu = cpu_seconds(folder)
-    if cpu is not None:
-        print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {analysis_cpu_seconds(folder):.1f}")
 
     if failures:
         for failure in failures:

@@ -4,31 +4,32 @@
 * The resonator's contents are written out here (mirrors resonator.spice, units=5), because the
 * trim must take capacitance away from nominal and resonator.spice holds its full 5 unit capacitors.
 
-* fixed node capacitors, 0.92 of 5 units less 467 fF
-* Resonator 2 gives up 315 fF for the same 11 output and 11 input units and their wiring, and each
-* nonlinear conductance adds about 152 fF. The master's own wiring is estimated on the core's ports
-* by the level above, until the drawn core's extraction is simulated in its place.
+* fixed node capacitors, 0.92 of 5 units less 1505 fF
+* Each node gives up its 11 output and 11 input units (265 fF), the core's extracted wiring (about
+* 1000 fF differential) and the loads of its nonlinear conductance and slicer (about 240 fF), as
+* the core bench measured them. Resonator 2 gives up the same units, its own wiring and node 2's
+* loads outside the core, so at code 8 a master node carries what filter node 2 carries.
 * Each node is cut into ten pieces, as in the resonator.
-XCi0 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
-XCi1 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
-XCi2 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
-XCi3 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
-XCi4 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
-XCi5 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
-XCi6 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
-XCi7 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
-XCi8 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
-XCi9 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
-XCq0 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
-XCq1 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
-XCq2 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
-XCq3 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
-XCq4 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
-XCq5 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
-XCq6 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
-XCq7 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
-XCq8 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
-XCq9 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-467/60.3-9*0.1888)/10}
+XCi0 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-1505/60.3-9*0.1888)/10}
+XCi1 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-1505/60.3-9*0.1888)/10}
+XCi2 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-1505/60.3-9*0.1888)/10}
+XCi3 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-1505/60.3-9*0.1888)/10}
+XCi4 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-1505/60.3-9*0.1888)/10}
+XCi5 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-1505/60.3-9*0.1888)/10}
+XCi6 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-1505/60.3-9*0.1888)/10}
+XCi7 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-1505/60.3-9*0.1888)/10}
+XCi8 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-1505/60.3-9*0.1888)/10}
+XCi9 ip in sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-1505/60.3-9*0.1888)/10}
+XCq0 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-1505/60.3-9*0.1888)/10}
+XCq1 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-1505/60.3-9*0.1888)/10}
+XCq2 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-1505/60.3-9*0.1888)/10}
+XCq3 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-1505/60.3-9*0.1888)/10}
+XCq4 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-1505/60.3-9*0.1888)/10}
+XCq5 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-1505/60.3-9*0.1888)/10}
+XCq6 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-1505/60.3-9*0.1888)/10}
+XCq7 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-1505/60.3-9*0.1888)/10}
+XCq8 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-1505/60.3-9*0.1888)/10}
+XCq9 qp qn sky130_fd_pr__cap_mim_m3_1 w=30 l={(30.15*4.6-0.15-1505/60.3-9*0.1888)/10}
 
 * cross-coupling
 Xq2i qp qn in ip in ip vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=5

@@ -23,12 +23,8 @@ Cw_vbnc vbnc vss 0.2p
 Cw_vbp vbp vss 0.2p
 Cw_vbpc vbpc vss 0.2p
 Cw_vcm vcm vss 0.2p
-* The master's nodes, about 0.8 mm of metal 2 per side inside the core. They stand for the drawn
-* core's wiring until its extraction is simulated in the core's place.
-Cw_vco_ip vco_ip vss 100f
-Cw_vco_in vco_in vss 100f
-Cw_vco_qp vco_qp vss 100f
-Cw_vco_qn vco_qn vss 100f
+* The master's own wiring is in the core (its extraction, or the allowance that its schematic's
+* node capacitors give up).
 * The loop nets stay within the core, about 300 um each.
 Cw_vtune vtune vss 40f
 Cw_fb fb vss 40f

@@ -40,8 +40,10 @@ XM4b deg_n vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=3 ad=5.22 as=5.22 pd=
 * and the tuning loop rang at its crossover instead of locking.
 * L 0.75, not 1: the shorter triode device weakens the degeneration's rise at slow_cold relative
 * to the pair (L 1 held 5 mV at slow_cold, L 0.5 left fast_hot without start-up). W 2.95 L 1 before.
-XM5a deg_p p deg_n vss sky130_fd_pr__nfet_01v8 w=2.81 l=0.75 ad=0.815 as=0.815 pd=6.2 ps=6.2
-XM5b deg_p n deg_n vss sky130_fd_pr__nfet_01v8 w=2.81 l=0.75 ad=0.815 as=0.815 pd=6.2 ps=6.2
+* W 2.86, not 2.81: a wider triode device lowers the amplitude; with the extracted core the master
+* ran 47.5 mV at fast_hot code 15 at W 2.81 (doc/notes/master-amplitude-extracted-core.md).
+XM5a deg_p p deg_n vss sky130_fd_pr__nfet_01v8 w=2.86 l=0.75 ad=0.829 as=0.829 pd=6.3 ps=6.3
+XM5b deg_p n deg_n vss sky130_fd_pr__nfet_01v8 w=2.86 l=0.75 ad=0.829 as=0.829 pd=6.3 ps=6.3
 
 * top sources, 11.7 uA fixed and about 3.3 uA from the common-mode loop
 XM6a p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=4 ad=3.19 as=3.19 pd=22.58 ps=22.58

@@ -151,7 +151,13 @@ Review of the first cut
        f7722cb: 32.5 to 41.3 mV at every corner and codes 0, 8 and 15, settled 4.9 to 5.5 us
        after en, and the frequency moves at most 0.246% across 30 to 45 mV. The balance is
        steep (5% of tail width moves the amplitude from 38 to 50 mV at tt), so mismatch can
-       move it far; the mismatch samples of the trim bench carry it.
+       move it far; the mismatch samples of the trim bench carry it. With the extracted core
+       (``signoff run bench/design/master_window.toml``, outside CI, on the tree of the commit
+       that put the extracted core in the models configuration): 31.3 to 43.7 mV at the three
+       corners and codes 0, 8 and 15, settled 4.2 to 4.6 us after en; over the eight mismatch
+       samples at tt 30.3 to 54.6 mV, with 8 of the 24 readings above 45 mV (sample 7
+       highest), settled within 6.1 us. Not met over mismatch: listed as open
+       (master_amplitude_mismatch).
    * - C5. At a 2 ns step the PFD changed state illegally and the loop wandered.
      - high
      - Slow latches (W 0.42, nfets L 4, pfets L 2) behind fast clock buffers, and a
@@ -182,8 +188,9 @@ Review of the first cut
        On a copy at commit 4eedc4e, start_us read 40 us (the whole record) at every corner.
    * - C9. No wire capacitors on the signal nodes.
      - medium
-     - 100 fF per side on nodes 1 and 3 and on the master's nodes (on the core's ports), 200 fF
-       per side on node 2's nets between the core and the filter.
+     - 100 fF per side on nodes 1 and 3, 200 fF per side on node 2's nets between the core and
+       the filter. The master's nodes carried 100 fF per side on the core's ports until the
+       extracted core took the schematic's place; now their wiring is the extraction's.
      - All sign-off figures carry them.
    * - C10. Successive approximation stopped one code below balance.
      - medium
@@ -277,9 +284,13 @@ Second review of the plan
    * - R3. No bench measured image rejection with the extracted core.
      - high
      - micora_core is drawn (layout/micora_core.tcl) and judged extracted in its own
-       configuration. Its place in the models configuration is still open: extracted,
-       resonator 2 runs about 9% below a schematic copy, and with allowances raised to the
-       extraction the trim bench's closed loop settled 5 mV off the staircase (doc/layout.md).
-     - The core bench compares the extracted master with extracted resonator 2 at every corner
-       and prints resonator 2 against a schematic copy; the README marks the extracted figures.
-       Listed as open (extracted_core).
+       configuration. The node capacitors give up the extracted wiring (resonator 2 1520 fF,
+       the master 1505 fF), and the models configuration simulates the core's own C-only
+       extraction with merged fingers in place of its schematic, so top, trim, noise and im3
+       run the drawn core (doc/layout.md, The extracted core in the whole circuit).
+     - Done: the README's figures of the CI run it names are extracted for the core. Before
+       that run, at tt on the tree of the commit that made the change (signoff sim, one bench
+       at a time): the trim bench read 36.52 dB image rejection and 0.074% centre error, and
+       35.61 to 36.54 dB and at most 0.432% over the eight mismatch samples; top read
+       36.69 dB; the core bench read resonator 2 0.10% above a schematic copy (it was about
+       -9% with the estimated allowances) and the master 0.20% above resonator 2.

@@ -48,8 +48,8 @@ set conductance_devices {
     M3b     n    20   0.5  2 n       n       deg_n
     M4a     n    18   2    3 deg_p   vbn     vss
     M4b     n    18   2    3 deg_n   vbn     vss
-    M5a     n    2.81 0.75 1 deg_p   p       deg_n
-    M5b     n    2.81 0.75 1 deg_p   n       deg_n
+    M5a     n    2.86 0.75 1 deg_p   p       deg_n
+    M5b     n    2.86 0.75 1 deg_p   n       deg_n
     M7a     n    2    8    1 sense   p       cm_a
     M7b     n    2    8    1 ctl     vcm     cm_a
     M7c     n    2    8    1 sense   n       cm_b
@@ -76,8 +76,8 @@ set conductance_capacitors {Cc 30 30 ctl vdd}
 # node capacitor pieces and trim bits, as in the schematics (ten pieces a node, W 30)
 proc resonator_piece {units parasitic} { return [expr {(30.15 * $units - 0.15 - $parasitic / 60.3 - 9 * 0.1888) / 10}] }
 # allowances (fF, differential) that the node capacitors give up, as in the schematics
-set resonator_parasitic 661
-set master_parasitic 467
+set resonator_parasitic 1520
+set master_parasitic 1505
 set master_piece [expr {(30.15 * 4.6 - 0.15 - $master_parasitic / 60.3 - 9 * 0.1888) / 10}]
 set trim_lengths {2.865 5.88 11.91 23.97}
 set trim_widths {1 2 4 8}

@@ -12,7 +12,9 @@ from micora.errors import MeasurementError
 from micora.spice import read_wrdata, run_ngspice
 
 ROOT = os.getcwd()
-UPPER_LEVELS = ("resonator", "complex_filter", "master_vco", "micora_core")
+# The core (micora_core, with the master VCO in it) is a cell of the configuration: the sign-off
+# netlist holds its extraction, or its schematic under --schematic.
+UPPER_LEVELS = ("resonator", "complex_filter")
 REF_PERIOD = 500e-9
 F_REF = 2e6
 
@@ -102,12 +104,6 @@ MASTER = """* bias, master core and slicer
 xbias en vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
 xcore n2p_i n2n_i n2p_q n2n_q vco_ip vco_in vco_qp vco_qn vtune vtf en trim0 trim1 trim2 trim3 vcm vbn vbs vbnc vbp vbpc vdd vss micora_core
 xslicer vco_ip vco_in fb vbn vdd vss slicer
-
-* the master's estimated wiring, 100 fF per side, as in the whole circuit
-cw_vco_ip vco_ip vss 100f
-cw_vco_in vco_in vss 100f
-cw_vco_qp vco_qp vss 100f
-cw_vco_qn vco_qn vss 100f
 """
 
 LOOP = """* tuning loop
@@ -131,8 +127,10 @@ cl3 outp_q 0 0.5p
 cl4 outn_q 0 0.5p
 """
 
-REFERENCE = """* reference, 1 ns edges through 100 ohm
-vref ref_src 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
+def reference(first_edge=0.0):
+    """The 2 MHz reference, 1 ns edges through 100 ohm, its first rising edge at first_edge."""
+    return f"""* reference, 1 ns edges through 100 ohm
+vref ref_src 0 pulse(0 {{vdd}} {first_edge:.9g} 1n 1n 249n 500n)
 rref ref_src ref 100
 """
 
@@ -313,8 +311,13 @@ class Master:
 
 # closed loop
 
-CLOSED_LOOP_TIME = 30e-6
+CLOSED_LOOP_TIME = 16e-6
 LOOP_STEP = "2n"
+# The kick drives the master's I node negative for 48 ns, so its first rising zero crossing, and
+# the slicer's first fb edge, come about a quarter period after the kick ends. The reference's first
+# edge is put there, so the loop starts near zero phase error and V_TUNE stays near its estimate
+# (doc/notes/closed-loop-check-start.md).
+FIRST_REFERENCE_EDGE = REF_PERIOD / 4 + 48e-9
 
 
 def closed_loop(corner, code, vtune, name="loop", t_stop=CLOSED_LOOP_TIME):
@@ -326,7 +329,7 @@ def closed_loop(corner, code, vtune, name="loop", t_stop=CLOSED_LOOP_TIME):
     deck = f"""Micora closed-loop check at trim code {code}
 {_supply(corner, "{vdd}")}
 {trim_sources(code)}
-{REFERENCE}
+{reference(FIRST_REFERENCE_EDGE)}
 {MASTER}
 {LOOP}
 vlink vtf vtune_f 0
@@ -337,10 +340,10 @@ rsin inn_i vcm 1k
 rsqp inp_q vcm 1k
 rsqn inn_q vcm 1k
 
-* start: V_TUNE at the estimate, the PFD cleared with fb low, the master kicked by 310 fC (about 40 mV, near its settled amplitude)
+* start: V_TUNE at the estimate, the PFD cleared with fb low, the master kicked by 310 fC towards a negative I (about 40 mV, near its settled amplitude)
 * The slicer releases fb at the first step, so the PFD's first dn is set by a real edge.
 .ic v(vtune)={vtune:.6f} v(vtune_f)={vtune:.6f} v(up)=0 v(dn)=0 v(fb)=0
-ikick vco_in vco_ip pulse(0 6.5u 0 1n 1n 48n 1)
+ikick vco_ip vco_in pulse(0 6.5u 0 1n 1n 48n 1)
 .save v(vtune) v(vtune_f) v(vco_ip) v(vco_in) v(ref) v(fb) v(up) v(dn)
 .tran {LOOP_STEP} {t_stop:.9g} 0 {LOOP_STEP}
 .control
@@ -380,7 +383,7 @@ def filter_deck(corner, vtune, body, title, code=8):
     return f"""{title}
 {_supply(corner, "0")}
 {trim_sources(code)}
-{REFERENCE}
+{reference()}
 {MASTER}
 {LOOP}
 vhold vtf 0 {vtune:.6f}

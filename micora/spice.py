@@ -1,6 +1,8 @@
 """Run ngspice in batch mode and read its logs and wrdata files."""
 
+import glob
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -151,3 +153,23 @@ def require(measures, names):
             raise MeasurementError(f"measure {key!r} is not a finite number: {value!r}")
         values.append(float(value))
     return tuple(values)
+
+
+_ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = (\S+)")
+
+
+def analysis_cpu_seconds(folder):
+    """Analysis time that a deck's 'rusage time' wrote to its log in folder (run.log first, then the
+    other logs in name order): the last such line of the first log that has one. Raises
+    MeasurementError when no log has it, so a bench can't print a CPU time it did not read."""
+    logs = [os.path.join(folder, "run.log")] + sorted(glob.glob(os.path.join(folder, "*.log")))
+    for log in logs:
+        if os.path.isfile(log):
+            with open(log, errors="replace") as text:
+                found = _ANALYSIS_TIME.findall(text.read())
+            if found:
+                try:
+                    return float(found[-1])
+                except ValueError:
+                    raise MeasurementError(f"{log}: unreadable analysis time {found[-1]!r}") from None
+    raise MeasurementError(f"no log in {folder} gives the analysis time ('rusage time' in the deck)")

@@ -168,3 +168,29 @@ def test_read_measures_and_require():
         spice.require(m, "gmax")
     with pytest.raises(MeasurementError):
         spice.read_measures(None)
+
+
+def test_analysis_cpu_seconds_reads_the_last_line(tmp_path):
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 1.5\nmore\n"
+                                      "Total analysis time (seconds) = 12.25\n")
+    assert spice.analysis_cpu_seconds(tmp_path) == 12.25
+
+
+def test_analysis_cpu_seconds_other_log(tmp_path):
+    (tmp_path / "run.log").write_text("no time here\n")
+    (tmp_path / "deck.log").write_text("Total analysis time (seconds) = 3\n")
+    assert spice.analysis_cpu_seconds(tmp_path) == 3.0
+
+
+@pytest.mark.parametrize("text", [None, "Total analysis time (seconds) = \n", "Total analysis time (seconds) = abc\n"])
+def test_analysis_cpu_seconds_missing_or_garbled_fails(tmp_path, text):
+    if text is not None:
+        (tmp_path / "run.log").write_text(text)
+    with pytest.raises(MeasurementError):
+        spice.analysis_cpu_seconds(tmp_path)
+
+
+def test_analysis_cpu_seconds_from_ngspice(tmp_path):
+    deck = RC_DECK.format(folder=tmp_path).replace(".endc", "rusage time\n.endc")
+    spice.run_ngspice(deck, tmp_path, "run")
+    assert spice.analysis_cpu_seconds(tmp_path) >= 0

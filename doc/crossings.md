@@ -1,6 +1,6 @@
 # Crossings
 
-`make crossings` runs each block's shortest bench once, outside CI, at six crossings of process, supply, temperature and passives that the specification's ranges allow (bench/crossings/crossings.toml). It was run once on commit 1f1ab3d, on 2026-12-22, after that commit's CI run. Every bench finished at every crossing except the trim bench at the last two, which the end of the session cut off; those two are still to be run. The rows below are the specification's limits, applied as a record: nothing here gates CI. The figures are from the schematic.
+`make crossings` runs each block's shortest bench once, outside CI, at six crossings of process, supply, temperature and passives that the specification's ranges allow (bench/crossings/crossings.toml). It was run once on commit 1f1ab3d, on 2026-12-22, after that commit's CI run, when the benches still simulated the core's schematic with its estimated allowances. Its configuration now simulates the extracted core, like signoff/micora.toml, and has not been run again since. Every bench finished at every crossing except the trim bench at the last two, which the end of the session cut off; those two are still to be run. The rows below are the specification's limits, applied as a record: nothing here gates CI. The figures are from the schematic.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|

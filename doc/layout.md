@@ -1,6 +1,6 @@
 # Core layout
 
-The core (micora_core) is the master VCO drawn beside resonator 2, so that the master copies the filter's node 2 with matched units and capacitors. One Magic script, layout/micora_core.tcl, draws it from the kit's device generators and wires it itself. `make layout` writes build/layout/micora_core.gds (git-ignored) in about a minute, and `signoff run signoff/micora_core.toml` checks it.
+The core (micora_core) is the master VCO drawn beside resonator 2, so that the master copies the filter's node 2 with matched units and capacitors. One Magic script, layout/micora_core.tcl, draws it from the kit's device generators and wires it itself. `make layout` writes build/layout/micora_core.gds (git-ignored) and its extraction in about two minutes, and `signoff run signoff/micora_core.toml` checks it.
 
 ![Core layout](micora_core.png)
 
@@ -56,6 +56,8 @@ The core bench (bench/core.py) runs the extracted core at trim code 8 with V_TUN
 
 ## Allowances
 
-Extracted, each node of resonator 2 carries about 860 to 890 fF of differential wiring and each master node about 1000 fF, counting the node's complement whole and every other neighbour at half. Most of it lies along the 850 um unit rows. The schematics give up only their estimates: resonator 2 its units' parasitics and node 2's loads outside the core (661 fF), the master 467 fF, with the master's wiring estimated on the core's ports. The master and resonator 2 then slow alike, and the core row holds (-1.7% at tt, `signoff sim signoff/micora_core.toml core --corner tt` at commit 1f1ab3d), but resonator 2 runs about 9% below the reference, so in the whole filter node 2 would sit about 9% below nodes 1 and 3 (doc/notes/resonator-two-wiring-allowance.md).
+Extracted, each node of resonator 2 carries about 860 to 890 fF of differential wiring and each master node about 1000 fF, counting the node's complement whole and every other neighbour at half. Most of it lies along the 850 um unit rows. The node capacitors give it up: resonator 2 gives up 1520 fF (its units' parasitics, node 2's loads outside the core and the core's wiring) and the master 1505 fF (its units, its wiring and its nonlinear conductance and slicer loads), in the schematics and in the layout script alike, so LVS compares the same capacitor areas. With those allowances the core bench reads resonator 2 0.10% above a schematic resonator 2 that gives up only what resonators 1 and 3 give up, and the master 0.20% above resonator 2, at tt (`signoff sim signoff/micora_core.toml core --corner tt` on the tree of the commit that put the extracted core in the models configuration); the README gives the figures of the CI run at every corner.
 
-Raising the allowances to the extracted wiring (1520 and 1505 fF) put resonator 2 within 1% of the reference and the core row within 0.4% at every corner, and that state passed DRC, LVS and the core row (commit 953a486). With it in the models configuration, though, the trim bench's closed loop settled about 5 mV above the master's staircase (doc/notes/trim-lock-extracted-core.md), and the cause is not found. So the committed schematics keep the estimates, the models configuration still simulates the core's schematic, and the extracted core's place there is an open item. Shorter unit rows would cut the wiring itself. The layout script holds both figures as `resonator_parasitic` and `master_parasitic`, which must follow the schematics for LVS.
+## The extracted core in the whole circuit
+
+`make layout` also writes build/layout/micora_core.spice, the core's C-only extraction with parallel fingers merged (layout/extract.tcl, layout/merge_fingers.py, doc/notes/extracted-core-fingers.md). Both configurations name it as the core's `extracted` netlist, so top, trim, noise, im3 and the core bench simulate the drawn core, and signoff matches it against the schematic first. The schematic's own wire loads on the master's ports are gone: the extraction carries them.

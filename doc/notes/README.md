@@ -17,10 +17,12 @@ out of date.
 | [common-mode-whole-filter](common-mode-whole-filter.md) | Common mode stable at one node, unstable in the whole filter | second cut |
 | [core-node-track-coupling](core-node-track-coupling.md) | Core nodes coupled along their met3 tracks | second cut |
 | [design-bench-spiceinit](design-bench-spiceinit.md) | Parallel design runs lost their .spiceinit | second cut |
+| [extracted-core-fingers](extracted-core-fingers.md) | The extracted core ran four to seven times slower than its schematic | second cut |
 | [im3-unit-null](im3-unit-null.md) | IM3 of -38.5 dBc at tt, 1.5 dB short of the row | first cut; the second-cut unit is in unit-im3-slow-cold.md |
 | [loop-limit-cycle](loop-limit-cycle.md) | Tuning loop wandering in a limit cycle | first cut; the loop was sized again (doc/loop.md) |
 | [master-amplitude-bias-change](master-amplitude-bias-change.md) | Master amplitude out of its window after the bias change | second cut |
 | [master-amplitude-corners](master-amplitude-corners.md) | Master amplitude spread 20 to 66 mV over the corners | second cut, before the bias's last change; master-amplitude-bias-change.md has the present cell |
+| [master-amplitude-extracted-core](master-amplitude-extracted-core.md) | Master amplitude over its window with the extracted core | second cut; over mismatch still open (master_amplitude_mismatch) |
 | [mirror-finger-width](mirror-finger-width.md) | Mirror ratios off by 15% from unlike finger widths | first cut |
 | [nlc-common-mode](nlc-common-mode.md) | Nonlinear conductance moved the master's common mode | first cut |
 | [nlc-degeneration-gate](nlc-degeneration-gate.md) | Amplitude depended on the node's common mode | first cut |
@@ -34,11 +36,12 @@ out of date.
 | [pump-reference-headroom](pump-reference-headroom.md) | Pump reference had no headroom at slow_cold | second cut |
 | [pump-up-headroom](pump-up-headroom.md) | Up current 10% low near the top of the tuning window | first cut |
 | [reference-loss-floor](reference-loss-floor.md) | Master kept running after the reference stopped | second cut |
-| [resonator-two-wiring-allowance](resonator-two-wiring-allowance.md) | Resonator 2 slowed by the core's wiring | the raised allowances were taken back, because the closed loop did not hold the staircase's V_TUNE with them (doc/layout.md, Allowances); open |
+| [resonator-two-wiring-allowance](resonator-two-wiring-allowance.md) | Resonator 2 slowed by the core's wiring | second cut; resolved, the allowances take the extracted wiring |
 | [ripple-excess-phase](ripple-excess-phase.md) | Passband ripple of 1.5 to 2.0 dB from the cells' excess phase | first cut |
 | [slicer-miller](slicer-miller.md) | Slicer loaded the master's I node through the Miller effect | first cut |
+| [sparse-solver](sparse-solver.md) | Runs too slow for the CI budget, and .noise under KLU | second cut |
 | [transconductor-output-clipping](transconductor-output-clipping.md) | Transconductor output clipped at half the tail current | first cut; the second-cut unit runs 2.9 uA branches on 6.1 uA tails, sized for the 30 mV two-tone swing |
-| [trim-lock-extracted-core](trim-lock-extracted-core.md) | Trim bench not locked with the extracted core | second cut |
+| [trim-lock-extracted-core](trim-lock-extracted-core.md) | Trim bench not locked with the extracted core | second cut; resolved by the aligned start of closed-loop-check-start.md, cause not found |
 | [trim-lock-settling](trim-lock-settling.md) | Master lock runs that had not settled in the trim bench | first cut; the trim bench now takes V_TUNE from staircases of the master and checks one closed loop |
 | [trim-relock](trim-relock.md) | Trim codes started from the previous V_TUNE cycle-slipped | first cut; the trim bench now takes V_TUNE from staircases of the master and checks one closed loop |
 | [two-finger-switch-gate-contacts](two-finger-switch-gate-contacts.md) | Two-finger trim switch shorted its gate to its source | second cut |

@@ -19,3 +19,16 @@ The run now forces fb low as well, so the slicer's first rising edge is a real e
 kicks the I node by 310 fC (about 40 mV, near the settled amplitude) and runs 30 us. At tt it ends
 within 0.07 mV of the staircase's V_TUNE with the master at 1.99999 MHz and no illegal transition.
 The extra 14 us costs about 2.5 CPU minutes a run.
+
+## Aligned start (extracted core)
+
+With the extracted core the 30 us run still spent its first microseconds pulling V_TUNE away from
+the estimate and bringing it back, because the master's first fb edge came at an arbitrary phase of
+the reference. The kick now drives the I node negative, so the master's first rising zero crossing
+comes about a quarter period after the 48 ns kick ends, and the reference's first rising edge is
+put there (FIRST_REFERENCE_EDGE in micora/benches.py, a quarter period plus 48 ns). The loop then
+starts near zero phase error and the run is 16 us again. In `signoff sim signoff/micora.toml trim
+--corner tt` on the tree of the commit that made this change, the closed loop ended
+-0.264 mV from the staircase's estimate at tt and -0.506 to 0.065 mV over the eight mismatch
+samples, with the master within 0.03% of 2 MHz and V_TUNE moving 0.021 to 0.515 mV over the last
+5 us; the trim run cost 221 to 330 CPU seconds.

@@ -1,6 +1,6 @@
 # Resonator 2 slowed by the core's wiring
 
-Status: the raised allowances were taken back, because the closed loop did not hold the staircase's V_TUNE with them (doc/layout.md, Allowances); open.
+Status: resolved. The allowances below are in the schematics and the layout script, and the models configuration simulates the extracted core (doc/layout.md, Allowances).
 
 With resonator 2 giving up only node 2's unit parasitics and its loads outside the core (661 fF differential, as resonators 1 and 3 give up theirs), the extracted resonator 2 resonated 8.9% below a schematic resonator 2 at the same V_TUNE: 1.868 MHz against 2.0515 MHz at tt and 1.32 V (`signoff sim signoff/micora_core.toml core --corner tt` at commit 9b2c4a4, with node 2's outside loads in the bench). Both carried the same ladder units and outside loads, so the difference is the core's own wiring, about 890 fF differential on each node of resonator 2 and about 1020 fF on each master node, summed over neighbours with the node's complement counted whole and every other neighbour at half. Each unit row is about 850 um long, and each node track runs the full row between its gaps and shields.
 
