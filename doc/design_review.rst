@@ -202,10 +202,13 @@ Review of the first cut
      - V_TUNE from staircases of the master alone, one closed-loop check at the chosen code,
        responses of both signs in one ngspice session, noise and IM3 on the staircase's
        V_TUNE, IM3 over a 10 us window.
-     - Not closed. The README's CPU table gives each bench's CPU in the CI run; the trim
-       bench costs 8.6 CPU minutes a run on average (7.2 to 12.8) against its 6-minute target, because the
-       second-cut circuit takes about 2.6 CPU seconds per simulated microsecond in the
-       staircases and about 10 in the closed loop.
+     - Met in the CI run of commit 4b70816: 74 CPU minutes and 14 minutes on 8 cores, with
+       every bench within its target (README, CPU table; trim 3.3 to 4.6 CPU minutes a run).
+       Three changes closed it: KLU, ngspice's sparse solver (doc/notes/sparse-solver.md); the
+       core's extraction with parallel fingers merged (doc/notes/extracted-core-fingers.md);
+       and a closed-loop check that starts aligned with the reference and runs 16 us instead
+       of 30 (doc/notes/closed-loop-check-start.md). The CI run of commit 1f1ab3d, before
+       them, took about 150 CPU minutes with the trim bench at 8.6 CPU minutes a run.
    * - C12. The records disagreed with the CI run.
      - medium
      - A timed-out sample counts as a failure and stays listed; every figure is given once,
@@ -237,7 +240,7 @@ Review of the second cut's plan
      - high
      - top ends at 66 us; staircases for the trim search; the closed-loop check only in the
        trim bench.
-     - Not closed; see C11 and the README's CPU table.
+     - Met; see C11 and the README's CPU table (CI run of commit 4b70816, 74 CPU minutes).
    * - P3. 55 degrees from the impedance alone still let the loop ring.
      - medium
      - The sampling lag is counted inside the margin and the crossover spreads at most 2 to 1.

@@ -19,33 +19,36 @@ The unit cell is a folded-cascode transconductor with an NMOS input pair, a trio
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit 1f1ab3d on 2026-12-22 (empty HOME, 8 cores, 33 minutes). The models configuration (signoff/micora.toml) ended SIGNOFF OPEN, its open rows being those of the third stage, and the core's configuration (signoff/micora_core.toml) ended SIGNOFF PASS. Figures marked schematic come from the transistor netlists with estimated wire loads; the core's row comes from its extracted layout (C only). The commits after 1f1ab3d change documents, plots and the open items' wording only, and a second run of `.ci/run` on a clean clone of commit a26e114 ended the same way (exit 0, 40 minutes).
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit 4b70816 on 2026-12-22 (empty HOME, 8 cores, 14 minutes, 74 CPU minutes). The models configuration (signoff/micora.toml) ended SIGNOFF OPEN, its open rows being those of the third stage, and the core's configuration (signoff/micora_core.toml) ended SIGNOFF PASS. In that run every bench of the models configuration simulates the drawn core (micora_core: the master VCO and resonator 2) as its C-only extraction, and the rest of the circuit (resonators 1 and 3, the ladder, the loop and the bias) as transistor netlists with estimated wire loads: the Source column says "extracted core" for those figures. signoff's own table calls them "on the schematic", because the leaf cells are schematics.
 
 | Row | Limit | slow_cold | tt | fast_hot | Source | State |
 |---|---|---|---|---|---|---|
-| Image rejection, whole circuit locked (top, transient) | at least 30 dB | 36.59 | 36.57 | 36.53 | schematic | met |
-| Lock from power-up (top) | at most 60 us | 6.13 | 4.13 | 1.63 | schematic | met |
-| VCO start-up (top) | at most 20 us | 4.48 | 5.64 | 5.68 | schematic | met |
-| Settled master amplitude (top, reported) | 30 to 45 mV | 33.7 | 38.3 | 39.9 | schematic | met |
-| Supply current (top) | at most 3 mA at tt | | 2.70 | | schematic | met |
-| Reference spur (top, stretch) | at most -50 dBc | -121.7 | -122.0 | -123.0 | schematic | met |
-| Image rejection after lock and trim (trim, .ac) | at least 30 dB | 36.65 | 36.53 | 36.39 | schematic | met |
-| Image rejection, 8 mismatch samples at tt (trim) | at least 30 dB | | 35.47 worst of 8 | | schematic | met |
-| Centre-frequency error after trim (trim) | at most 4% | 1.61 | 0.51 | 0.44 | schematic | met |
-| Centre-frequency error, 8 mismatch samples at tt (trim) | at most 4% | | 0.81 worst of 8 | | schematic | met |
-| Centre-frequency error before trim (trim, reported) | | -0.57 | -0.47 | -0.56 | schematic | reported |
-| Passband ripple, 1.0 to 3.0 MHz (trim) | at most 1.5 dB | 1.10 | 1.10 | 1.13 | schematic | met |
-| Input-referred noise per port, 0.8 to 3.2 MHz (noise, .noise) | at most 180 uVrms | 115.8 | 138.5 | 165.2 | schematic | met |
-| IM3, tones at 1.9 and 2.1 MHz, 30 mV each (im3) | at most -40 dBc | -42.5 | -46.3 | -50.8 | schematic | met |
+| Image rejection, whole circuit locked (top, transient) | at least 30 dB | 36.68 | 36.69 | 36.60 | extracted core | met |
+| Lock from power-up (top) | at most 60 us | 6.63 | 3.13 | 7.63 | extracted core | met |
+| VCO start-up (top) | at most 20 us | 6.04 | 5.67 | 5.72 | extracted core | met |
+| Settled master amplitude at code 8 (top, reported) | 30 to 45 mV | 33.99 | 39.44 | 40.56 | extracted core | met |
+| Supply current (top) | at most 3 mA at tt | | 2.70 | | extracted core | met |
+| Reference spur (top, stretch) | at most -50 dBc | -70.1 | -67.9 | -66.8 | extracted core | met |
+| Image rejection after lock and trim (trim, .ac) | at least 30 dB | 36.62 | 36.52 | 36.45 | extracted core | met |
+| Image rejection, 8 mismatch samples at tt (trim) | at least 30 dB | | 35.61 worst of 8 | | extracted core | met |
+| Centre-frequency error after trim (trim) | at most 4% | 1.41 | 0.07 | 0.32 | extracted core | met |
+| Centre-frequency error, 8 mismatch samples at tt (trim) | at most 4% | | 0.43 worst of 8 | | extracted core | met |
+| Centre-frequency error before trim (trim, reported) | | -1.40 | -1.08 | -0.66 | extracted core | reported |
+| Passband ripple, 1.0 to 3.0 MHz (trim) | at most 1.5 dB | 1.14 | 1.10 | 1.05 | extracted core | met |
+| Input-referred noise per port, 0.8 to 3.2 MHz (noise, .noise) | at most 180 uVrms | 117.3 | 139.7 | 164.9 | extracted core | met |
+| IM3, tones at 1.9 and 2.1 MHz, 30 mV each (im3) | at most -40 dBc | -43.1 | -46.9 | -50.9 | extracted core | met |
 | Worst common-mode phase margin, whole filter and master (cmfb) | at least 45 deg | 55.4 | 56.2 | 54.9 | schematic | met |
-| Bias start-up after a 1 us ramp (bias; 0 us after a 1 ms ramp) | at most 10 us | 2.04 | 2.03 | 1.79 | schematic | met |
-| Extracted master at code 8 against extracted resonator 2 (core) | -8 to +7% | -1.69 | -1.72 | -1.57 | extracted | met |
-| Extracted resonator 2 against a schematic copy (core, reported) | | -8.57 | -8.94 | -9.65 | extracted | open (extracted_core) |
+| Bias start-up after a 1 us ramp (bias; 0 us after a 1 ms ramp) | at most 10 us | 2.04 | 2.03 | 1.81 | schematic | met |
+| Extracted master at code 8 against extracted resonator 2 (core) | -8 to +7% | 0.29 | 0.20 | 0.31 | extracted | met |
+| Extracted resonator 2 against a schematic copy (core, reported) | | 0.51 | 0.10 | -0.73 | extracted | reported |
+| Master amplitude at codes 0 and 15 and over mismatch (outside CI, see below) | 30 to 45 mV | | | | extracted core | open |
 | Model agreement, 200 dies, logic and flow | | | | | | not built yet |
 
-The trim is a production trim: each corner's part is trimmed at 27 C and 1.8 V and measured at its own temperature and supply with the code held. Both planted faults were caught in that run: the bias with its start-up device disabled fails the bias row, and one master capacitor piece drawn at half length fails LVS. DRC (Magic and KLayout) and LVS of the core are clean. The noise bench checks its own referral: with only the four 1 kohm source resistors counted it reads 5.07, 5.76 and 6.29 nV/sqrt(Hz) at the three temperatures, their own thermal noise.
+The trim is a production trim: each corner's part is trimmed at 27 C and 1.8 V and measured at its own temperature and supply with the code held. Both planted faults were caught in that run: the bias with its start-up device disabled fails the bias row, and one master capacitor piece drawn at half length fails LVS. DRC (Magic and KLayout) and LVS of the core are clean, and signoff matched the project's merged extraction against the schematic. The noise bench checks its own referral: with only the four 1 kohm source resistors counted it reads 5.07, 5.76 and 6.29 nV/sqrt(Hz) at the three temperatures, their own thermal noise.
 
-The image rejection and centre error rows are not yet judged with the extracted core, because extracted resonator 2 runs about 9% below the filter's other nodes (doc/layout.md, Allowances). That and every other open part stand in signoff/pending. Outside CI, `make crossings` was run once on the same commit (doc/crossings.md): at crossings of the transistor and passive corners that the signed-off corners do not pair, the tails follow the resistor corner, the locked V_TUNE leaves the pump's range at ff and hot with high passives, and the master stops at ss and cold with low passives. Those failures are not mended yet.
+The reference spur rose from about -122 dBc on the schematic core to -67 to -70 dBc with the extracted core, still far inside its row; which coupling in the drawn core raised it was not traced.
+
+Not in CI: `signoff run bench/design/master_window.toml` on the circuits of commit 4b70816 ran the master alone at codes 0, 8 and 15. At the three corners it read 31.3 to 43.7 mV, inside the window, settled 4.2 to 4.6 us after en. Over the eight mismatch samples at tt it read 30.3 to 54.6 mV, with 8 of 24 readings above 45 mV, so that rule of the second cut is not met and stands in signoff/pending (master_amplitude_mismatch). Outside CI too, `make crossings` was run once on commit 1f1ab3d, before the extracted core took the schematic's place (doc/crossings.md): at crossings of the transistor and passive corners that the signed-off corners do not pair, the tails follow the resistor corner, the locked V_TUNE leaves the pump's range at ff and hot with high passives, and the master stops at ss and cold with low passives. Those failures are not mended yet. Every open part stands in signoff/pending.
 
 ![V_TUNE and master start-up at tt](doc/top_tt.png)
 
@@ -71,31 +74,32 @@ The lock output belongs to the control logic, which is not built yet (see signof
 
 ```
 make sim        # the whole circuit at the typical corner: lock, start-up and the complex response
-make layout     # draws micora_core into build/layout with Magic
+make layout     # draws micora_core into build/layout with Magic, and extracts it for the benches
 make test       # pytest, then signoff run on every configuration in signoff/, then the open items
 make crossings  # each block's shortest bench at the crossings of the specification's ranges (outside CI)
 ```
 
 `make test` is what CI runs (`.ci/run` installs the Python packages first). Each bench can also be run alone at one corner, for example `signoff sim signoff/micora.toml trim --corner tt`.
 
-CPU time of each bench in the CI run of commit 1f1ab3d, from the cpu_s figure that each command bench and the whole-circuit bench print (ngspice's own time for top). The whole run used about 150 CPU minutes against the project's budget of 200.
+CPU time of each bench in the CI run of commit 4b70816, from the cpu_s figure that every bench prints (ngspice's analysis time for the decks top, cmfb and bias; the CPU time of the bench's simulations for the command benches). The whole run took 74 CPU minutes (`time` of `.ci/run`: 72.5 minutes user, 1.5 system) against the project's budget of 200, and 14 minutes on 8 cores.
 
 | Bench | CPU per run | Runs | Target per run |
 |---|---|---|---|
-| top | 7.6 to 8.0 minutes | 3 corners | 15 minutes |
-| trim | 7.2 to 12.8 minutes (8.6 on average) | 3 corners and 8 mismatch samples | 6 minutes |
-| noise | 1.3 to 1.6 minutes | 3 corners | 2 minutes |
-| im3 | 1.8 to 2.4 minutes | 3 corners | 3 minutes |
-| core | 2.1 to 6.5 minutes | 3 corners | 3 minutes |
-| cmfb, bias | not printed by these two decks yet; from the run's file times, 24 to 30 s a cmfb run and at most 5 s a bias run | 3 corners (bias at two ramps) | 1 minute |
+| top | 6.7 to 7.2 minutes | 3 corners | 15 minutes |
+| trim | 3.3 to 4.6 minutes (3.7 on average) | 3 corners and 8 mismatch samples | 6 minutes |
+| noise | 0.7 to 0.9 minutes | 3 corners | 2 minutes |
+| im3 | 1.1 to 1.5 minutes | 3 corners | 3 minutes |
+| core | 12 to 32 seconds | 3 corners | 3 minutes |
+| cmfb | 8 to 11 seconds | 3 corners | 1 minute |
+| bias | 0.2 s (1 us ramp) and 4.0 to 4.2 s (1 ms ramp) | 3 corners at two ramps | 1 minute |
 
-The trim bench is over its target, mostly in the staircases (about 2.6 CPU seconds per simulated microsecond of the second-cut master) and the 30 us closed-loop check (about 10 s/us).
+The decks run on KLU, ngspice's sparse solver (doc/notes/sparse-solver.md), and the core on its extraction with merged fingers (doc/notes/extracted-core-fingers.md). signoff's own checks (extraction, LVS, DRC, the faults' reruns) take the rest of the run.
 
 ## Tools
 
 - `signoff`, the sign-off command installed on the machine (`signoff help`). The project writes the circuits, benches and measurements, and `signoff` judges them: it runs every bench at the specification's corners and mismatch samples and holds each figure to its row. Only a run whose last line is SIGNOFF PASS is signed off. While rows or parts are still open the last line is SIGNOFF OPEN, and signoff/pending lists each one with its reason.
 - ngspice 45 with the SKY130 process kit under `$PDK_ROOT` (sky130A, the combined models).
-- Magic (the kit's device generators draw the core), with Magic, KLayout and Netgen run by `signoff` for DRC, LVS and extraction.
+- Magic (the kit's device generators draw the core, and layout/extract.tcl extracts it for the benches, C only, with parallel fingers merged), with Magic, KLayout and Netgen run by `signoff` for DRC, LVS and its own extraction.
 - Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt), for the measurement code in micora/ and the command benches.
 
 ## Layout of the repository
@@ -106,7 +110,7 @@ The trim bench is over its target, mostly in the staircases (about 2.6 CPU secon
 | bench/ | the signed-off benches: plain decks (top, cmfb, bias) and command benches (noise, im3, trim, core) |
 | bench/design/ | block benches used while designing, not signed off, and the design-review runs outside CI |
 | bench/crossings/ | the configuration of `make crossings` |
-| layout/ | the Magic script that draws micora_core, and its plot script |
+| layout/ | the Magic script that draws micora_core, its extraction script and finger merge, and its plot script |
 | micora/ | measurement and trim code shared by the benches |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design notes, the design review, the K_vco table and the loop margins |

@@ -30,5 +30,20 @@ The same run's eight mismatch samples at tt read 30.3 to 49.2 mV at code 0, 33.9
 8 and 36.7 to 54.6 mV at code 15, with sample 7 highest in each; 8 of the 24 readings lie above
 45 mV. All settled within 6.1 us. The balance is steep and device mismatch in the conductance moves
 it about 10 mV either way, more than the window's half width. This stays open in signoff/pending
-(master_amplitude_mismatch). Larger devices in the conductance would cut the spread by the square
-root of their area; that has not been tried.
+(master_amplitude_mismatch).
+
+`python3 bench/design/nlc_offsets.py` (on that run's code-8 deck at tt) put a 3 mV gate offset on
+each device of the I node's conductance in turn and weighed each by the kit's threshold mismatch
+for its size. The triode devices XM5a and XM5b (2.66 mV one sigma each on 2.1 um2) give 2.0 mV of
+amplitude each, the pair's tail XM2 1.6 mV, the diode pair 0.9 mV each and its current sources
+0.5 mV each; the cross-coupled pair almost nothing. One conductance gives 3.6 mV one sigma, and the
+master has two (I and Q), against about 6 mV one sigma seen over the samples; the rest comes from
+devices outside the conductance, not weighed here.
+
+Sizing alone can't close it. The corners and codes already take 31.3 to 43.7 mV of the 15 mV
+window, which leaves about 1.3 mV either way for mismatch over eight samples, so the one-sigma
+spread would have to fall below about 1 mV: some 30 times the present area in every device that
+sets the balance, and the diode pair and the triode devices sit on the master's nodes. Quadrupling
+the area of XM5a, XM5b and XM2 would take the conductance's share from 3.6 to about 2.2 mV, still
+far out. The way out is an amplitude loop that holds the peak against a reference and would also
+take up the spread over codes and corners; it is a new block and has not been tried.
