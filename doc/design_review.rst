@@ -156,8 +156,11 @@ Review of the first cut
        that put the extracted core in the models configuration): 31.3 to 43.7 mV at the three
        corners and codes 0, 8 and 15, settled 4.2 to 4.6 us after en; over the eight mismatch
        samples at tt 30.3 to 54.6 mV, with 8 of the 24 readings above 45 mV (sample 7
-       highest), settled within 6.1 us. Not met over mismatch: listed as open
-       (master_amplitude_mismatch).
+       highest), settled within 6.1 us. Not met over mismatch. Three recorded attempts
+       (doc/notes/master-amplitude-extracted-core.md: larger devices by length, the same as
+       series pairs, and a run with the conductances' mismatch taken away, which still left
+       sample 7 at 46.4 mV) show it out of reach with the specification's conductance; it stays
+       in signoff/pending (master_amplitude_mismatch) with its best figure.
    * - C5. At a 2 ns step the PFD changed state illegally and the loop wandered.
      - high
      - Slow latches (W 0.42, nfets L 4, pfets L 2) behind fast clock buffers, and a
@@ -209,6 +212,8 @@ Review of the first cut
        and a closed-loop check that starts aligned with the reference and runs 16 us instead
        of 30 (doc/notes/closed-loop-check-start.md). The CI run of commit 1f1ab3d, before
        them, took about 150 CPU minutes with the trim bench at 8.6 CPU minutes a run.
+       ``make sim`` on a clean clone of commit ef8c215 took 8.5 minutes (7.8 CPU minutes),
+       drawing and extracting the core included.
    * - C12. The records disagreed with the CI run.
      - medium
      - A timed-out sample counts as a failure and stays listed; every figure is given once,

@@ -22,7 +22,7 @@ out of date.
 | [loop-limit-cycle](loop-limit-cycle.md) | Tuning loop wandering in a limit cycle | first cut; the loop was sized again (doc/loop.md) |
 | [master-amplitude-bias-change](master-amplitude-bias-change.md) | Master amplitude out of its window after the bias change | second cut |
 | [master-amplitude-corners](master-amplitude-corners.md) | Master amplitude spread 20 to 66 mV over the corners | second cut, before the bias's last change; master-amplitude-bias-change.md has the present cell |
-| [master-amplitude-extracted-core](master-amplitude-extracted-core.md) | Master amplitude over its window with the extracted core | second cut; over mismatch still open (master_amplitude_mismatch) |
+| [master-amplitude-extracted-core](master-amplitude-extracted-core.md) | Master amplitude over its window with the extracted core | second cut; over mismatch out of reach after three attempts (master_amplitude_mismatch) |
 | [mirror-finger-width](mirror-finger-width.md) | Mirror ratios off by 15% from unlike finger widths | first cut |
 | [nlc-common-mode](nlc-common-mode.md) | Nonlinear conductance moved the master's common mode | first cut |
 | [nlc-degeneration-gate](nlc-degeneration-gate.md) | Amplitude depended on the node's common mode | first cut |

@@ -40,10 +40,37 @@ amplitude each, the pair's tail XM2 1.6 mV, the diode pair 0.9 mV each and its c
 master has two (I and Q), against about 6 mV one sigma seen over the samples; the rest comes from
 devices outside the conductance, not weighed here.
 
-Sizing alone can't close it. The corners and codes already take 31.3 to 43.7 mV of the 15 mV
-window, which leaves about 1.3 mV either way for mismatch over eight samples, so the one-sigma
-spread would have to fall below about 1 mV: some 30 times the present area in every device that
-sets the balance, and the diode pair and the triode devices sit on the master's nodes. Quadrupling
-the area of XM5a, XM5b and XM2 would take the conductance's share from 3.6 to about 2.2 mV, still
-far out. The way out is an amplitude loop that holds the peak against a reference and would also
-take up the spread over codes and corners; it is a new block and has not been tried.
+## Three attempts on the mismatch
+
+Each attempt changed the schematic and the layout script alike in a scratch copy of commit ef8c215,
+rebuilt the core with `make layout` and ran `signoff run bench/design/master_window.toml` there
+(the corners and the eight samples at tt); none was committed.
+
+1. Four times the area of the triode devices and the pair's tail by their length: XM5a and XM5b W
+   5.04 L 1.5 (retuned for about 39 mV at tt), XM2 W 17.6 L 4. The spread over the samples fell
+   from 6.6 to 7.0 mV one sigma to 4.3 to 4.6 mV (code 8: 35.1 to 46.4 mV), but the longer devices
+   lost the corner tracking that L 0.75 had given: 43.5 to 47.2 mV at slow_cold and 17.6 to 25.9 mV
+   at fast_hot.
+2. The same areas with the lengths kept, as series pairs: XM5a and XM5b each two W 5.45 L 0.75
+   devices in series, XM2 two W 18.9 L 2 in series (both retuned by reruns of the extracted
+   netlist). The corners held (31.9 to 41.9 mV over codes 0, 8 and 15, settled within 6.1 us),
+   and the spread fell to 4.2 to 4.5 mV one sigma, but sample 7 did not move: 49.3, 52.4 and
+   55.0 mV at codes 0, 8 and 15, and 6 of the 24 readings lay above 45 mV, against 8 before.
+3. A bound instead of a design: `python3 bench/design/mismatch_groups.py` on sample 7 at code 8
+   of the committed design's run took the mismatch away from groups of devices (mult=1e12, which
+   the kit uses only in the mismatch term). With both conductances free of mismatch, as if their
+   devices were infinitely large, sample 7 still read 46.44 mV (52.09 with all of it); with the
+   rest of the core free instead, 50.63 mV; with the whole core free, 40.71 mV. The two shares
+   add to more than their sum, as they should where the amplitude grows with the root of a small
+   net conductance.
+
+So no sizing of the conductance brings sample 7 inside the window: the rest of the core's mismatch
+(the master's transconductor units, which are the filter's units) is enough to push it out once
+the conductance's own share is there at all. The corners and codes already take 31.3 to 43.7 mV of the 15 mV window, which leaves about 1.3 mV
+either way for mismatch over eight samples. The amplitude is set where two nonlinear conductances
+nearly cancel, as the specification's cross-coupled pair beside a degenerated stage does, so any
+offset in the small net conductance moves it far; a pair that limited the current would hold the
+amplitude at its tail current over the loss, but only at amplitudes well above the pair's linear
+range (about 70 mV differential in weak inversion), outside the window. An amplitude loop against
+a reference is not the specification's structure and has not been tried. The row stays open with
+its best figure, the committed design's: 8 of 24 readings above 45 mV, the highest 54.6 mV.
