@@ -158,6 +158,33 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{t:.9g} {v}" for t, v in points) + ")"
 
 
+# a transient deck's control block up to its wrdata line, with the master's differential I node as vco
+RUN_AND_WRITE = """.control
+set num_threads=1
+run
+let vco = v(vco_ip) - v(vco_in)
+set wr_singlescale
+set wr_vecnames"""
+
+
+def master_deck(corner, title, trim_lines, vtune_source, step, t_stop, name):
+    """The master alone, en rising after EN_RISE, its V_TUNE from vtune_source (a source on node
+    vtune), writing the differential I node to name.txt as vco."""
+    return f"""{title}
+{_supply(corner, f"pwl(0 0 {EN_RISE:.9g} 0 {EN_RISE + 1e-9:.9g} {{vdd}})")}
+{trim_lines}
+{MASTER}
+{vtune_source}
+vlink vtf vtune 0
+.save v(vco_ip) v(vco_in)
+.tran {step} {t_stop:.9g} 0 {step}
+{RUN_AND_WRITE}
+wrdata {name}.txt vco
+.endc
+.end
+"""
+
+
 def staircase(corner, segments, name):
     """The master alone on a held V_TUNE: en rises after EN_RISE, then each segment sets its trim
     code and steps V_TUNE through its levels. Returns, per segment, the master frequency on each level,
@@ -186,24 +213,8 @@ def staircase(corner, segments, name):
         for start, code in starts[1:]:
             points += [(start, points[-1][1]), (start + 1e-9, high[(code >> bit) & 1])]
         trim_lines.append(f"vtrim{bit} trim{bit} 0 {_pwl(points)}")
-    deck = f"""Micora master staircase of held V_TUNE
-{_supply(corner, f"pwl(0 0 {EN_RISE:.9g} 0 {EN_RISE + 1e-9:.9g} {{vdd}})")}
-{chr(10).join(trim_lines)}
-{MASTER}
-vstair vtune 0 {_pwl(vtune)}
-vlink vtf vtune 0
-.save v(vco_ip) v(vco_in)
-.tran {STAIR_STEP} {t:.9g} 0 {STAIR_STEP}
-.control
-set num_threads=1
-run
-let vco = v(vco_ip) - v(vco_in)
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt vco
-.endc
-.end
-"""
+    deck = master_deck(corner, "Micora master staircase of held V_TUNE", chr(10).join(trim_lines),
+                       f"vstair vtune 0 {_pwl(vtune)}", STAIR_STEP, t, name)
     run_ngspice(deck, corner.folder, name)
     data = read_wrdata(os.path.join(corner.folder, f"{name}.txt"))
     return [[_frequency_or_none(data["time"], data["vco"], start, stop) for start, stop in reads]
@@ -346,12 +357,7 @@ rsqn inn_q vcm 1k
 ikick vco_ip vco_in pulse(0 6.5u 0 1n 1n 48n 1)
 .save v(vtune) v(vtune_f) v(vco_ip) v(vco_in) v(ref) v(fb) v(up) v(dn)
 .tran {LOOP_STEP} {t_stop:.9g} 0 {LOOP_STEP}
-.control
-set num_threads=1
-run
-let vco = v(vco_ip) - v(vco_in)
-set wr_singlescale
-set wr_vecnames
+{RUN_AND_WRITE}
 wrdata {name}.txt v(vtune) v(vtune_f) vco v(ref) v(fb) v(up) v(dn)
 .endc
 .end

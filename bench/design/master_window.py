@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from micora import measure
-from micora.benches import EN_RISE, MASTER, REF_PERIOD, Corner, Master, _supply, cpu_seconds, trim_sources
+from micora.benches import EN_RISE, REF_PERIOD, Corner, Master, cpu_seconds, master_deck, trim_sources
 from micora.spice import read_wrdata, run_ngspice
 
 CODES = (0, 8, 15)
@@ -25,24 +25,8 @@ STEP = "5n"
 
 
 def start_deck(corner, code, vtune):
-    return f"""Micora master start-up at trim code {code}, V_TUNE held at {vtune:.4f} V
-{_supply(corner, f"pwl(0 0 {EN_RISE:.9g} 0 {EN_RISE + 1e-9:.9g} {{vdd}})")}
-{trim_sources(code)}
-{MASTER}
-vhold vtune 0 {vtune:.6f}
-vlink vtf vtune 0
-.save v(vco_ip) v(vco_in)
-.tran {STEP} {T_STOP:.9g} 0 {STEP}
-.control
-set num_threads=1
-run
-let vco = v(vco_ip) - v(vco_in)
-set wr_singlescale
-set wr_vecnames
-wrdata start{code}.txt vco
-.endc
-.end
-"""
+    return master_deck(corner, f"Micora master start-up at trim code {code}, V_TUNE held at {vtune:.4f} V",
+                       trim_sources(code), f"vhold vtune 0 {vtune:.6f}", STEP, T_STOP, f"start{code}")
 
 
 def main():

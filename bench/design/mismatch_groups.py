@@ -16,18 +16,12 @@ Prints amplitude_mv (mean cycle peak over the last 3 us). Runs go in build/misma
 
 import os
 import re
-import shutil
-import subprocess
 import sys
 
-import numpy as np
-
-sys.path.insert(0, os.getcwd())
-from micora import measure
-from micora.spice import read_wrdata
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from window_rerun import rerun
 
 OUT = "build/mismatch_groups"
-READ = 3e-6
 GLOBAL = set("vdd vss vbn vbs vbnc vbp vbpc vcm vco_ip vco_in vco_qp vco_qn vtune vtune_f en "
              "trim0 trim1 trim2 trim3 n2p_i n2n_i n2p_q n2n_q".split())
 # the conductance's devices on the master's nodes: the cross-coupled pair, the diode pair, the triode devices
@@ -60,30 +54,15 @@ def groups(lines):
 
 
 def main(folder, group, code="8"):
-    folder = os.path.abspath(folder)
     with open(os.path.join(folder, "cells.spice")) as source:
         lines = source.read().splitlines()
     chosen = groups(lines)[group]
     for k in chosen:
         lines[k] = re.sub(r"\smult=\S+", "", lines[k]) + " mult=1e12"
-    tag = f"{os.path.basename(folder)}_{group}_{code}"
-    os.makedirs(os.path.join(OUT, tag), exist_ok=True)
-    shutil.copy(os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(folder))), "spice", ".spiceinit"), OUT)
-    cells = os.path.abspath(os.path.join(OUT, tag, "cells.spice"))
-    with open(cells, "w") as out:
-        out.write("\n".join(lines) + "\n")
-    with open(os.path.join(folder, f"start{code}.sp")) as source:
-        deck = source.read()
-    deck = deck.replace(os.path.join(folder, "cells.spice"), cells).replace(f"wrdata start{code}.txt", f"wrdata {tag}/start.txt")
-    with open(os.path.join(OUT, f"{tag}.sp"), "w") as out:
-        out.write(deck)
-    proc = subprocess.run(["ngspice", "-b", f"{tag}.sp", "-o", f"{tag}.log"], cwd=OUT, capture_output=True, text=True)
-    if proc.returncode != 0:
-        raise SystemExit(f"{tag}: ngspice exit {proc.returncode}")
-    data = read_wrdata(os.path.join(OUT, tag, "start.txt"))
-    peaks, _ = measure.cycle_peaks(data["time"], data["vco"], data["time"][-1] - READ, 500e-9)
+    tag = f"{os.path.basename(os.path.abspath(folder))}_{group}_{code}"
+    amplitude = rerun(folder, lines, code, tag, OUT)
     print(f"{group}: {len(chosen)} devices without mismatch")
-    print(f"amplitude_mv = {np.mean(peaks) * 1e3:.2f}")
+    print(f"amplitude_mv = {amplitude * 1e3:.2f}")
 
 
 if __name__ == "__main__":

@@ -15,20 +15,14 @@ Usage: python3 bench/design/nlc_offsets.py [RUN_FOLDER]
 
 import math
 import os
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
-
-sys.path.insert(0, os.getcwd())
-from micora import measure
-from micora.spice import read_wrdata
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from window_rerun import rerun
 
 OFFSET = 0.003
 PELGROM = 3.356e-3
-READ = 3e-6
 OUT = "build/nlc_offsets"
 # device: (W, L, drain, gate) in the extracted netlist; None is a net found from another device
 PATTERN = {
@@ -86,41 +80,24 @@ def sigma_v(line):
     return PELGROM * size / math.sqrt(w * l * mult)
 
 
-def run(folder, lines, deck, name, index):
+def run(folder, lines, name, index):
     cells = list(lines)
     if index is not None:
         words = cells[index].split()
         gate, words[2] = words[2], f"gofs_{name}"
         cells[index] = " ".join(words)
         cells.insert(index + 1, f"vofs_{name} gofs_{name} {gate} dc {OFFSET}")
-    os.makedirs(os.path.join(OUT, name), exist_ok=True)
-    with open(os.path.join(OUT, name, "cells.spice"), "w") as out:
-        out.write("\n".join(cells) + "\n")
-    text = deck.replace(os.path.join(folder, "cells.spice"), os.path.abspath(os.path.join(OUT, name, "cells.spice")))
-    text = text.replace("wrdata start8.txt", f"wrdata {name}/start8.txt")
-    with open(os.path.join(OUT, f"{name}.sp"), "w") as out:
-        out.write(text)
-    proc = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=OUT, capture_output=True, text=True)
-    if proc.returncode != 0:
-        raise SystemExit(f"{name}: ngspice exit {proc.returncode}")
-    data = read_wrdata(os.path.join(OUT, name, "start8.txt"))
-    t_stop = data["time"][-1]
-    peaks, _ = measure.cycle_peaks(data["time"], data["vco"], t_stop - READ, 500e-9)
-    return float(np.mean(peaks))
+    return rerun(folder, cells, "8", name, OUT)
 
 
 def main():
     folder = os.path.abspath(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/micora-master-window/spec/master/tt")
     with open(os.path.join(folder, "cells.spice")) as source:
         lines = source.read().splitlines()
-    with open(os.path.join(folder, "start8.sp")) as source:
-        deck = source.read()
-    os.makedirs(OUT, exist_ok=True)
-    shutil.copy(os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(folder))), "spice", ".spiceinit"), OUT)
     devices = find_devices(lines)
     jobs = [("none", None)] + sorted(devices.items())
     with ThreadPoolExecutor(max_workers=2) as pool:
-        amplitudes = dict(zip([name for name, _ in jobs], pool.map(lambda job: run(folder, lines, deck, *job), jobs)))
+        amplitudes = dict(zip([name for name, _ in jobs], pool.map(lambda job: run(folder, lines, *job), jobs)))
     base = amplitudes.pop("none")
     print(f"amplitude_mv = {base * 1e3:.3f}")
     total = 0.0
