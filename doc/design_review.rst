@@ -154,7 +154,9 @@ Review of the first cut
        move it far; the mismatch samples of the trim bench carry it. With the extracted core
        (``signoff run bench/design/master_window.toml``, outside CI, on the tree of the commit
        that put the extracted core in the models configuration): 31.3 to 43.7 mV at the three
-       corners and codes 0, 8 and 15, settled 4.2 to 4.6 us after en; over the eight mismatch
+       corners and codes 0, 8 and 15, settled 4.2 to 4.6 us after en, the frequency moving
+       0.02 to 0.22% across the 30 to 45 mV window (worst at slow_cold, code 15; a second run
+       of that bench, with the window's frequency move added); over the eight mismatch
        samples at tt 30.3 to 54.6 mV, with 8 of the 24 readings above 45 mV (sample 7
        highest), settled within 6.1 us. Not met over mismatch. Three recorded attempts
        (doc/notes/master-amplitude-extracted-core.md: larger devices by length, the same as

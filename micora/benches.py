@@ -167,14 +167,15 @@ set wr_singlescale
 set wr_vecnames"""
 
 
-def master_deck(corner, title, trim_lines, vtune_source, step, t_stop, name):
+def master_deck(corner, title, trim_lines, vtune_source, step, t_stop, name, extra=""):
     """The master alone, en rising after EN_RISE, its V_TUNE from vtune_source (a source on node
-    vtune), writing the differential I node to name.txt as vco."""
+    vtune), with the bench's own extra lines, writing the differential I node to name.txt as vco."""
     return f"""{title}
 {_supply(corner, f"pwl(0 0 {EN_RISE:.9g} 0 {EN_RISE + 1e-9:.9g} {{vdd}})")}
 {trim_lines}
 {MASTER}
 {vtune_source}
+{extra}
 vlink vtf vtune 0
 .save v(vco_ip) v(vco_in)
 .tran {step} {t_stop:.9g} 0 {step}

@@ -48,7 +48,7 @@ The trim is a production trim: each corner's part is trimmed at 27 C and 1.8 V a
 
 The reference spur rose from about -122 dBc on the schematic core to -67 to -70 dBc with the extracted core, still far inside its row; which coupling in the drawn core raised it was not traced.
 
-Not in CI: `signoff run bench/design/master_window.toml` on the circuits of commit 4b70816 ran the master alone at codes 0, 8 and 15. At the three corners it read 31.3 to 43.7 mV, inside the window, settled 4.2 to 4.6 us after en. Over the eight mismatch samples at tt it read 30.3 to 54.6 mV, with 8 of 24 readings above 45 mV, so that rule of the second cut is not met and stands in signoff/pending (master_amplitude_mismatch). Outside CI too, `make crossings` was run on commit ef8c215, whose circuits are those of 4b70816 (doc/crossings.md): at crossings of the transistor and passive corners that the signed-off corners do not pair, the tails follow the resistor corner and fail the bias bench's windows, the locked V_TUNE leaves the pump's range at ff and hot with high passives, where the loop does not lock, and IM3 misses at high passives. Those failures are not mended yet. Every open part stands in signoff/pending.
+Not in CI: `signoff run bench/design/master_window.toml` on the circuits of commit 4b70816 ran the master alone at codes 0, 8 and 15. At the three corners it read 31.3 to 43.7 mV, inside the window, settled 4.2 to 4.6 us after en, and a second run of that bench (with the frequency's move across the window added, on the circuits of commit 161b2bc) gave the same amplitudes and a move of 0.02 to 0.22% across 30 to 45 mV, against the 0.3% allowed. Over the eight mismatch samples at tt it read 30.3 to 54.6 mV, with 8 of 24 readings above 45 mV, so that rule of the second cut is not met and stands in signoff/pending (master_amplitude_mismatch). Outside CI too, `make crossings` was run on commit ef8c215, whose circuits are those of 4b70816 (doc/crossings.md): at crossings of the transistor and passive corners that the signed-off corners do not pair, the tails follow the resistor corner and fail the bias bench's windows, the locked V_TUNE leaves the pump's range at ff and hot with high passives, where the loop does not lock, and IM3 misses at high passives. Those failures are not mended yet. Every open part stands in signoff/pending.
 
 ![V_TUNE and master start-up at tt](doc/top_tt.png)
 

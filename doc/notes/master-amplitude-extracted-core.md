@@ -22,7 +22,9 @@ XM5a and XM5b are W 2.86 (was 2.81), in the schematic and the layout script's ta
 device degenerates the diode pair less and lowers the amplitude, about 3.5 mV for the 0.05 um. With
 the whole configuration (`signoff run bench/design/master_window.toml`, outside CI, same tree with
 W 2.86): 31.3, 34.0 and 36.2 mV at slow_cold, 36.2, 39.4 and 42.1 mV at tt, 36.8, 40.6 and 43.7 mV
-at fast_hot for codes 0, 8 and 15, settled 4.2 to 4.6 us after en.
+at fast_hot for codes 0, 8 and 15, settled 4.2 to 4.6 us after en. A second run of the bench, with
+a 1 uS bench conductance across each node to lower the amplitude, read the same amplitudes and a
+frequency move of 0.02 to 0.22% across the 30 to 45 mV window at the three corners.
 
 ## Not mended: mismatch
 
