@@ -19,7 +19,7 @@ The unit cell is a folded-cascode transconductor with an NMOS input pair, a trio
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit 4b70816 on 2026-12-22 (empty HOME, 8 cores, 14 minutes, 74 CPU minutes). The models configuration (signoff/micora.toml) ended SIGNOFF OPEN, its open rows being those of the third stage, and the core's configuration (signoff/micora_core.toml) ended SIGNOFF PASS. In that run every bench of the models configuration simulates the drawn core (micora_core: the master VCO and resonator 2) as its C-only extraction, and the rest of the circuit (resonators 1 and 3, the ladder, the loop and the bias) as transistor netlists with estimated wire loads: the Source column says "extracted core" for those figures. signoff's own table calls them "on the schematic", because the leaf cells are schematics.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit 4b70816 on 2026-12-22 (empty HOME, 8 cores, 14 minutes, 74 CPU minutes). The models configuration (signoff/micora.toml) ended SIGNOFF OPEN, its open rows being those of the third stage, and the core's configuration (signoff/micora_core.toml) ended SIGNOFF PASS. In that run every bench of the models configuration simulates the drawn core (micora_core: the master VCO and resonator 2) as its C-only extraction, and the rest of the circuit (resonators 1 and 3, the ladder, the loop and the bias) as transistor netlists with estimated wire loads: the Source column says "extracted core" for those figures. signoff's own table calls them "on the schematic", because the leaf cells are schematics. Two later runs of `.ci/run` on clean clones, of commits 161b2bc (15 minutes, 76 CPU minutes) and 49962a5 (16 minutes, 83 CPU minutes, with other simulations sharing the machine), ended the same way, with every figure within 0.03 of the table's; each run draws and extracts the core again, and the last digits move.
 
 | Row | Limit | slow_cold | tt | fast_hot | Source | State |
 |---|---|---|---|---|---|---|

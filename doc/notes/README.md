@@ -17,7 +17,7 @@ out of date.
 | [common-mode-whole-filter](common-mode-whole-filter.md) | Common mode stable at one node, unstable in the whole filter | second cut |
 | [core-node-track-coupling](core-node-track-coupling.md) | Core nodes coupled along their met3 tracks | second cut |
 | [design-bench-spiceinit](design-bench-spiceinit.md) | Parallel design runs lost their .spiceinit | second cut |
-| [extracted-core-fingers](extracted-core-fingers.md) | The extracted core ran four to seven times slower than its schematic | second cut |
+| [extracted-core-fingers](extracted-core-fingers.md) | Finger-by-finger extraction slowed every run of the extracted core | second cut |
 | [im3-unit-null](im3-unit-null.md) | IM3 of -38.5 dBc at tt, 1.5 dB short of the row | first cut; the second-cut unit is in unit-im3-slow-cold.md |
 | [loop-limit-cycle](loop-limit-cycle.md) | Tuning loop wandering in a limit cycle | first cut; the loop was sized again (doc/loop.md) |
 | [master-amplitude-bias-change](master-amplitude-bias-change.md) | Master amplitude out of its window after the bias change | second cut |
