@@ -35,11 +35,11 @@ The bias block keeps a constant-gm core with its start-up circuit, and a separat
 | top | deck | whole circuit from a 1 us supply ramp; en at 2 us; lock with no tone, a quiet window from 44 us, then +2 MHz and -2 MHz tones of 50 mV, ending at 66 us |
 | cmfb | deck | the whole filter and master with every CMFB loop of nodes 1, 2, 3 and the master's I node broken in turn, worst margin |
 | bias | deck | start-up of the bias currents into their windows after supply ramps of 1 us and 1 ms |
-| noise | command | .noise of the filter at the V_TUNE of the master's staircase |
+| noise | command | .noise of the filter at the V_TUNE of the master's staircase (its .noise deck on Sparse 1.3, which ngspice needs for .noise) |
 | im3 | command | two positive-frequency tones at 1.9 and 2.1 MHz, 30 mV each, at the V_TUNE of the master's staircase |
 | trim | command | the production trim at 27 C and 1.8 V, then the response at the corner's own condition with the code held |
 | core | command | the extracted master at code 8 against extracted resonator 2, V_TUNE held |
 
-The command benches find the locked V_TUNE of a trim code from a staircase of held V_TUNE on the master alone: the master runs on three levels 12 mV apart and V_TUNE is interpolated where it runs at 2 MHz. The trim bench then runs the whole loop once at the chosen code, started from that V_TUNE, and fails unless the master ends locked within 1 mV of it, with no illegal PFD transition. Every deck writes the netlist in one order, so a mismatch sample draws the same devices in the staircases, the closed loop and the filter runs.
+The command benches find the locked V_TUNE of a trim code from a staircase of held V_TUNE on the master alone: the master runs on three levels 12 mV apart and V_TUNE is interpolated where it runs at 2 MHz. The trim bench then runs the whole loop once at the chosen code for 16 us, started from that V_TUNE with the reference's first edge lined up with the master's first (doc/notes/closed-loop-check-start.md), and fails unless the master ends locked within 1 mV of it, with no illegal PFD transition. Every bench of the models configuration simulates the core (the master and resonator 2) as make layout's C-only extraction with merged fingers, and every deck runs on KLU. Every deck writes the netlist in one order, so a mismatch sample draws the same devices in the staircases, the closed loop and the filter runs.
 
 The definitions are those of the measurement code in micora/measure.py. Image rejection is the I output's gain at +2 MHz over its gain at -2 MHz; in the top bench the quiet window's 2 MHz phasor is first subtracted from each tone window, since the reference and the master are coherent with the tones. The centre frequency is the mean of the two frequencies where the positive-frequency response is 3 dB below its peak, and the ripple is its spread from 1.0 to 3.0 MHz. Noise is referred per input port: the I output's density over the root mean square of the gains at +f and -f, which returns the source resistors' own 5.75 nV/sqrt(Hz) when only they are noisy. Lock time is the last moment that V_TUNE at the filter, sampled once per reference period, leaves a 1% band around its final value. VCO start-up is read as the time from power-up until the master's amplitude stays within 10% of its final value, because the kick starts the oscillation from above that amplitude.
