@@ -1,8 +1,6 @@
 """Run ngspice in batch mode and read its logs and wrdata files."""
 
-import glob
 import math
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -162,11 +160,10 @@ def analysis_cpu_seconds(folder):
     """Analysis time that a deck's 'rusage time' wrote to its log in folder (run.log first, then the
     other logs in name order): the last such line of the first log that has one. Raises
     MeasurementError when no log has it, so a bench can't print a CPU time it did not read."""
-    logs = [os.path.join(folder, "run.log")] + sorted(glob.glob(os.path.join(folder, "*.log")))
+    logs = sorted(Path(folder).glob("*.log"), key=lambda log: (log.name != "run.log", log.name))
     for log in logs:
-        if os.path.isfile(log):
-            with open(log, errors="replace") as text:
-                found = _ANALYSIS_TIME.findall(text.read())
+        if log.is_file():
+            found = _ANALYSIS_TIME.findall(log.read_text(errors="replace"))
             if found:
                 try:
                     return float(found[-1])

@@ -19,7 +19,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from window_rerun import rerun
+from window_rerun import core_lines, rerun
 
 OUT = "build/mismatch_groups"
 GLOBAL = set("vdd vss vbn vbs vbnc vbp vbpc vcm vco_ip vco_in vco_qp vco_qn vtune vtune_f en "
@@ -38,9 +38,8 @@ def value(line, key):
 
 
 def groups(lines):
-    start = next(k for k, line in enumerate(lines) if line.lower().startswith(".subckt micora_core "))
-    stop = next(k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends"))
-    core = {k for k in range(start + 1, stop) if lines[k][:1] in "Xx"}
+    inside = core_lines(lines)
+    core = {k for k in inside if lines[k][:1] in "Xx"}
     nlc = {k for k in core if "nfet_01v8 " in lines[k] and lines[k].split()[2] in ("vco_ip", "vco_in", "vco_qp", "vco_qn")
            and (value(lines[k], "w"), value(lines[k], "l")) in CONDUCTANCE}
     while True:
@@ -49,7 +48,7 @@ def groups(lines):
         if not more:
             break
         nlc |= more
-    outside = {k for k, line in enumerate(lines) if not start <= k <= stop and line[:1] in "Xx" and "sky130_fd_pr" in line}
+    outside = {k for k, line in enumerate(lines) if k not in inside and line[:1] in "Xx" and "sky130_fd_pr" in line}
     return {"nlc": nlc, "core_rest": core - nlc, "outside": outside, "all_core": core, "all": core | outside, "none": set()}
 
 

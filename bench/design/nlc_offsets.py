@@ -19,7 +19,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from window_rerun import rerun
+from window_rerun import core_lines, rerun
 
 OFFSET = 0.003
 PELGROM = 3.356e-3
@@ -37,13 +37,6 @@ PATTERN = {
 
 def params(words):
     return {k.lower(): v for k, v in (w.split("=", 1) for w in words if "=" in w)}
-
-
-def core_lines(lines):
-    """Indices of the lines of the extracted micora_core subcircuit."""
-    start = next(k for k, line in enumerate(lines) if line.lower().startswith(".subckt micora_core "))
-    stop = next(k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends"))
-    return range(start + 1, stop)
 
 
 def find_devices(lines):

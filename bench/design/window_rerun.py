@@ -1,7 +1,7 @@
 """Rerun a start-up deck that bench/design/master_window.toml left, with a changed cells file.
 
-Shared by nlc_offsets.py and mismatch_groups.py, which change the extracted core's devices and
-read the master's settled amplitude again.
+Shared by nlc_offsets.py and mismatch_groups.py, which find and change the extracted core's devices
+and read the master's settled amplitude again.
 """
 
 import os
@@ -16,6 +16,13 @@ from micora import measure
 from micora.spice import read_wrdata
 
 READ = 3e-6
+
+
+def core_lines(lines):
+    """Indices of the lines inside the extracted micora_core subcircuit of a cells file."""
+    start = next(k for k, line in enumerate(lines) if line.lower().startswith(".subckt micora_core "))
+    stop = next(k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends"))
+    return range(start + 1, stop)
 
 
 def rerun(folder, lines, code, tag, out):
