@@ -49,6 +49,7 @@ def main():
         print(f"lock_us = {measure.lock_time(t_lock, vtune, REF_PERIOD, REF_PERIOD / 4) * 1e6:.3f}")
     except MeasurementError as error:
         print(f"lock_us is not given: {error}", file=sys.stderr)
+        failures.append(f"the master did not end locked: {error}")
 
     # master amplitude: the cycle peaks of the quiet window
     quiet_window = (t >= T_QUIET) & (t <= T_POS)

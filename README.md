@@ -54,7 +54,7 @@ Not in CI: `signoff run bench/design/master_window.toml` on the circuits of comm
 
 ![Locked and trimmed response at tt](doc/response_tt.png)
 
-![The drawn core](doc/micora_core.png)
+![The drawn core, from the GDS of the CI run of commit 4b70816](doc/micora_core.png)
 
 ## Ports
 
