@@ -2,6 +2,7 @@ Micora whole circuit: power-up, lock, quiet window, +2 MHz and -2 MHz tones
 .include $ROOT/cells/resonator.spice
 .include $ROOT/cells/complex_filter.spice
 .include $ROOT/cells/micora.spice
+.model micora_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/micora_ctrl_cosim.vvp"] delay=1e-10
 
 .param tone=0.05 image_tone=tone
 .param t_quiet=44u t_pos=50u t_neg=58u t_end=66u
@@ -39,7 +40,7 @@ rsin sn_i3 inn_i 1k
 rsqp sp_q3 inp_q 1k
 rsqn sn_q3 inn_q 1k
 
-xdut inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q vcm ref en trim0 trim1 trim2 trim3 vdd vss micora
+xdut inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q vcm ref en trim0 trim1 trim2 trim3 lock vdd vss micora
 
 * next stage: one transconductor input and 0.5 pF per side, biased by its own bias block
 vsupl vddl 0 pwl(0 0 1u {vdd})
@@ -53,7 +54,7 @@ cl3 outp_q 0 0.5p
 cl4 outn_q 0 0.5p
 
 .save v(outp_i) v(outn_i) v(xdut.vtune_f) v(xdut.vco_ip) v(xdut.vco_in) i(vsup)
-.save v(ref) v(xdut.fb) v(xdut.up) v(xdut.dn)
+.save v(ref) v(xdut.fb) v(xdut.up) v(xdut.dn) v(lock)
 * The loop logic is slow enough for a 2 ns step (lock bench and the note on the time step).
 .tran 2n {t_end} 0 2n
 
@@ -69,8 +70,9 @@ let ref = v(ref)
 let fb = v(xdut.fb)
 let up = v(xdut.up)
 let dn = v(xdut.dn)
+let lock = v(lock)
 set wr_singlescale
 set wr_vecnames
-wrdata top.txt out_i vco vtune_f idd ref fb up dn
+wrdata top.txt out_i vco vtune_f idd ref fb up dn lock
 .endc
 .end

@@ -69,6 +69,16 @@ def main():
         print(f"vco_start_us is not given: the master settles at {amplitude * 1e3:.1f} mV, outside "
               f"{AMPLITUDE_WINDOW[0] * 1e3:.0f} to {AMPLITUDE_WINDOW[1] * 1e3:.0f} mV", file=sys.stderr)
 
+    # lock pin from micora_ctrl: its first rise after en, and no fall after it
+    try:
+        rise, falls = measure.pin_rise(t, data["lock"], data["ref"].max() / 2, T_EN)
+        print(f"lock_pin_us = {rise * 1e6:.3f}")
+        print(f"lock_pin_falls = {falls}")
+        if falls:
+            failures.append(f"the lock pin fell {falls} times after it rose")
+    except MeasurementError as error:
+        failures.append(f"the lock pin: {error}")
+
     idd = np.trapezoid(data["idd"][quiet_window], t[quiet_window]) / (T_POS - T_QUIET)
     print(f"idd_ma = {idd * 1e3:.4f}")
 

@@ -545,3 +545,25 @@ def lock_check(t, vtune, vco, f_target=2e6, tolerance=1e-3, window=5e-6, drift_l
             f"not locked: V_TUNE moves {drift_v * 1e3:.3f} mV over the last {window * 1e6:g} us "
             f"(limit {drift_limit * 1e3:g} mV)")
     return frequency_hz, drift_v
+
+
+def pin_rise(t, pin, threshold, t0=0.0):
+    """A logic pin's first rise after t0 (interpolated at threshold) and the number of times it falls
+    after that rise. The pin must be low at t0 and rise after it."""
+    t = _array(t, "time", 2)
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time is not strictly increasing")
+    threshold = _finite(threshold, "threshold")
+    t0 = _finite(t0, "t0")
+    high, changes = _levels(t, pin, threshold, "pin")
+    x = _array(pin, "pin", 2)
+    start = int(np.searchsorted(t, t0))
+    if start >= t.size or high[start]:
+        raise MeasurementError(f"the pin is not low at {t0:g} s")
+    rises = changes[(changes > start) & high[changes]]
+    if rises.size == 0:
+        raise MeasurementError(f"the pin does not rise after {t0:g} s")
+    index = rises[0]
+    rise = _interp_x(t[index - 1], x[index - 1], t[index], x[index], threshold)
+    falls = int(np.count_nonzero((changes > index) & ~high[changes]))
+    return float(rise), falls

@@ -551,3 +551,51 @@ def test_cycle_peaks_of_a_known_envelope():
     assert peaks == pytest.approx(0.035 * (1 + times / 10e-6), rel=1e-3)
     with pytest.raises(MeasurementError):
         M.cycle_peaks(t, None)
+
+
+# lock pin
+
+def _pin(edges, t_end=40e-6, vdd=1.8, step=10e-9):
+    """A pin that toggles at each time in edges, starting low, with 1 ns ramps."""
+    t = np.arange(0, t_end, step)
+    level = np.zeros_like(t)
+    state = 0.0
+    for edge in edges:
+        state = vdd - state
+        level = np.where(t >= edge, state, level)
+    return t, level
+
+
+def test_pin_rise_reads_the_first_rise_and_counts_falls():
+    t, pin = _pin([20.005e-6, 30.005e-6, 31.005e-6])
+    rise, falls = M.pin_rise(t, pin, 0.9, t0=2e-6)
+    assert rise == pytest.approx(20.005e-6, abs=10e-9)
+    assert falls == 1
+
+
+def test_pin_rise_without_falls():
+    t, pin = _pin([12.505e-6])
+    rise, falls = M.pin_rise(t, pin, 0.9, t0=2e-6)
+    assert rise == pytest.approx(12.505e-6, abs=10e-9)
+    assert falls == 0
+
+
+def test_pin_rise_ignores_a_rise_before_t0():
+    t, pin = _pin([1.005e-6, 1.505e-6, 25.005e-6])
+    rise, _ = M.pin_rise(t, pin, 0.9, t0=2e-6)
+    assert rise == pytest.approx(25.005e-6, abs=10e-9)
+
+
+@pytest.mark.parametrize("edges", [[], [1.005e-6]])
+def test_pin_that_never_rises_after_t0_fails(edges):
+    t, pin = _pin(edges)
+    with pytest.raises(MeasurementError):
+        M.pin_rise(t, pin, 0.9, t0=2e-6)
+
+
+def test_pin_garbled_fails():
+    t, pin = _pin([20.005e-6])
+    with pytest.raises(MeasurementError):
+        M.pin_rise(t, pin[:-3], 0.9)
+    with pytest.raises(MeasurementError):
+        M.pin_rise(t[::-1], pin, 0.9)
