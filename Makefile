@@ -4,7 +4,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv sim test pytest signoff pending layout crossings clean
+.PHONY: all venv rtl sim test pytest signoff pending layout crossings clean
 
 all: test
 
@@ -15,8 +15,15 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
+# micora_ctrl for ngspice's d_cosim under Icarus, with its inputs and outputs as one vector each
+rtl: build/rtl/micora_ctrl_cosim.vvp
+
+build/rtl/micora_ctrl_cosim.vvp: rtl/micora_ctrl_cosim.sv rtl/micora_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/micora_ctrl_cosim.sv rtl/micora_ctrl.sv
+
 # whole circuit at the typical corner
-sim: venv layout
+sim: venv layout rtl
 	signoff sim signoff/micora.toml top --corner tt
 
 # core layout, drawn by Magic into build/layout, and its C-only extraction with merged fingers
@@ -31,7 +38,7 @@ layout:
 pytest: venv
 	python3 -m pytest -q -p no:cacheprovider tests
 
-signoff: venv layout
+signoff: venv layout rtl
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
