@@ -13,7 +13,9 @@ module micora_ctrl_tb;
   localparam real V_LOCK = 1.32;
   localparam real K_VCO_MHZ_PER_V = 3.5;
   localparam real V_STOP = 1.0;
-  localparam real V_PRECHARGE = 1.07;
+  // The loop's precharge puts the master near 2 MHz. The model starts it 7 counts slow instead,
+  // so that it settles over more than a window.
+  localparam real V_START = 1.07;
   localparam real START_UP = 5000.0;
   localparam real SETTLE_TAU = 2000.0;
   // With the reference gone the pump drains V_TUNE against its floor, about 0.27 V in 12 us.
@@ -26,8 +28,10 @@ module micora_ctrl_tb;
   // falling edge clears lock.
   localparam int CLEAR_EDGE = 10;
 
-  // Lock after power-up with the master locked from the start: two reset stages, one window to take
-  // the first count, one window that misses the counter's first edges, then two good windows.
+  // Lock after en with the master locked from the start: the reset is released on the second
+  // reference edge and the third takes the first count. The first window reads 14, because the
+  // VCO domain's own reset holds the counter for its first edges, and two good windows end on
+  // edge 51.
   localparam int FIRST_LOCK_EDGE = 51;
 
   localparam int MODEL_HELD = 0;
@@ -75,10 +79,10 @@ module micora_ctrl_tb;
     end
 
   // Master VCO model
-  real vtune = V_PRECHARGE;
+  real vtune = V_START;
   int mode = MODEL_HELD;
   real master_start = 0.0;
-  real settle_from = V_PRECHARGE;
+  real settle_from = V_START;
   real settle_start = 0.0;
   int jitter_seed = JITTER_SEED;
   real last_jitter = 0.0;
@@ -105,7 +109,7 @@ module micora_ctrl_tb;
     else if (mode == MODEL_DRAINING) vtune = vtune - DRAIN_V_PER_NS * 50.0;
   end
 
-  // Locked, the master's rising edge follows the reference's by a few ns. Otherwise it runs free at
+  // Locked, the master's rising edge follows the reference's by 3 to 5 ns. Otherwise it runs free at
   // the frequency of its V_TUNE, every edge moved by its own jitter.
   always begin
     if (!en || $realtime < master_start || vco_mhz(vtune) <= 0.0) begin
@@ -222,6 +226,8 @@ module micora_ctrl_tb;
   endtask
 
   // A change of the trim code and an en pulse, then the master's start-up and settling
+  // Each window's reading is good to one count, so a window can pass while the master is still two
+  // counts slow, and the earliest lock is a window after that.
   task automatic reset_with_code(input logic [3:0] code, input real low_time, input real start_up);
     real within_two;
     real settled;
@@ -233,7 +239,7 @@ module micora_ctrl_tb;
     #(low_time);
     if (low_time > 4 * REF_HALF) check(trim === code, "trim loads the new code while en is low");
     mode = MODEL_HELD;
-    vtune = V_PRECHARGE;
+    vtune = V_START;
     en = 1'b1;
     master_start = $realtime + start_up;
     fork
@@ -251,11 +257,11 @@ module micora_ctrl_tb;
                       lock_rise_edge));
     end else begin
       settle_master(master_start);
-      within_two = master_start + SETTLE_TAU * $ln(count_error(V_PRECHARGE) / -2.0);
-      settled = master_start + SETTLE_TAU * $ln(count_error(V_PRECHARGE) / -0.5);
+      within_two = master_start + SETTLE_TAU * $ln(count_error(V_START) / -2.0);
+      settled = master_start + SETTLE_TAU * $ln(count_error(V_START) / -0.5);
       wait_for_lock(settled + 3 * WINDOW + 1500.0 - $realtime);
       check(lock === 1'b1, "lock rises within three windows of the master settling");
-      check(lock_rose_at >= within_two + WINDOW, "lock waits for two windows within one count");
+      check(lock_rose_at >= within_two + WINDOW, "lock waits for two good windows");
       $display("lock %0.2f us after en, %0.2f us after the master settled",
                (lock_rose_at - master_start + start_up) / 1000.0, (lock_rose_at - settled) / 1000.0);
       lock_master();
