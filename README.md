@@ -75,6 +75,7 @@ The lock output belongs to the control logic, which is not built yet (see signof
 ```
 make sim        # the whole circuit at the typical corner: lock, start-up and the complex response
 make layout     # draws micora_core into build/layout with Magic, and extracts it for the benches
+make rtl        # compiles micora_ctrl for ngspice's d_cosim under Icarus (build/rtl)
 make test       # pytest, then signoff run on every configuration in signoff/, then the open items
 make crossings  # each block's shortest bench at the crossings of the specification's ranges (outside CI)
 ```
@@ -101,13 +102,16 @@ The decks run on KLU, ngspice's sparse solver (doc/notes/sparse-solver.md), and 
 - ngspice 45 with the SKY130 process kit under `$PDK_ROOT` (sky130A, the combined models).
 - Magic (the kit's device generators draw the core, and layout/extract.tcl extracts it for the benches, C only, with parallel fingers merged), with Magic, KLayout and Netgen run by `signoff` for DRC, LVS and its own extraction.
 - Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt), for the measurement code in micora/ and the command benches.
+- Icarus Verilog for micora_ctrl's testbench and for d_cosim, and the OpenROAD flow under `$FLOW_HOME` (Yosys with read_slang, OpenROAD, KLayout) for the flow bench on sky130hd.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file, hand-written SPICE |
-| bench/ | the signed-off benches: plain decks (top, cmfb, bias) and command benches (noise, im3, trim, core) |
+| rtl/ | micora_ctrl, the lock and trim-register logic (SystemVerilog), and its wrapper for d_cosim |
+| bench/ | the signed-off benches: plain decks (top, cmfb, bias) and command benches (noise, im3, trim, core, logic, flow) |
+| bench/logic/, bench/flow/ | micora_ctrl's testbench and reset test, and its flow configuration, constraints and timing script |
 | bench/design/ | block benches used while designing, not signed off, and the design-review runs outside CI |
 | bench/crossings/ | the configuration of `make crossings` |
 | layout/ | the Magic script that draws micora_core, its extraction script and finger merge, and its plot script |
