@@ -18,7 +18,11 @@ Xloop vtune vtune_f en vpre vdd vss loop_filter
 * The bench defines the model micora_ctrl (d_cosim) with the compiled logic's path. The bridges stand
 * for the logic's input and output cells: one threshold at mid-supply, so that no slow edge passes
 * through X and clocks the logic twice, and 10 ps delays in place of XSPICE's 1 ns defaults.
-actrl_in [trim3 trim2 trim1 trim0 fb ref en] [d_trim3 d_trim2 d_trim1 d_trim0 d_fb d_ref d_en] micora_to_logic
+* The master's clock reaches the logic through two inverters, as it reaches the PFD, because the
+* slicer's own edges (several ns) are slower than a standard cell's clock input allows.
+Xvco_buf1 fb fb_logic_b vdd vss inverter
+Xvco_buf2 fb_logic_b fb_logic vdd vss inverter
+actrl_in [trim3 trim2 trim1 trim0 fb_logic ref en] [d_trim3 d_trim2 d_trim1 d_trim0 d_fb d_ref d_en] micora_to_logic
 actrl [d_trim3 d_trim2 d_trim1 d_trim0 d_fb d_ref d_en] [d_code3 d_code2 d_code1 d_code0 d_lock] micora_ctrl
 actrl_out [d_code3 d_code2 d_code1 d_code0 d_lock] [code3 code2 code1 code0 lock] micora_from_logic
 .model micora_to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-11 fall_delay=1e-11
@@ -38,6 +42,7 @@ Cw_vcm vcm vss 0.2p
 * The loop nets stay within the core, about 300 um each.
 Cw_vtune vtune vss 40f
 Cw_fb fb vss 40f
+Cw_fb_logic fb_logic vss 40f
 Cw_up up vss 20f
 Cw_dn dn vss 20f
 .ends

@@ -10,9 +10,9 @@ set_clock_groups -asynchronous -group ref -group vco
 set_clock_uncertainty -setup 0.5 [all_clocks]
 set_clock_uncertainty -hold 0.1 [all_clocks]
 
-# The reference has 1 ns edges, the slicer's output a few ns.
+# The reference has 1 ns edges; the slicer's output reaches vco_clk through two inverters.
 set_input_transition 1.0 [get_ports ref_clk]
-set_input_transition 3.0 [get_ports vco_clk]
+set_input_transition 1.0 [get_ports vco_clk]
 
 # en only asserts the resets, and each domain synchronises its release.
 set_input_delay 0 -clock ref [get_ports en]

@@ -1,0 +1,151 @@
+import math
+
+import numpy as np
+import pytest
+
+from micora import characterise as C
+from micora.benches import Corner
+from micora.errors import MeasurementError
+
+
+# SPICE numbers
+
+@pytest.mark.parametrize("text, value", [("100f", 1e-13), ("1.5p", 1.5e-12), ("2meg", 2e6), ("3", 3.0),
+                                         ("7.549560000000001e-13", 7.54956e-13), ("0.06922f", 6.922e-17)])
+def test_spice_number(text, value):
+    assert C.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "pf", "1..2p", "nan"])
+def test_spice_number_refuses_garbage(text):
+    with pytest.raises(MeasurementError):
+        C.spice_number(text)
+
+
+# capacitors of the expanded listing
+
+LISTING = """
+     1 : micora filter capacitors
+  4065 : c.xfilter.xres1.xci0.c1 xfilter.n1p_i xfilter.n1n_i c=    1.0e-12
+  4065 : c.xfilter.xres1.xci1.c1 xfilter.n1n_i xfilter.n1p_i c=    0.5e-12
+  7239 : c.xfilter.cw_n1p_i xfilter.n1p_i vss 400f
+  7240 : c.xfilter.cw_n1n_i vss xfilter.n1n_i 200f
+  7241 : c.xcore.c7 xfilter.n1p_i xfilter.n1p_i 5p
+ 12747 : cl1 outp_i 0 0.5p
+ 12743 : vsup vdd 0    1.8
+"""
+
+
+def test_listing_gives_each_capacitor():
+    capacitors = C.listed_capacitors(LISTING)
+    assert len(capacitors) == 6
+    assert capacitors[0] == ("c.xfilter.xres1.xci0.c1", "xfilter.n1p_i", "xfilter.n1n_i", pytest.approx(1e-12))
+    assert capacitors[-1] == ("cl1", "outp_i", "0", pytest.approx(0.5e-12))
+
+
+def test_listing_without_capacitors_fails():
+    with pytest.raises(MeasurementError):
+        C.listed_capacitors("  1 : title\n 12743 : vsup vdd 0 1.8\n")
+
+
+def test_differential_capacitance_counts_across_and_a_quarter_of_each_side():
+    capacitors = C.listed_capacitors(LISTING)
+    # 1.5 pF across, 0.4 and 0.2 pF to other nets, and the capacitor from a net to itself left out
+    assert C.differential_capacitance(capacitors, "xfilter.n1p_i", "xfilter.n1n_i") == pytest.approx(1.65e-12)
+    assert C.differential_capacitance(capacitors, "xfilter.n1n_i", "xfilter.n1p_i") == pytest.approx(1.65e-12)
+
+
+def test_differential_capacitance_of_an_absent_node_fails():
+    with pytest.raises(MeasurementError):
+        C.differential_capacitance(C.listed_capacitors(LISTING), "n2p_i", "n2n_i")
+
+
+# unit law
+
+LAW = dict(gm1=119e-6, kp=100e-6, vth=0.937)
+
+
+def test_unit_law_known_values():
+    # 0.4 V of overdrive: g = 40 uS, Gm = 119 * 40 / (80 + 119) uS
+    assert C.unit_law(1.337, **LAW) == pytest.approx(119e-6 * 40e-6 / (80e-6 + 119e-6), rel=1e-4)
+    # far below threshold the triode device is off and Gm falls to nothing
+    assert C.unit_law(0.5, **LAW) < 1e-9
+
+
+def test_fit_recovers_a_known_law():
+    vtune = 1.30 + np.array(C.UNIT_OFFSETS)
+    gm = C.unit_law(vtune, **LAW) * np.exp(-1j * 0.005)
+    fit = C.fit_unit_law(vtune, gm)
+    assert fit.gm1 == pytest.approx(LAW["gm1"], rel=1e-3)
+    assert fit.kp == pytest.approx(LAW["kp"], rel=1e-3)
+    assert fit.vth == pytest.approx(LAW["vth"], abs=1e-3)
+    assert fit.worst_error_pct < 0.01
+
+
+def test_fit_reports_a_bad_point():
+    vtune = 1.30 + np.array(C.UNIT_OFFSETS)
+    gm = C.unit_law(vtune, **LAW)
+    gm[3] *= 1.05
+    assert C.fit_unit_law(vtune, gm).worst_error_pct > 1
+
+
+@pytest.mark.parametrize("vtune, gm", [([1.1, 1.2, 1.3], [1e-5, 2e-5, 3e-5]),
+                                       ([1.1, 1.2, 1.3, 1.4], [1e-5, 3e-5, 2e-5, 4e-5]),
+                                       ([1.1, 1.2, 1.3, 1.4], [1e-5, 2e-5, float("nan"), 4e-5]),
+                                       ([1.1, 1.2, 1.3, 1.4], [1e-5, 2e-5, 3e-5])])
+def test_fit_refuses_garbled_sweeps(vtune, gm):
+    with pytest.raises(MeasurementError):
+        C.fit_unit_law(vtune, gm)
+
+
+def test_excess_delay_sign():
+    tau = 0.4e-9
+    lag = np.array([20e-6 * np.exp(-1j * C.W_TEST * tau)])
+    lead = np.conj(lag)
+    assert C.excess_delay(lag)[0] == pytest.approx(tau)
+    assert C.excess_delay(lead)[0] == pytest.approx(-tau)
+
+
+# master law
+
+def test_master_law_recovers_cm8_and_its_step():
+    law = C.UnitLaw(worst_error_pct=0, **LAW)
+    cm8, step = 9e-12, 0.0105
+    vtune = np.linspace(1.0, 1.6, 6001)
+    locked = {}
+    for code in C.MASTER_CODES:
+        frequency = C.MASTER_UNITS * C.unit_law(vtune, **LAW) / (2 * math.pi * cm8 * (1 + step * (code - 8)))
+        locked[code] = float(np.interp(2e6, frequency, vtune))
+    fit = C.fit_master_law(locked, law)
+    assert fit.cm8 == pytest.approx(cm8, rel=1e-4)
+    assert fit.cm_step == pytest.approx(step, rel=1e-2)
+    # higher codes carry more capacitance, so they lock higher
+    assert locked[15] > locked[8] > locked[0]
+
+
+def test_master_law_needs_two_codes():
+    with pytest.raises(MeasurementError):
+        C.fit_master_law({8: 1.3}, C.UnitLaw(worst_error_pct=0, **LAW))
+
+
+# mismatch header
+
+def _corner(tmp_path, header_text):
+    header = tmp_path / "header.spice"
+    header.write_text(header_text)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    return Corner("tt", 1.8, 27, str(tmp_path), str(header), str(netlist))
+
+
+def test_mismatch_header_switches_mismatch_on_with_its_own_seed(tmp_path):
+    corner = _corner(tmp_path, "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 klu\n.temp 27\n")
+    text = open(C._mismatch_header(corner, 1414).header).read()
+    assert ".param MC_MM_SWITCH=1" in text and ".param MC_PR_SWITCH=0" in text
+    assert ".option seed=1414 klu" in text
+
+
+@pytest.mark.parametrize("text", ["* tt\n.option seed=1 klu\n", "* tt\n.param MC_MM_SWITCH=0\n.option klu\n"])
+def test_mismatch_header_without_its_lines_fails(tmp_path, text):
+    with pytest.raises(MeasurementError):
+        C._mismatch_header(_corner(tmp_path, text), 1414)
