@@ -4,7 +4,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv sim test pytest signoff pending layout crossings clean
+.PHONY: all venv sim test pytest signoff pending layout crossings model-records clean
 
 all: test
 
@@ -42,6 +42,11 @@ crossings: venv layout
 	@echo $(CROSSING_BENCHES) | tr ' ' '\n' | xargs -P 5 -I BENCH sh -c \
 	  'for corner in $(CROSSINGS); do signoff sim bench/crossings/crossings.toml BENCH --corner $$corner \
 	   > build/crossings/BENCH.$$corner.txt 2>&1; echo "BENCH at $$corner: exit $$?"; done'
+
+# longer records on the Verilog-A model, outside CI: the response over the trim codes and the trim
+# over 1000 mismatched dies
+model-records: venv
+	python3 bench/model_records.py build/model-records
 
 pending:
 	@echo "Open items (signoff/pending):"
