@@ -30,8 +30,13 @@ set wr_vecnames
 wrdata noise.txt total sources
 .endc"""
     run_ngspice(filter_deck(corner, vtune, body, "Micora filter output noise"), corner.folder, "noise")
-    data = read_wrdata(os.path.join(corner.folder, "noise.txt"))
-    return np.sqrt(np.real(data["total"])), np.sqrt(np.real(data["sources"]))
+    return read_noise(corner.folder)[1:]
+
+
+def read_noise(folder):
+    """Frequency and the output densities in V/sqrt(Hz) (all sources, source resistors alone) of noise.txt."""
+    data = read_wrdata(os.path.join(folder, "noise.txt"))
+    return np.real(data["frequency"]), np.sqrt(np.real(data["total"])), np.sqrt(np.real(data["sources"]))
 
 
 def main():
@@ -43,7 +48,7 @@ def main():
     noise = measure.input_noise_uvrms(f, total, np.abs(gain_pos), np.abs(gain_neg))
 
     # Only the four 1 kohm source resistors: must read their own 5.75 nV/sqrt(Hz) per port
-    per_port = sources / np.sqrt((np.abs(gain_pos) ** 2 + np.abs(gain_neg) ** 2) / 2)
+    per_port = measure.input_noise_density(f, sources, np.abs(gain_pos), np.abs(gain_neg))
     print(f"input_noise_uvrms = {noise:.3f}")
     print(f"source_only_nv = {np.mean(per_port) * 1e9:.4f}")
     print(f"vtune_v = {vtune:.4f}")

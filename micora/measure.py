@@ -330,8 +330,8 @@ def centre_and_ripple(freq_hz, gain_db, band=(1.0e6, 3.0e6)):
     return (lower + upper) / 2, ripple, lower, upper
 
 
-def input_noise_uvrms(freq_hz, out_density, gain_pos, gain_neg=None, f_lo=0.8e6, f_hi=3.2e6):
-    """Input-referred noise in uVrms from f_lo to f_hi.
+def input_noise_density(freq_hz, out_density, gain_pos, gain_neg=None):
+    """Input-referred noise density per port in V/sqrt(Hz) on freq_hz.
 
     out_density is the I output's differential noise in V/sqrt(Hz); the gains
     are the linear magnitudes of the I output for a quadrature input at +f and
@@ -364,11 +364,17 @@ def input_noise_uvrms(freq_hz, out_density, gain_pos, gain_neg=None, f_lo=0.8e6,
         g = gp / np.sqrt(2)
     else:
         g = np.sqrt((gp ** 2 + gain(gain_neg, "gain_neg") ** 2) / 2)
+    return dens / g
+
+
+def input_noise_uvrms(freq_hz, out_density, gain_pos, gain_neg=None, f_lo=0.8e6, f_hi=3.2e6):
+    """Input-referred noise in uVrms from f_lo to f_hi, the integral of input_noise_density squared."""
+    density = input_noise_density(freq_hz, out_density, gain_pos, gain_neg)
+    f = np.asarray(freq_hz, dtype=float)
     f_lo = _finite(f_lo, "f_lo")
     f_hi = _finite(f_hi, "f_hi")
     lo, hi = _band((f_lo, f_hi), f)
-    psd = dens ** 2 / g ** 2
-    fb, pb = _band_values(f, psd, lo, hi)
+    fb, pb = _band_values(f, density ** 2, lo, hi)
     total = float(np.sum((pb[1:] + pb[:-1]) / 2 * np.diff(fb)))
     if total <= 0:
         raise MeasurementError("integrated noise is zero")

@@ -261,6 +261,18 @@ def test_input_noise_source_resistors_alone_read_their_own_density():
     assert got == pytest.approx(KT4_2K * math.sqrt(2.4e6) * 1e6, rel=1e-6)
 
 
+def test_input_noise_density_per_port():
+    f = np.linspace(0.8e6, 3.2e6, 25)
+    gp = np.linspace(1.0, 4.0, f.size)
+    out = 5.75e-9 * np.sqrt((gp ** 2 + 4.0) / 2)
+    assert M.input_noise_density(f, out, gp, 2.0) == pytest.approx(np.full(f.size, 5.75e-9), rel=1e-12)
+    assert M.input_noise_density(f, out, 2.0, gp) == pytest.approx(np.full(f.size, 5.75e-9), rel=1e-12)
+    assert M.input_noise_density(f, out, gp) == pytest.approx(math.sqrt(2) * out / gp, rel=1e-12)
+    for bad in ((out, gp, 0.0), (-out, gp, 2.0), (out, gp[1:], 2.0), (out[1:], gp, 2.0)):
+        with pytest.raises(MeasurementError):
+            M.input_noise_density(f, *bad)
+
+
 def test_input_noise_sloped_density_end_points():
     f = np.arange(0.55e6, 3.5e6, 0.1e6)
     a = 1e-23                                      # input PSD = a*f in V^2/Hz
