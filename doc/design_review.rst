@@ -81,16 +81,26 @@ Plan review
    * - 8. Four windows of 32 reference cycles put the lock pin at 75 us.
      - medium
      - Two windows of 16 reference cycles.
-     - Pending, stage 3 (micora_ctrl is not built yet).
+     - The logic bench checks that the pin rises on the 51st reference edge after en with its
+       master model locked (25.5 us), and the top bench prints the pin's rise at every corner
+       (lock_pin_us in the README's table; 27.0 us at tt in ``signoff sim`` of the top bench on
+       commit 94eb977, outside CI).
    * - 9. Lock stays high after the reference stops.
      - medium
      - A VCO-domain counter clears lock after eight VCO edges with no reference edge.
-     - Pending, stage 3.
+     - The logic bench's reference-loss cases: lock falls on the tenth VCO edge after the
+       reference's last edge, 4.96 us (reference stopped high) and 5.27 us (stopped low) with its
+       master model at 2 MHz, not within 4 us, because the synchroniser adds two edges to the
+       eight (doc/notes/lock-clear-time.md; the eight edges are kept). Outside CI,
+       ``bench/design/reference_loss.toml`` runs the whole circuit with the reference stopped from
+       34 to 44 us; its figures are in doc/datasheet.md.
    * - 10. Node 2 swings twice the input at the band edges.
      - medium
      - None to the topology; the datasheet states the clipping level.
-     - Pending, stage 3 (im3 at 0.9 and 1.1 MHz and band-edge compression at
-       slow_cold, for the datasheet).
+     - ``bench/design/band_edge.toml`` (outside CI, on the circuits of commit a70c6a5, extracted core):
+       IM3 with 30 mV tones at 0.9 and 1.1 MHz reads -36.4, -40.7 and -44.8 dBc at slow_cold,
+       tt and fast_hot, and a single 1.0 MHz tone compresses by 1 dB at 52, 64 and 103 mV peak
+       differential. The datasheet states these as the band-edge limits.
    * - 11. A fresh lock for every trim code makes the trim bench cost one top bench
        per run.
      - medium
@@ -258,7 +268,7 @@ Review of the second cut's plan
      - doc/notes/reference-loss-floor.md (``bench/design/loop_lock.py``, outside CI): after the
        reference stops at 44 us the master keeps running at 1.0 to 1.45 MHz at slow_cold and
        1.0 to 1.2 MHz at fast_hot. V_TUNE still creeps down, so a much longer outage could
-       reach the turn-on at slow_cold. The logic bench's case is for micora_ctrl, not built yet.
+       reach the turn-on at slow_cold. The logic bench's reference-loss case is under finding 9.
    * - P5. A 30 to 60 mV amplitude window breaks the 0.3% frequency rule.
      - medium
      - The window is 30 to 45 mV.

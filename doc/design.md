@@ -28,17 +28,37 @@ The nonlinear conductance's cross-coupled pair takes its tail from vbn, which tr
 
 The bias block keeps a constant-gm core with its start-up circuit, and a separate Vgs/R reference sets the tails, which then move by only -4% to +6% from slow_cold to fast_hot. The loop holds Gm, so the bias need not, and a tail that holds at slow_cold keeps gm1 R and the IM3 there. It also gives vcm (0.53 VDD) and the precharge level from a res_high_po divider.
 
+## Control logic
+
+micora_ctrl (rtl/micora_ctrl.sv) is synthesisable SystemVerilog placed beside the analog blocks. It has three jobs. It holds the trim code: while en is low the register loads the trim pins on every reference edge, and from the synchronised release of en it keeps that code, so a tester that changes the code pulses en low and waits for lock. It raises lock: the VCO domain counts the master's edges in a Gray counter, the reference domain samples that count through a two-flop synchroniser, and every window of 16 reference cycles takes the number of edges in it. Two windows in a row within one count of 16 raise lock, and a window outside that drops it. It clears lock when the reference stops: the reference toggles a flop on its falling edge, the toggle crosses into the VCO domain through two flops, and eight VCO edges without a new toggle clear lock and hold the reference domain's detector in reset until the reference returns. The toggle moves on the falling edge because the PFD lines up the rising edges of ref and fb once the loop is locked.
+
+With the master already at 2 MHz, lock rises on the 51st reference edge after en (25.5 us), because the first window after the release reads short. When the reference stops, lock falls on the tenth VCO edge after its last edge, since the synchroniser adds two edges to the eight (doc/notes/lock-clear-time.md).
+
+In the whole-circuit bench the logic runs under Icarus inside ngspice through d_cosim, with one input vector ({trim3..trim0, fb, ref, en}) and one output vector ({code3..code0, lock}) (rtl/micora_ctrl_cosim.sv). Bridges at half the supply stand for the logic's input and output cells, and the master's clock reaches it through two inverters, as it reaches the PFD (doc/notes/logic-vco-input-slew.md). The flow bench takes the block through the kit's OpenROAD flow on sky130hd and times the routed result in OpenSTA at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, the nearest beyond the macro's own range, with a 5% derate. The reference is timed at 500 ns and the VCO domain at 200 ns, faster than the master can run with V_TUNE at the top of the pump's range.
+
+## Model
+
+model/micora_filter.va is the filter as the equations of its nodes, compiled by OpenVAF and run in ngspice. Each of the six differential nodes (nodes 1, 2 and 3 of I and Q) has its capacitance and the currents of the cells on it. A cell of k units gives k gu (v - tau dv/dt), where the unit's Gm follows the tuning law gu = gm1 g / (2 g + gm1) and g = kp (V_TUNE - vth) is the triode device's conductance (with a smooth knee at threshold), and it adds k cin to its input node and k cout and k go to its output node. The master module gives the master's frequency 5 gu / (2 pi cm8 (1 + cm_step (code - 8))) and drives V_TUNE until that frequency is 2 MHz, so the operating point of a deck is the locked V_TUNE.
+
+The model bench fits every parameter at the corner it is given, in the same run. The unit cell (biased by the bias block, its outputs held at vcm) is swept over V_TUNE at 2 MHz for its Gm, phase, input and output admittance, and the tuning law is fitted to the Gm. The node capacitances are read from the capacitors that the whole netlist instantiates, the extracted core's included: what lies across a node plus a quarter of what each side carries to other nets. cm8 and cm_step come from the master's locked V_TUNE at codes 0, 8 and 15. The bench then compares the model's centre frequency with the transistor filter's on the same held V_TUNE (code 8's), and also prints both image rejections and ripples. The dies bench fits the same parameters at tt, measures the unit's Gm mismatch and the MIM unit's from 24 instances of each in one Monte Carlo run, draws 200 dies (each k-unit cell with sigma/sqrt(k), each capacitor likewise) and runs the production trim procedure of micora/trim.py on each die through the model.
+
+The model is linear and has no noise. It leaves out the master's amplitude and its effect on frequency, the ripple filter's offset between the master's and the filter's V_TUNE, and mismatch in anything but the cells' Gm and the node capacitors.
+
 ## Benches
 
 | Bench | Kind | What it does |
 |---|---|---|
-| top | deck | whole circuit from a 1 us supply ramp; en at 2 us; lock with no tone, a quiet window from 44 us, then +2 MHz and -2 MHz tones of 50 mV, ending at 66 us |
+| top | deck | whole circuit from a 1 us supply ramp, micora_ctrl included; en at 2 us; lock with no tone, a quiet window from 44 us, then +2 MHz and -2 MHz tones of 50 mV, ending at 66 us |
 | cmfb | deck | the whole filter and master with every CMFB loop of nodes 1, 2, 3 and the master's I node broken in turn, worst margin |
 | bias | deck | start-up of the bias currents into their windows after supply ramps of 1 us and 1 ms |
 | noise | command | .noise of the filter at the V_TUNE of the master's staircase (its .noise deck on Sparse 1.3, which ngspice needs for .noise) |
 | im3 | command | two positive-frequency tones at 1.9 and 2.1 MHz, 30 mV each, at the V_TUNE of the master's staircase |
 | trim | command | the production trim at 27 C and 1.8 V, then the response at the corner's own condition with the code held |
 | core | command | the extracted master at code 8 against extracted resonator 2, V_TUNE held |
+| model | command | the model's parameters fitted at the corner, and its centre against the transistor filter's on the same V_TUNE |
+| dies | command | 200 dies on the model at tt, trimmed by the production procedure, with mismatch measured on transistors |
+| logic | command | micora_ctrl's self-checking testbench and its reset test under Icarus |
+| flow | command | micora_ctrl through the OpenROAD flow on sky130hd, slack at the slow and fast corners with a 5% derate, route violations |
 
 The command benches find the locked V_TUNE of a trim code from a staircase of held V_TUNE on the master alone: the master runs on three levels 12 mV apart and V_TUNE is interpolated where it runs at 2 MHz. The trim bench then runs the whole loop once at the chosen code for 16 us, started from that V_TUNE with the reference's first edge lined up with the master's first (doc/notes/closed-loop-check-start.md), and fails unless the master ends locked within 1 mV of it, with no illegal PFD transition. Every bench of the models configuration simulates the core (the master and resonator 2) as make layout's C-only extraction with merged fingers, and every deck runs on KLU. Every deck writes the netlist in one order, so a mismatch sample draws the same devices in the staircases, the closed loop and the filter runs.
 

@@ -19,11 +19,15 @@ out of date.
 | [design-bench-spiceinit](design-bench-spiceinit.md) | Parallel design runs lost their .spiceinit | second cut |
 | [extracted-core-fingers](extracted-core-fingers.md) | Finger-by-finger extraction slowed every run of the extracted core | second cut |
 | [im3-unit-null](im3-unit-null.md) | IM3 of -38.5 dBc at tt, 1.5 dB short of the row | first cut; the second-cut unit is in unit-im3-slow-cold.md |
+| [lock-clear-time](lock-clear-time.md) | Lock falls 5 us after the reference stops, not 4 us | micora_ctrl; kept, with its reason |
+| [logic-vco-input-slew](logic-vco-input-slew.md) | micora_ctrl's VCO clock input too slow for the standard cells | micora_ctrl |
 | [loop-limit-cycle](loop-limit-cycle.md) | Tuning loop wandering in a limit cycle | first cut; the loop was sized again (doc/loop.md) |
 | [master-amplitude-bias-change](master-amplitude-bias-change.md) | Master amplitude out of its window after the bias change | second cut |
 | [master-amplitude-corners](master-amplitude-corners.md) | Master amplitude spread 20 to 66 mV over the corners | second cut, before the bias's last change; master-amplitude-bias-change.md has the present cell |
 | [master-amplitude-extracted-core](master-amplitude-extracted-core.md) | Master amplitude over its window with the extracted core | second cut; over mismatch out of reach after three attempts (master_amplitude_mismatch) |
 | [mirror-finger-width](mirror-finger-width.md) | Mirror ratios off by 15% from unlike finger widths | first cut |
+| [model-unit-law-threshold](model-unit-law-threshold.md) | The model's unit law fitted 0.9% low at slow_cold's lock | model |
+| [model-unit-lead](model-unit-lead.md) | The unit's excess phase is a lead, which the model refused | model |
 | [nlc-common-mode](nlc-common-mode.md) | Nonlinear conductance moved the master's common mode | first cut |
 | [nlc-degeneration-gate](nlc-degeneration-gate.md) | Amplitude depended on the node's common mode | first cut |
 | [nlc-tracking](nlc-tracking.md) | Negative and positive conductance did not track over the corners | first cut; master-amplitude-bias-change.md has the present cell |
