@@ -44,6 +44,7 @@ out of date.
 | [ripple-excess-phase](ripple-excess-phase.md) | Passband ripple of 1.5 to 2.0 dB from the cells' excess phase | first cut |
 | [slicer-miller](slicer-miller.md) | Slicer loaded the master's I node through the Miller effect | first cut |
 | [sparse-solver](sparse-solver.md) | Runs too slow for the CI budget, and .noise under KLU | second cut |
+| [top-cosim-cpu](top-cosim-cpu.md) | micora_ctrl under d_cosim nearly doubles the top bench's CPU | micora_ctrl; kept |
 | [transconductor-output-clipping](transconductor-output-clipping.md) | Transconductor output clipped at half the tail current | first cut; the second-cut unit runs 2.9 uA branches on 6.1 uA tails, sized for the 30 mV two-tone swing |
 | [trim-lock-extracted-core](trim-lock-extracted-core.md) | Trim bench not locked with the extracted core | second cut; resolved by the aligned start of closed-loop-check-start.md, cause not found |
 | [trim-lock-settling](trim-lock-settling.md) | Master lock runs that had not settled in the trim bench | first cut; the trim bench now takes V_TUNE from staircases of the master and checks one closed loop |
