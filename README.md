@@ -66,9 +66,8 @@ Not in CI: `signoff run bench/design/master_window.toml` on the circuits of comm
 | vcm | output | common-mode level for the driving mixer, 0.53 VDD (gate load only) |
 | ref | input | 2 MHz CMOS reference |
 | en | input | high runs the loop; low resets the PFD, precharges V_TUNE and holds the VCO's start-up kick |
-| trim3 to trim0 | input | master capacitor trim, code 8 nominal, 1% per step |
-
-The lock output belongs to the control logic, which is not built yet (see signoff/pending).
+| trim3 to trim0 | input | trim code, loaded into micora_ctrl's register while en is low and held from its rising edge; code 8 nominal, 1% per step |
+| lock | output | from micora_ctrl: high after two windows of 16 reference cycles in a row with the master within one count of 16 edges |
 
 ## Use
 
@@ -103,6 +102,7 @@ The decks run on KLU, ngspice's sparse solver (doc/notes/sparse-solver.md), and 
 - Magic (the kit's device generators draw the core, and layout/extract.tcl extracts it for the benches, C only, with parallel fingers merged), with Magic, KLayout and Netgen run by `signoff` for DRC, LVS and its own extraction.
 - Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt), for the measurement code in micora/ and the command benches.
 - Icarus Verilog for micora_ctrl's testbench and for d_cosim, and the OpenROAD flow under `$FLOW_HOME` (Yosys with read_slang, OpenROAD, KLayout) for the flow bench on sky130hd.
+- OpenVAF, which compiles the Verilog-A model (model/micora_filter.va) for ngspice.
 
 ## Layout of the repository
 
@@ -110,7 +110,8 @@ The decks run on KLU, ngspice's sparse solver (doc/notes/sparse-solver.md), and 
 |---|---|
 | cells/ | one subcircuit a file, hand-written SPICE |
 | rtl/ | micora_ctrl, the lock and trim-register logic (SystemVerilog), and its wrapper for d_cosim |
-| bench/ | the signed-off benches: plain decks (top, cmfb, bias) and command benches (noise, im3, trim, core, logic, flow) |
+| model/ | the Verilog-A model of the filter and its tuning law |
+| bench/ | the signed-off benches: plain decks (top, cmfb, bias) and command benches (noise, im3, trim, core, model, dies, logic, flow) |
 | bench/logic/, bench/flow/ | micora_ctrl's testbench and reset test, and its flow configuration, constraints and timing script |
 | bench/design/ | block benches used while designing, not signed off, and the design-review runs outside CI |
 | bench/crossings/ | the configuration of `make crossings` |
