@@ -92,8 +92,11 @@ Plan review
        reference's last edge, 4.96 us (reference stopped high) and 5.27 us (stopped low) with its
        master model at 2 MHz, not within 4 us, because the synchroniser adds two edges to the
        eight (doc/notes/lock-clear-time.md; the eight edges are kept). Outside CI,
-       ``bench/design/reference_loss.toml`` runs the whole circuit with the reference stopped from
-       34 to 44 us; its figures are in doc/datasheet.md.
+       ``bench/design/reference_loss.toml`` ran the whole circuit at slow_cold with the reference
+       stopped from 34 to 44 us (on the circuits of commit a70c6a5): the lock pin fell 6.6 us after
+       the reference's last edge, the master ran at 1.28 MHz late in the outage with V_TUNE no lower
+       than 1.08 V, and after the reference returned V_TUNE was back within 1% in 14.1 us, the master
+       ended locked at 2.0001 MHz and the lock pin rose again after 19.0 us.
    * - 10. Node 2 swings twice the input at the band edges.
      - medium
      - None to the topology; the datasheet states the clipping level.

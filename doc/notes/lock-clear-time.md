@@ -11,7 +11,9 @@ The count starts at the last reference edge that the VCO domain has synchronised
 synchroniser adds two VCO edges to the eight, so lock clears on the tenth VCO edge after the
 reference's last edge. The plan's 4 us counted eight edges at 2 MHz alone. With the reference gone the
 master also slows towards the pump's floor (1.3 to 1.45 MHz at first, doc/notes/reference-loss-floor.md),
-so in the whole circuit the clear would come after about 7 us.
+so in the whole circuit the clear comes later: at slow_cold, in the whole-circuit run of
+bench/design/reference_loss.toml on the circuits of commit a70c6a5, lock fell 6.6 us after the
+reference's last edge, with the master at 1.28 MHz late in the outage.
 
 ## Fix
 
