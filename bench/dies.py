@@ -1,5 +1,6 @@
 """The production trim on the Verilog-A model over 200 mismatched dies, with mismatch measured on transistors."""
 
+import dataclasses
 import os
 import sys
 
@@ -18,9 +19,14 @@ def main():
     found = characterise(corner)
     spread = monte_carlo(corner, found.vtune)
     parameters = model.ModelParameters(**found.parameters)
-    results = model.run_dies(parameters, spread.unit, spread.mim, DIES, folder=os.path.join(corner.folder, "dies"))
-    if len(results) != DIES:
-        raise SystemExit(f"dies: {len(results)} results for {DIES} dies")
+
+    # each die's draw on top of the I-Q difference of the node capacitors that the netlist holds
+    folder = os.path.join(corner.folder, "dies")
+    results = []
+    for index, drawn in enumerate(model.draw_dies(DIES, spread.unit, spread.mim)):
+        die = dataclasses.replace(drawn, **{name: getattr(drawn, name) + value
+                                            for name, value in found.mismatch_pairs.items()})
+        results.append(model.run_die(parameters, die, folder, f"die{index:04d}"))
 
     codes = np.array([die.code for die in results])
     rejection = np.array([die.image_rejection_db for die in results])
