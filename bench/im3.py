@@ -5,30 +5,18 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 from micora import measure
-from micora.benches import Corner, Master, cpu_seconds, filter_deck
+from micora.benches import (TONE_PEAK, TONE_SETTLE, TONE_WINDOW, TWO_TONES, Corner, Master, cpu_seconds,
+                            filter_deck, tone_sources)
 from micora.spice import read_wrdata, run_ngspice
 
-F1, F2, TONE = 1.9e6, 2.1e6, 0.03
-SETTLE, WINDOW = 8e-6, 10e-6
-
-
-def tone_sources():
-    lines = []
-    for index, f in enumerate((F1, F2)):
-        # I leads Q by 90 degrees; each side carries half the differential amplitude
-        lines += [f"vi{index}p sp_i{index} sp_i{index + 1} sin(0 {TONE / 2} {f:.6g} 0 0 90)",
-                  f"vi{index}n sn_i{index} sn_i{index + 1} sin(0 {-TONE / 2} {f:.6g} 0 0 90)",
-                  f"vq{index}p sp_q{index} sp_q{index + 1} sin(0 {TONE / 2} {f:.6g} 0 0 0)",
-                  f"vq{index}n sn_q{index} sn_q{index + 1} sin(0 {-TONE / 2} {f:.6g} 0 0 0)"]
-    lines += ["vcmi sp_i2 vcm 0", "vcmin sn_i2 vcm 0", "vcmq sp_q2 vcm 0", "vcmqn sn_q2 vcm 0",
-              "rsip sp_i0 inp_i 1k", "rsin sn_i0 inn_i 1k", "rsqp sp_q0 inp_q 1k", "rsqn sn_q0 inn_q 1k"]
-    return "\n".join(lines)
+F1, F2 = TWO_TONES
+SETTLE, WINDOW = TONE_SETTLE, TONE_WINDOW
 
 
 def main():
     corner = Corner.from_environment()
     vtune, = Master(corner, "im3").vtune(8)
-    body = f"""{tone_sources()}
+    body = f"""{tone_sources(TWO_TONES, TONE_PEAK)}
 .save v(outp_i) v(outn_i)
 .tran 5n {SETTLE + WINDOW + 0.2e-6:.6g} 0 10n
 .control

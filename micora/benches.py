@@ -413,6 +413,33 @@ rsqp sp_q inp_q 1k
 rsqn sn_q inn_q 1k"""
 
 
+# two-tone test
+TWO_TONES = (1.9e6, 2.1e6)
+TONE_PEAK = 0.03
+TONE_SETTLE, TONE_WINDOW = 8e-6, 10e-6
+
+
+def tone_sources(frequencies, peak):
+    """Positive-frequency quadrature tones of peak volts differential each, stacked in series about vcm,
+    through 1 kohm per side."""
+    frequencies = [float(f) for f in frequencies]
+    if not frequencies or any(not f > 0 for f in frequencies):
+        raise MeasurementError(f"tone frequencies must be positive, got {frequencies!r}")
+    if isinstance(peak, bool) or not isinstance(peak, (int, float)) or not 0 < peak < 2:
+        raise MeasurementError(f"tone peak must be a number of volts from 0 to 2, got {peak!r}")
+    lines = []
+    for index, f in enumerate(frequencies):
+        # I leads Q by 90 degrees; each side carries half the differential amplitude
+        lines += [f"vi{index}p sp_i{index} sp_i{index + 1} sin(0 {peak / 2:.9g} {f:.9g} 0 0 90)",
+                  f"vi{index}n sn_i{index} sn_i{index + 1} sin(0 {-peak / 2:.9g} {f:.9g} 0 0 90)",
+                  f"vq{index}p sp_q{index} sp_q{index + 1} sin(0 {peak / 2:.9g} {f:.9g} 0 0 0)",
+                  f"vq{index}n sn_q{index} sn_q{index + 1} sin(0 {-peak / 2:.9g} {f:.9g} 0 0 0)"]
+    last = len(frequencies)
+    lines += [f"vcmi sp_i{last} vcm 0", f"vcmin sn_i{last} vcm 0", f"vcmq sp_q{last} vcm 0", f"vcmqn sn_q{last} vcm 0",
+              "rsip sp_i0 inp_i 1k", "rsin sn_i0 inn_i 1k", "rsqp sp_q0 inp_q 1k", "rsqn sn_q0 inn_q 1k"]
+    return "\n".join(lines)
+
+
 def _sweep(points, f_start, f_stop):
     if points == 1:
         return f"ac lin 1 {f_start:.6g} {f_start:.6g}"

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from micora import measure, trim
-from micora.benches import quadrature_ac_sources
+from micora.benches import TONE_SETTLE, TONE_WINDOW, TWO_TONES, quadrature_ac_sources, tone_sources
 from micora.errors import MeasurementError, SimulationError
 from micora.ladder import F0_HZ
 from micora.spice import read_measures, read_wrdata, require, run_ngspice
@@ -21,6 +21,7 @@ VDD = 1.8
 VCM = 0.954
 VTUNE_START = 1.3
 SWEEP = (0.2e6, 4.2e6, 161)
+TRANSIENT_STEP = 5e-9
 
 # mismatch draws
 DIE_SEED = 200
@@ -41,6 +42,7 @@ class ModelParameters:
     go1: float = 0.0
     vref_go: float = 1.3
     tau: float = 0.0
+    vl: float = 1.0
     cin: float = 17.3e-15
     cout: float = 6.8e-15
     c1: float = 17.77e-12
@@ -55,7 +57,7 @@ class ModelParameters:
             value = getattr(self, field.name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise MeasurementError(f"model parameter {field.name} is not a finite number: {value!r}")
-        for name in ("gm1", "kp", "vs", "c1", "c2", "c3", "cm8"):
+        for name in ("gm1", "kp", "vs", "vl", "c1", "c2", "c3", "cm8"):
             if getattr(self, name) <= 0:
                 raise MeasurementError(f"model parameter {name} must be positive, got {getattr(self, name)!r}")
         for name in ("go0", "cin", "cout", "cload"):
@@ -72,7 +74,8 @@ class ModelParameters:
         return self.gm1 * g / (2 * g + self.gm1)
 
 
-FILTER_FIELDS = ("gm1", "kp", "vth", "vs", "go0", "go1", "vref_go", "tau", "cin", "cout", "c1", "c2", "c3", "cload")
+FILTER_FIELDS = ("gm1", "kp", "vth", "vs", "go0", "go1", "vref_go", "tau", "vl", "cin", "cout", "c1", "c2", "c3",
+                 "cload")
 MASTER_FIELDS = ("gm1", "kp", "vth", "vs", "cm8", "cm_step")
 
 
@@ -392,6 +395,86 @@ def locked_tones(parameters, code, mismatch=None, folder="build/model", name="to
     vtune, results = _simulate(parameters, mismatch, _locked(parameters, mismatch, code),
                                f"Micora model: trim tones at code {code}", TONE_RUNS, folder, name)
     return (vtune, *_tones(results))
+
+
+# transient
+
+@dataclasses.dataclass(frozen=True)
+class Transient:
+    """A locked transient: V_TUNE and the I and Q outputs (differential) against time."""
+
+    vtune: float
+    time: np.ndarray
+    out_i: np.ndarray
+    out_q: np.ndarray
+
+
+def _transient_deck(title, parameters, mismatch, code, sources, stop, osdi, name):
+    return f"""{title}
+{_filter_card(parameters, mismatch)}
+
+vdd vdd 0 {VDD}
+vcm vcm 0 {VCM}
+{_locked(parameters, mismatch, code)}
+nfilter inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q vtune vcm filter
+
+{sources}
+
+.control
+pre_osdi {osdi.name}
+set num_threads=1
+optran 1 1 1 0 1u 0
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+op
+print v(vtune)
+tran {TRANSIENT_STEP:.9g} {stop:.9g} 0 {TRANSIENT_STEP:.9g}
+let out_i = v(outp_i) - v(outn_i)
+let out_q = v(outp_q) - v(outn_q)
+wrdata {name}.txt out_i out_q
+.endc
+.end
+"""
+
+
+def locked_transient(parameters, code, frequencies, peak, stop, mismatch=None, folder="build/model", name="tran"):
+    """The filter locked at trim code, driven by positive-frequency quadrature tones of peak volts each
+    (through 1 kohm per side) from time zero to stop. Returns a Transient."""
+    mismatch = _checked(parameters, mismatch)
+    code = _checked_code(code)
+    if isinstance(stop, bool) or not isinstance(stop, (int, float)) or not 100 * TRANSIENT_STEP <= stop <= 1e-3:
+        raise MeasurementError(f"transient stop must be from {100 * TRANSIENT_STEP:g} s to 1 ms, got {stop!r}")
+    osdi = compile_model(folder)
+    deck = _transient_deck(f"Micora model: tones of {peak!r} V at {frequencies!r} Hz, locked at trim code {code}",
+                           parameters, mismatch, code, tone_sources(frequencies, peak), stop, osdi, name)
+    log = run_ngspice(deck, folder, name)
+    vtune, = require(read_measures(log), ["v(vtune)"])
+    if not 0 < vtune < VDD:
+        raise MeasurementError(f"{folder}/{name}: V_TUNE settled at {vtune:.6g} V, outside the supply: not locked")
+    data = read_wrdata(Path(folder) / f"{name}.txt")
+    time = data["time"]
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasurementError(f"{folder}/{name}: the transient stopped at {time[-1]:g} s of {stop:g} s")
+    return Transient(vtune, time, data["out_i"], data["out_q"])
+
+
+def two_tone_im3(parameters, peak, code=8, mismatch=None, folder="build/model", name="im3"):
+    """IM3 in dBc of the I output for the two-tone test at peak volts per tone, read as the transistor
+    bench reads it. Returns (im3_dbc, Transient)."""
+    run = locked_transient(parameters, code, TWO_TONES, peak, TONE_SETTLE + TONE_WINDOW + 0.2e-6, mismatch,
+                           folder, name)
+    im3 = measure.im3_dbc(run.time, run.out_i, *TWO_TONES, TONE_SETTLE, TONE_SETTLE + TONE_WINDOW)
+    return im3, run
+
+
+def tone_gain(parameters, peak, frequency=F0_HZ, code=8, mismatch=None, folder="build/model", name="tone"):
+    """The I output's peak amplitude at frequency over the input's, for one positive-frequency tone of
+    peak volts. Returns (gain, Transient)."""
+    run = locked_transient(parameters, code, (frequency,), peak, TONE_SETTLE + TONE_WINDOW + 0.2e-6, mismatch,
+                           folder, name)
+    amplitude = measure.phasor(run.time, run.out_i, frequency, TONE_SETTLE, TONE_SETTLE + TONE_WINDOW)
+    return abs(amplitude) / peak, run
 
 
 # a die on the trim tester

@@ -1,4 +1,4 @@
-// Micora complex filter and master VCO, linear continuous-time model of the tuning law
+// Micora complex filter and master VCO, continuous-time model of the tuning law
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -41,6 +41,8 @@ module micora_filter(inp_i, inn_i, inp_q, inn_q, outp_i, outn_i, outp_q, outn_q,
     parameter real vref_go = 1.3;
     // a unit's excess delay, lag positive; the lead capacitor across its degeneration makes it negative
     parameter real tau = 0;
+    // a unit delivers gu vl tanh(u / vl); the default of 1 V is all but linear at the filter's levels
+    parameter real vl = 1 from (0:inf);
     parameter real cin = 17.3e-15 from [0:inf);
     parameter real cout = 6.8e-15 from [0:inf);
     parameter real c1 = 17.77e-12 from (0:inf);
@@ -66,6 +68,7 @@ module micora_filter(inp_i, inn_i, inp_q, inn_q, outp_i, outn_i, outp_q, outn_q,
     real gu, go;
     real cn1_i, cn2_i, cn3_i, cn1_q, cn2_q, cn3_q;
     real u_in_i, u_in_q, u1_i, u1_q, u2_i, u2_q, u3_i, u3_q;
+    real drive1_i, drive1_q, drive2_i, drive2_q, drive3_i, drive3_q;
 
     `UNIT_LAW
 
@@ -81,43 +84,43 @@ module micora_filter(inp_i, inn_i, inp_q, inn_q, outp_i, outn_i, outp_q, outn_q,
         cn3_i = c3 * (1 + e_c3_i) + 16 * cin + 16 * cout + cload;
         cn3_q = c3 * (1 + e_c3_q) + 16 * cin + 16 * cout + cload;
 
-        // cell inputs with the unit's excess delay
-        u_in_i = V(inp_i, inn_i) - tau * ddt(V(inp_i, inn_i));
-        u_in_q = V(inp_q, inn_q) - tau * ddt(V(inp_q, inn_q));
-        u1_i = V(n1_i) - tau * ddt(V(n1_i));
-        u1_q = V(n1_q) - tau * ddt(V(n1_q));
-        u2_i = V(n2_i) - tau * ddt(V(n2_i));
-        u2_q = V(n2_q) - tau * ddt(V(n2_q));
-        u3_i = V(n3_i) - tau * ddt(V(n3_i));
-        u3_q = V(n3_q) - tau * ddt(V(n3_q));
+        // limited cell inputs
+        u_in_i = vl * tanh(V(inp_i, inn_i) / vl);
+        u_in_q = vl * tanh(V(inp_q, inn_q) / vl);
+        u1_i = vl * tanh(V(n1_i) / vl);
+        u1_q = vl * tanh(V(n1_q) / vl);
+        u2_i = vl * tanh(V(n2_i) / vl);
+        u2_q = vl * tanh(V(n2_q) / vl);
+        u3_i = vl * tanh(V(n3_i) / vl);
+        u3_q = vl * tanh(V(n3_q) / vl);
+
+        // cell currents into each node, in units of gu
+        drive1_i = input_units * (1 + d_in_i) * u_in_i - ladder_units * (1 + d_t1_i) * u1_i
+            - ladder_units * (1 + d_21_i) * u2_i - shift1_units * (1 + d_x1_i) * u1_q;
+        drive1_q = input_units * (1 + d_in_q) * u_in_q - ladder_units * (1 + d_t1_q) * u1_q
+            - ladder_units * (1 + d_21_q) * u2_q + shift1_units * (1 + d_x1_q) * u1_i;
+        drive2_i = ladder_units * (1 + d_12_i) * u1_i - ladder_units * (1 + d_32_i) * u3_i
+            - shift2_units * (1 + d_x2_i) * u2_q;
+        drive2_q = ladder_units * (1 + d_12_q) * u1_q - ladder_units * (1 + d_32_q) * u3_q
+            + shift2_units * (1 + d_x2_q) * u2_i;
+        drive3_i = ladder_units * (1 + d_23_i) * u2_i - ladder_units * (1 + d_t3_i) * u3_i
+            - shift3_units * (1 + d_x3_i) * u3_q;
+        drive3_q = ladder_units * (1 + d_23_q) * u2_q - ladder_units * (1 + d_t3_q) * u3_q
+            + shift3_units * (1 + d_x3_q) * u3_i;
 
         // input cells
         I(inp_i, inn_i) <+ ddt(input_units * cin * V(inp_i, inn_i));
         I(inp_q, inn_q) <+ ddt(input_units * cin * V(inp_q, inn_q));
 
-        // node 1
-        I(n1_i) <+ ddt(cn1_i * V(n1_i)) + 22 * go * V(n1_i)
-            - gu * (input_units * (1 + d_in_i) * u_in_i - ladder_units * (1 + d_t1_i) * u1_i
-                    - ladder_units * (1 + d_21_i) * u2_i - shift1_units * (1 + d_x1_i) * u1_q);
-        I(n1_q) <+ ddt(cn1_q * V(n1_q)) + 22 * go * V(n1_q)
-            - gu * (input_units * (1 + d_in_q) * u_in_q - ladder_units * (1 + d_t1_q) * u1_q
-                    - ladder_units * (1 + d_21_q) * u2_q + shift1_units * (1 + d_x1_q) * u1_i);
-
-        // node 2
-        I(n2_i) <+ ddt(cn2_i * V(n2_i)) + 11 * go * V(n2_i)
-            - gu * (ladder_units * (1 + d_12_i) * u1_i - ladder_units * (1 + d_32_i) * u3_i
-                    - shift2_units * (1 + d_x2_i) * u2_q);
-        I(n2_q) <+ ddt(cn2_q * V(n2_q)) + 11 * go * V(n2_q)
-            - gu * (ladder_units * (1 + d_12_q) * u1_q - ladder_units * (1 + d_32_q) * u3_q
-                    + shift2_units * (1 + d_x2_q) * u2_i);
-
-        // node 3
-        I(n3_i) <+ ddt(cn3_i * V(n3_i)) + 16 * go * V(n3_i)
-            - gu * (ladder_units * (1 + d_23_i) * u2_i - ladder_units * (1 + d_t3_i) * u3_i
-                    - shift3_units * (1 + d_x3_i) * u3_q);
-        I(n3_q) <+ ddt(cn3_q * V(n3_q)) + 16 * go * V(n3_q)
-            - gu * (ladder_units * (1 + d_23_q) * u2_q - ladder_units * (1 + d_t3_q) * u3_q
-                    + shift3_units * (1 + d_x3_q) * u3_i);
+        // Each cell's excess delay is applied to its limited current, as a charge tau gu drive. A ddt
+        // inside tanh becomes an implicit equation, on which ngspice's transient fails at the first
+        // step. The two agree to first order in tau, and exactly in small signal.
+        I(n1_i) <+ ddt(cn1_i * V(n1_i)) + 22 * go * V(n1_i) - gu * drive1_i + ddt(tau * gu * drive1_i);
+        I(n1_q) <+ ddt(cn1_q * V(n1_q)) + 22 * go * V(n1_q) - gu * drive1_q + ddt(tau * gu * drive1_q);
+        I(n2_i) <+ ddt(cn2_i * V(n2_i)) + 11 * go * V(n2_i) - gu * drive2_i + ddt(tau * gu * drive2_i);
+        I(n2_q) <+ ddt(cn2_q * V(n2_q)) + 11 * go * V(n2_q) - gu * drive2_q + ddt(tau * gu * drive2_q);
+        I(n3_i) <+ ddt(cn3_i * V(n3_i)) + 16 * go * V(n3_i) - gu * drive3_i + ddt(tau * gu * drive3_i);
+        I(n3_q) <+ ddt(cn3_q * V(n3_q)) + 16 * go * V(n3_q) - gu * drive3_q + ddt(tau * gu * drive3_q);
 
         // outputs about vcm
         V(outp_i) <+ V(vcm) + V(n3_i) / 2;
