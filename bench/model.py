@@ -42,6 +42,8 @@ def main():
     print(f"vtune_model_mv = {(locked.vtune - vtune) * 1e3:.2f}")
     print(f"unit_fit_error_pct = {found.unit.worst_error_pct:.3f}")
     print(f"master_fit_error_pct = {found.master.worst_error_pct:.4f}")
+    print(f"limit_fit_error_pct = {found.limit.worst_error_pct:.2f}")
+    print(f"vl_small_signal = {found.limit.vl_small_signal:.6g}")
     for name, value in found.parameters.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu_seconds():.1f}")

@@ -21,6 +21,11 @@ UNIT_OFFSETS = (-0.15, -0.1, -0.05, 0.0, 0.05, 0.15, 0.3)
 # the overdrive's smoothing, small against the 0.25 V or more that the triode device runs at
 OVERDRIVE_SMOOTHING = 0.02
 
+# the unit's limit: a DC sweep of its differential input at the locked V_TUNE
+LIMIT_SWEEP = (-0.3, 0.3, 0.005)
+# the slope and cubic term near zero are read from an odd fit over this span
+SMALL_SIGNAL_SPAN = 0.06
+
 # short Monte Carlo of the unit cell and the MIM unit
 MONTE_CARLO_SEED = 1414
 MONTE_CARLO_UNITS = 24
@@ -164,6 +169,107 @@ def fit_unit_law(vtune, gm):
 def excess_delay(gm):
     """The unit's excess delay at 2 MHz (lag positive) from the phase of its transconductance."""
     return -np.angle(np.asarray(gm)) / W_TEST
+
+
+# unit limit
+
+UNIT_DC_DECK = """Micora unit cell against its differential input, DC
+{includes}
+
+vsup vdd 0 {{vdd}}
+vss vss 0 0
+ven en 0 {{vdd}}
+xbias en vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
+
+* outputs held at the bias block's vcm; the input swings half each side of it
+ecm vcmh 0 vcm 0 1
+vdiff diff 0 dc 0
+eip ip vcmh diff 0 0.5
+ein in vcmh diff 0 -0.5
+vop op vcmh dc 0
+von on vcmh dc 0
+vt vtune 0 {vtune:.6f}
+xunit ip in op on op on vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vdiff {start:.6g} {stop:.6g} {step:.6g}
+let iout = (i(vop) - i(von)) / 2
+wrdata {name}.txt iout
+.endc
+.end
+"""
+
+
+def unit_transfer(corner, vtune, sweep=LIMIT_SWEEP, name="unit_dc"):
+    """The unit cell's output current (into outp, per the AC figures' sign) against its differential input,
+    outputs held at vcm, on a held V_TUNE. Returns (input volts, current amperes)."""
+    start, stop, step = sweep
+    deck = UNIT_DC_DECK.format(includes=corner.includes(), vtune=vtune, start=start, stop=stop, step=step, name=name)
+    run_ngspice(deck, corner.folder, name)
+    data = read_wrdata(os.path.join(corner.folder, f"{name}.txt"))
+    if "iout" not in data:
+        raise MeasurementError(f"{name}.txt holds no iout")
+    scale = next(iter(data))
+    return np.real(data[scale]), np.real(data["iout"])
+
+
+@dataclasses.dataclass(frozen=True)
+class UnitLimit:
+    """The unit's current against its input, i = gu vl tanh(v / vl), with gu the slope at zero. vl_small_signal
+    is the vl whose cubic term matches the curve's near zero, infinite when the curve does not compress there."""
+
+    gu: float
+    vl: float
+    worst_error_pct: float
+    vl_small_signal: float
+    offset: float
+
+
+def fit_unit_limit(v, current, span=SMALL_SIGNAL_SPAN):
+    """Fit gu vl tanh(v / vl) to a DC transfer. gu is the slope at zero of an odd fit over +-span, and vl
+    the least-squares fit over the whole sweep. The error is in percent of gu vl, the limit current."""
+    v = np.asarray(v, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if v.ndim != 1 or v.size != current.size or v.size < 9:
+        raise MeasurementError(f"the unit transfer needs nine points or more of input and current, got {v.size}")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(current))):
+        raise MeasurementError("the unit transfer holds NaN or infinite values")
+    if np.any(np.diff(v) <= 0):
+        raise MeasurementError("the unit transfer's input does not rise from point to point")
+    if np.any(np.diff(current) < 0):
+        raise MeasurementError("the unit's current does not rise with its input")
+    near = np.abs(v) <= span * (1 + 1e-9)
+    if v[0] > -2 * span or v[-1] < 2 * span or np.count_nonzero(near) < 5:
+        raise MeasurementError(f"the sweep {v[0]:g} to {v[-1]:g} V does not reach +-{2 * span:g} V with five points "
+                               f"inside +-{span:g} V")
+
+    # odd fit near zero
+    offset = float(np.interp(0.0, v, current))
+    centred = current - offset
+    x = v[near] / span
+    basis = np.column_stack((x, x ** 3, x ** 5))
+    coefficients, *_ = np.linalg.lstsq(basis, centred[near], rcond=None)
+    gu = coefficients[0] / span
+    cubic = coefficients[1] / span ** 3
+    if not gu > 0:
+        raise MeasurementError(f"the unit's slope at zero is {gu:g} S, not positive")
+    vl_small = math.sqrt(-gu / (3 * cubic)) if cubic < 0 else math.inf
+
+    def residual(p):
+        vl = math.exp(p[0])
+        return (gu * vl * np.tanh(v / vl) - centred) / (gu * vl)
+
+    reach = float(max(-v[0], v[-1]))
+    fit = least_squares(residual, [math.log(reach / 2)], bounds=([math.log(reach / 100)], [math.log(100 * reach)]))
+    vl = math.exp(fit.x[0])
+    if not fit.success or vl > reach:
+        raise MeasurementError(f"the unit's current does not limit within the sweep (vl {vl:.3g} V, the sweep "
+                               f"reaches {reach:g} V)")
+    worst = float(np.max(np.abs(residual(fit.x))) * 100)
+    return UnitLimit(float(gu), float(vl), worst, float(vl_small), offset)
 
 
 # node capacitors
@@ -337,6 +443,7 @@ class Characterisation:
     master: MasterLaw
     sweep: UnitSweep
     nodes: dict
+    limit: UnitLimit
 
     @property
     def vtune(self):
@@ -344,9 +451,9 @@ class Characterisation:
 
 
 def characterise(corner, master=None):
-    """The master's locked V_TUNE at codes 0, 8 and 15, the unit cell around code 8's V_TUNE, and the filter's
-    node capacitors there. Returns the model's parameters (the names of model/micora_filter.va) and the
-    I-Q differences of the node capacitors as relative capacitor errors."""
+    """The master's locked V_TUNE at codes 0, 8 and 15, the unit cell around code 8's V_TUNE, its DC transfer
+    and the filter's node capacitors there. Returns the model's parameters (the names of
+    model/micora_filter.va) and the I-Q differences of the node capacitors as relative capacitor errors."""
     master = master or Master(corner, "model")
     locked = dict(zip(MASTER_CODES, master.vtune(*MASTER_CODES)))
     vtune = locked[8]
@@ -354,13 +461,14 @@ def characterise(corner, master=None):
     law = fit_unit_law(sweep.vtune, sweep.gm)
     master_fit = fit_master_law(locked, law)
     nodes = node_capacitances(corner, vtune)
+    limit = fit_unit_limit(*unit_transfer(corner, vtune))
 
     conductance = sweep.output_admittance.real
     slope, _ = np.polyfit(sweep.vtune - vtune, conductance, 1)
     parameters = {
         "gm1": law.gm1, "kp": law.kp, "vth": law.vth, "vs": OVERDRIVE_SMOOTHING,
         "go0": _at(sweep.vtune, conductance, vtune), "go1": float(slope), "vref_go": vtune,
-        "tau": _at(sweep.vtune, excess_delay(sweep.gm), vtune),
+        "tau": _at(sweep.vtune, excess_delay(sweep.gm), vtune), "vl": limit.vl,
         "cin": _at(sweep.vtune, sweep.input_admittance.imag / W_TEST, vtune),
         "cout": _at(sweep.vtune, sweep.output_admittance.imag / W_TEST, vtune),
         "cm8": master_fit.cm8, "cm_step": master_fit.cm_step,
@@ -373,4 +481,4 @@ def characterise(corner, master=None):
             pairs[f"e_{node}_{side}"] = nodes[f"{node}_{side}"] / mean - 1
     # the next stage's input unit; its 0.5 pF per side is among node 3's capacitors
     parameters["cload"] = parameters["cin"]
-    return Characterisation(parameters, pairs, law, master_fit, sweep, nodes)
+    return Characterisation(parameters, pairs, law, master_fit, sweep, nodes, limit)

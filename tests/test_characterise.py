@@ -149,3 +149,73 @@ def test_mismatch_header_switches_mismatch_on_with_its_own_seed(tmp_path):
 def test_mismatch_header_without_its_lines_fails(tmp_path, text):
     with pytest.raises(MeasurementError):
         C._mismatch_header(_corner(tmp_path, text), 1414)
+
+
+# unit limit
+
+SWEEP_V = np.arange(-0.3, 0.3001, 0.005)
+
+
+def test_limit_fit_gives_back_a_known_tanh():
+    current = 22e-6 * 0.15 * np.tanh(SWEEP_V / 0.15)
+    fit = C.fit_unit_limit(SWEEP_V, current)
+    assert fit.gu == pytest.approx(22e-6, rel=1e-3)
+    assert fit.vl == pytest.approx(0.15, rel=1e-4)
+    assert fit.vl_small_signal == pytest.approx(0.15, rel=2e-2)
+    assert fit.worst_error_pct < 0.01
+
+
+def test_limit_fit_keeps_the_offset_out():
+    current = 22e-6 * 0.2 * np.tanh(SWEEP_V / 0.2) + 1e-7
+    fit = C.fit_unit_limit(SWEEP_V, current)
+    assert fit.vl == pytest.approx(0.2, rel=1e-4)
+    assert fit.offset == pytest.approx(1e-7)
+
+
+def test_limit_fit_of_a_hard_clip():
+    # linear to 3 uA and flat beyond: the tanh crosses the corner, and near zero the curve is straight
+    current = np.clip(20e-6 * SWEEP_V, -3e-6, 3e-6)
+    fit = C.fit_unit_limit(SWEEP_V, current)
+    assert fit.gu == pytest.approx(20e-6, rel=1e-6)
+    assert 0.15 < fit.vl < 0.2
+    assert fit.worst_error_pct > 5
+    assert fit.vl_small_signal == math.inf
+
+
+def test_limit_fit_reads_a_cubic_near_zero():
+    # i = g (v - v^3 / (3 vs^2)) near zero has the cubic of a tanh of vs
+    current = 20e-6 * 0.12 * np.tanh(SWEEP_V / 0.12) + 20e-6 * (SWEEP_V - SWEEP_V ** 3 / (3 * 0.4 ** 2))
+    fit = C.fit_unit_limit(SWEEP_V, current / 2)
+    cubic = 1 / (3 * 0.12 ** 2) + 1 / (3 * 0.4 ** 2)
+    assert fit.vl_small_signal == pytest.approx(math.sqrt(1 / (3 * cubic / 2)), rel=3e-2)
+
+
+def garbled(kind):
+    v = SWEEP_V.copy()
+    current = 22e-6 * 0.15 * np.tanh(v / 0.15)
+    if kind == "nan":
+        current[40] = np.nan
+    elif kind == "reversed":
+        v = v[::-1]
+    elif kind == "falling":
+        current = -current
+    elif kind == "bump":
+        current[80] = current[79] - 1e-7
+    elif kind == "linear":
+        current = 22e-6 * v
+    elif kind == "short":
+        v, current = v[58:63], current[58:63]
+    elif kind == "one_sided":
+        v, current = v[60:], current[60:]
+    elif kind == "even":
+        current = np.abs(current)
+    elif kind == "lengths":
+        current = current[:-1]
+    return v, current
+
+
+@pytest.mark.parametrize("kind", ["nan", "reversed", "falling", "bump", "linear", "short", "one_sided", "even",
+                                  "lengths"])
+def test_limit_fit_refuses_garbled_sweeps(kind):
+    with pytest.raises(MeasurementError):
+        C.fit_unit_limit(*garbled(kind))
