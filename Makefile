@@ -50,10 +50,12 @@ crossings: venv layout
 	  'for corner in $(CROSSINGS); do signoff sim bench/crossings/crossings.toml BENCH --corner $$corner \
 	   > build/crossings/BENCH.$$corner.txt 2>&1; echo "BENCH at $$corner: exit $$?"; done'
 
-# longer records on the Verilog-A model, outside CI: the response over the trim codes and the trim
-# over 1000 mismatched dies
+# longer records on the Verilog-A model, outside CI, with the parameters and mismatch that a sign-off
+# run's model and dies benches measured (RUN): IM3, compression and a long spectrum in transient, the
+# response over the trim codes, and the trim over 1000 mismatched dies
+RUN ?= build/signoff/micora
 model-records: venv
-	python3 bench/model_records.py build/model-records
+	python3 bench/model_records.py $(RUN) build/model-records
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -397,6 +397,67 @@ def im3_dbc(t, x, f1, f2, t_start, t_stop):
     return 20 * math.log10(product / tone)
 
 
+def compression_point(levels, gains, drop_db=1.0):
+    """The input level at which the gain has fallen drop_db below its value at the lowest level,
+    interpolated in dB between the levels either side of the first crossing."""
+    levels = _array(levels, "levels", 2)
+    gains = _array(gains, "gains", 2)
+    drop_db = _positive(drop_db, "drop_db")
+    if levels.size != gains.size:
+        raise MeasurementError(f"{levels.size} levels and {gains.size} gains")
+    if np.any(levels <= 0) or np.any(np.diff(levels) <= 0):
+        raise MeasurementError("levels must be positive and rising")
+    if np.any(gains <= 0):
+        raise MeasurementError("gains must be positive")
+    relative = 20 * np.log10(gains / gains[0])
+    below = np.nonzero(relative <= -drop_db)[0]
+    if below.size == 0:
+        raise MeasurementError(f"the gain falls {-relative.min():.3f} dB at most, never {drop_db:g} dB")
+    k = int(below[0])
+    x0, x1 = 20 * np.log10(levels[k - 1]), 20 * np.log10(levels[k])
+    return float(10 ** (_interp_x(x0, relative[k - 1], x1, relative[k], -drop_db) / 20))
+
+
+def complex_spectrum(t, i, q, t_start, t_stop, sample_rate):
+    """Spectrum of i + j q over the window, resampled at sample_rate: (frequencies, complex amplitudes),
+    frequencies from negative to positive. A tone A exp(j 2 pi f t) on a bin reads |A| there. The
+    window is the four-term Blackman-Harris, so a line spreads over four bins each side."""
+    t, i = _waveform(t, i)
+    q = _array(q, "q", 2)
+    if q.size != t.size:
+        raise MeasurementError(f"time has {t.size} points, q has {q.size}")
+    t_start = _finite(t_start, "t_start")
+    t_stop = _finite(t_stop, "t_stop")
+    sample_rate = _positive(sample_rate, "sample_rate")
+    if t_start < t[0] or t_stop > t[-1] or t_stop <= t_start:
+        raise MeasurementError(f"window {t_start:g}..{t_stop:g} s is not inside the data {t[0]:g}..{t[-1]:g} s")
+    n = int(round((t_stop - t_start) * sample_rate))
+    if n < 64:
+        raise MeasurementError(f"only {n} samples in the window")
+    tu = t_start + np.arange(n) / sample_rate
+    signal = np.interp(tu, t, i) + 1j * np.interp(tu, t, q)
+    k = np.arange(n)
+    window = (0.35875 - 0.48829 * np.cos(2 * np.pi * k / n) + 0.14128 * np.cos(4 * np.pi * k / n)
+              - 0.01168 * np.cos(6 * np.pi * k / n))
+    amplitudes = np.fft.fftshift(np.fft.fft(signal * window)) / window.sum()
+    frequencies = np.fft.fftshift(np.fft.fftfreq(n, 1 / sample_rate))
+    return frequencies, amplitudes
+
+
+def spectral_line(frequencies, amplitudes, f):
+    """The largest magnitude within one bin of f in a complex_spectrum."""
+    frequencies = _array(frequencies, "frequencies", 2)
+    amplitudes = _array(amplitudes, "amplitudes", 2, complex)
+    f = _finite(f, "f")
+    if frequencies.size != amplitudes.size or np.any(np.diff(frequencies) <= 0):
+        raise MeasurementError("frequencies must rise and match the amplitudes")
+    step = frequencies[1] - frequencies[0]
+    if not frequencies[0] + step <= f <= frequencies[-1] - step:
+        raise MeasurementError(f"{f:g} Hz is outside the spectrum")
+    near = np.abs(frequencies - f) <= step * 1.001
+    return float(np.abs(amplitudes[near]).max())
+
+
 def phase_margin_deg(freq_hz, loop_gain):
     """Phase margin in degrees from the return ratio T = -v_return / v_injected.
 

@@ -161,6 +161,30 @@ class DieResult:
     history: tuple
 
 
+# parameters from a sign-off run
+
+def bench_parameters(text, where="the model bench's log"):
+    """ModelParameters from the model bench's printed 'name = value' lines. Every parameter must be there."""
+    figures = read_measures(text)
+    names = [field.name for field in dataclasses.fields(ModelParameters)]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasurementError(f"{where} gives no {', '.join(missing)}")
+    return ModelParameters(**dict(zip(names, require(figures, names))))
+
+
+def bench_sigmas(text, where="the dies bench's log"):
+    """(sigma_unit, sigma_mim), relative, from the dies bench's sigma_unit_pct and sigma_mim_pct lines."""
+    figures = read_measures(text)
+    for name in ("sigma_unit_pct", "sigma_mim_pct"):
+        if name not in figures:
+            raise MeasurementError(f"{where} gives no {name}")
+    unit, mim = require(figures, ["sigma_unit_pct", "sigma_mim_pct"])
+    if not (0 < unit < 10 and 0 < mim < 10):
+        raise MeasurementError(f"{where}: sigmas of {unit!r}% and {mim!r}% are outside 0 to 10%")
+    return unit / 100, mim / 100
+
+
 # compile
 
 def compile_model(folder):

@@ -314,6 +314,86 @@ def test_im3_raises():
         M.im3_dbc(t, np.zeros(t.size), 1.9e6, 2.1e6, 0.0, 10e-6)
 
 
+# compression
+
+def test_compression_point_of_a_known_curve():
+    # gain 0.5 falling 1 dB by 40 mV and 2 dB by 50 mV: 1 dB is 40 mV exactly
+    levels = np.array([0.01, 0.02, 0.03, 0.04, 0.05])
+    gains = 0.5 * 10 ** (np.array([0.0, -0.1, -0.4, -1.0, -2.0]) / 20)
+    assert M.compression_point(levels, gains) == pytest.approx(0.04, rel=1e-9)
+    assert M.compression_point(levels, gains, drop_db=2.0) == pytest.approx(0.05, rel=1e-9)
+    # half way in dB between 30 and 40 mV
+    assert M.compression_point(levels, gains, drop_db=0.7) == pytest.approx(math.sqrt(0.03 * 0.04), rel=1e-9)
+
+
+def test_compression_point_reads_the_first_crossing():
+    levels = np.array([0.01, 0.02, 0.04, 0.08])
+    gains = 10 ** (np.array([0.0, -1.5, 0.2, -3.0]) / 20)
+    assert M.compression_point(levels, gains) < 0.02
+
+
+@pytest.mark.parametrize("levels, gains", [
+    ([0.01, 0.02, 0.03], [1.0, 0.99, 0.98]),            # never 1 dB down
+    ([0.03, 0.02, 0.01], [1.0, 0.9, 0.8]),              # falling levels
+    ([0.01, 0.02, 0.03], [1.0, -0.9, 0.8]),
+    ([0.01, 0.02, 0.03], [1.0, float("nan"), 0.8]),
+    ([0.01, 0.02], [1.0, 0.9, 0.8]),
+    (None, [1.0, 0.8]),
+])
+def test_compression_point_raises(levels, gains):
+    with pytest.raises(MeasurementError):
+        M.compression_point(levels, gains)
+
+
+# complex spectrum
+
+def quadrature_tones(lines, t_end=200e-6, seed=3):
+    t = jittered_time(t_end, 2e-9, seed)
+    signal = sum(a * np.exp(2j * np.pi * f * t + 1j * phase) for f, a, phase in lines)
+    return t, signal.real, signal.imag
+
+
+def test_spectrum_reads_each_line_at_its_sign_of_frequency():
+    lines = [(1.9e6, 0.03, 0.2), (2.1e6, 0.01, 1.0), (-1.9e6, 3e-4, -0.5), (1.7e6, 1e-5, 0.0)]
+    t, i, q = quadrature_tones(lines)
+    f, a = M.complex_spectrum(t, i, q, 0.0, 200e-6, 40e6)
+    # linear interpolation of the jittered grid leaves a floor near 1e-7
+    for frequency, amplitude, _ in lines:
+        assert M.spectral_line(f, a, frequency) == pytest.approx(amplitude, rel=2e-3, abs=2e-7)
+    assert M.spectral_line(f, a, -2.1e6) < 2e-7
+    assert M.spectral_line(f, a, -1.7e6) < 2e-7
+    # Q and I swapped turn the spectrum over
+    f, swapped = M.complex_spectrum(t, q, i, 0.0, 200e-6, 40e6)
+    assert M.spectral_line(f, swapped, -1.9e6) == pytest.approx(0.03, rel=2e-3)
+    assert M.spectral_line(f, swapped, 1.9e6) == pytest.approx(3e-4, rel=2e-3)
+
+
+def test_spectrum_window_inside_the_record():
+    t, i, q = quadrature_tones([(2e6, 0.1, 0.0)], t_end=20e-6)
+    f, a = M.complex_spectrum(t, i, q, 5e-6, 15e-6, 40e6)
+    assert f.size == 400 and f[1] - f[0] == pytest.approx(1e5)
+    assert M.spectral_line(f, a, 2e6) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_spectrum_raises():
+    t, i, q = quadrature_tones([(2e6, 0.1, 0.0)], t_end=20e-6)
+    with pytest.raises(MeasurementError):
+        M.complex_spectrum(t, i, q, 0.0, 30e-6, 40e6)
+    with pytest.raises(MeasurementError):
+        M.complex_spectrum(t, i, q[:-1], 0.0, 10e-6, 40e6)
+    with pytest.raises(MeasurementError):
+        M.complex_spectrum(t, i, q, 0.0, 1e-6, 40e6)
+    bad = i.copy()
+    bad[10] = np.nan
+    with pytest.raises(MeasurementError):
+        M.complex_spectrum(t, bad, q, 0.0, 10e-6, 40e6)
+    f, a = M.complex_spectrum(t, i, q, 0.0, 10e-6, 40e6)
+    with pytest.raises(MeasurementError):
+        M.spectral_line(f, a, 25e6)
+    with pytest.raises(MeasurementError):
+        M.spectral_line(f[::-1], a, 2e6)
+
+
 # phase margin
 
 def test_phase_margin_two_pole_loop():

@@ -72,6 +72,90 @@ def test_excess_delay_raises_the_ripple(folder):
     assert late.ripple_db > base.ripple_db + 0.3
 
 
+# the unit's limit, in transient
+
+def test_large_vl_gives_the_linear_gain(folder):
+    linear = dataclasses.replace(NOMINAL, vl=1000)
+    gain, run = M.tone_gain(linear, 0.1, folder=folder, name="linear")
+    _, [(_, ac)] = M.locked_filter_response(NOMINAL, 8, (2e6, 2e6, 1), folder=folder, name="linear_ac")
+    assert gain == pytest.approx(abs(ac[0]), rel=2e-3)
+    assert 1.25 < run.vtune < 1.35
+    im3, _ = M.two_tone_im3(linear, 0.03, folder=folder, name="linear_im3")
+    assert im3 < -90
+
+
+def test_small_vl_compresses_a_large_tone(folder):
+    small, _ = M.tone_gain(NOMINAL, 0.01, folder=folder, name="small")
+    large, _ = M.tone_gain(dataclasses.replace(NOMINAL, vl=0.02), 0.1, folder=folder, name="large")
+    assert 20 * math.log10(large / small) < -3
+
+
+def test_im3_follows_the_cubic_of_the_limit(folder):
+    # IM3 goes as (level / vl)^2: 12 dB for twice the level or half the vl
+    tight = dataclasses.replace(NOMINAL, vl=0.2)
+    loose = dataclasses.replace(NOMINAL, vl=0.4)
+    low, _ = M.two_tone_im3(tight, 0.01, folder=folder, name="im3_low")
+    high, _ = M.two_tone_im3(tight, 0.02, folder=folder, name="im3_high")
+    relaxed, _ = M.two_tone_im3(loose, 0.01, folder=folder, name="im3_relaxed")
+    assert high - low == pytest.approx(12.04, abs=0.5)
+    assert low - relaxed == pytest.approx(12.04, abs=0.5)
+
+
+def test_bad_transient_fails(folder):
+    with pytest.raises(MeasurementError):
+        M.locked_transient(NOMINAL, 8, (2e6,), 0.01, 1e-9, folder=folder)
+    with pytest.raises(MeasurementError):
+        M.locked_transient(NOMINAL, 8, (2e6,), -0.01, 20e-6, folder=folder)
+    with pytest.raises(MeasurementError):
+        M.locked_transient(NOMINAL, 8, (), 0.01, 20e-6, folder=folder)
+
+
+# parameters from a sign-off run
+
+BENCH_LOG = """centre_agreement_pct = 0.428
+vl_small_signal = 0.489635
+gm1 = 0.000115276
+kp = 0.000104214
+vth = 0.944727
+vs = 0.02
+go0 = 9.97824e-09
+go1 = 7.35453e-09
+vref_go = 1.3021
+tau = -4.18159e-10
+vl = 0.151259
+cin = 1.6684e-14
+cout = 6.31178e-15
+cm8 = 9.00006e-12
+cm_step = 0.0106127
+c1 = 1.77305e-11
+c2 = 8.79056e-12
+c3 = 1.77564e-11
+cload = 1.6684e-14
+cpu_s = 73.2
+"""
+
+
+def test_bench_parameters_read_every_field():
+    parameters = M.bench_parameters(BENCH_LOG)
+    assert parameters.vl == 0.151259 and parameters.tau == -4.18159e-10
+    assert parameters.cm8 == 9.00006e-12 and parameters.vref_go == 1.3021
+
+
+@pytest.mark.parametrize("change", [("vl = 0.151259\n", ""), ("vl = 0.151259", "vl = 0.15.1"),
+                                    ("c2 = 8.79056e-12", "c2 = nan"), ("kp = 0.000104214", "kp = -1")])
+def test_bench_parameters_missing_or_garbled_fail(change):
+    with pytest.raises(MeasurementError):
+        M.bench_parameters(BENCH_LOG.replace(*change))
+
+
+def test_bench_sigmas():
+    assert M.bench_sigmas("sigma_unit_pct = 0.3872\nsigma_mim_pct = 0.0147\n") == pytest.approx((0.003872, 0.000147))
+    for text in ("sigma_unit_pct = 0.3872\n", "sigma_unit_pct = 0.3872\nsigma_mim_pct = 0\n",
+                 "sigma_unit_pct = 38.72\nsigma_mim_pct = 0.0147\n"):
+        with pytest.raises(MeasurementError):
+            M.bench_sigmas(text)
+
+
 # trim on model dies
 # Code k locks the filter's Gm to the master's capacitance, (1 + e_master)(0.92 + 0.01 k) of nominal,
 # over its Gm, (1 + d_master), and the filter's centre is that Gm over its own nodes. The nominal
