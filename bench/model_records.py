@@ -73,6 +73,10 @@ def db(x):
     return 20 * math.log10(x)
 
 
+def decks(folder):
+    return os.path.join(folder, "decks")
+
+
 # the sign-off run
 
 def bench_log(run, bench, corner):
@@ -127,11 +131,12 @@ def im3_record(corner, folder, lines):
         if math.isfinite(corner.vl_small_signal) else None
     rows, fitted = [], {}
     for level in IM3_LEVELS:
-        im3, _ = model.two_tone_im3(corner.parameters, level, folder=folder, name=f"im3_{level * 1e3:g}mv")
+        im3, _ = model.two_tone_im3(corner.parameters, level, folder=decks(folder), name=f"im3_{level * 1e3:.1f}mv")
         fitted[level] = im3
         row = [f"{level * 1e3:g}", f"{im3:.2f}", f"{level * 10 ** (-im3 / 40) * 1e3:.1f}"]
         if small:
-            other, _ = model.two_tone_im3(small, level, folder=folder, name=f"im3_small_{level * 1e3:g}mv")
+            other, _ = model.two_tone_im3(small, level, folder=decks(folder),
+                                             name=f"im3_small_{level * 1e3:.1f}mv")
             row.append(f"{other:.2f}")
         rows.append(row)
     write_csv(os.path.join(folder, "im3.csv"),
@@ -154,7 +159,8 @@ def compression(parameters, folder, tag):
     levels, gains = [], []
     level = COMPRESSION_START
     while level <= COMPRESSION_MAX:
-        gain, _ = model.tone_gain(parameters, level, F0_HZ, folder=folder, name=f"{tag}_{level * 1e3:.3g}mv")
+        gain, _ = model.tone_gain(parameters, level, F0_HZ, folder=decks(folder),
+                                  name=f"{tag}_{level * 1e3:.1f}mv")
         levels.append(level)
         gains.append(gain)
         if db(gain / gains[0]) < -COMPRESSION_STOP_DB:
@@ -179,7 +185,7 @@ def compression_record(corner, folder, lines):
 
 def spectrum_record(corner, folder, lines):
     run = model.locked_transient(corner.parameters, 8, TWO_TONES, TONE_PEAK, TONE_SETTLE + SPECTRUM_LENGTH + 0.2e-6,
-                                 folder=folder, name="spectrum")
+                                 folder=decks(folder), name="spectrum")
     f, amplitude = measure.complex_spectrum(run.time, run.out_i, run.out_q, TONE_SETTLE,
                                             TONE_SETTLE + SPECTRUM_LENGTH, SPECTRUM_RATE)
     f1, f2 = TWO_TONES
@@ -224,7 +230,7 @@ def codes_record(corner, folder, lines):
     responses = {}
     for code in range(16):
         try:
-            responses[code] = model.locked_response(parameters, code, folder=folder, name=f"code{code}")
+            responses[code] = model.locked_response(parameters, code, folder=decks(folder), name=f"code{code}")
         except MeasurementError as error:
             lines.append(f"{corner.name}: code {code}: FAILED ({error})")
     if 8 not in responses:
@@ -237,13 +243,15 @@ def codes_record(corner, folder, lines):
         expected = 1 + parameters.cm_step * (code - 8)
         rows.append([code, f"{response.vtune:.6f}", f"{response.centre_hz:.1f}", f"{ratio:.5f}", f"{expected:.5f}",
                      f"{response.ripple_db:.3f}", f"{response.image_rejection_db:.3f}"])
-        lines.append(f"{corner.name}: {code:4d}  {response.vtune:.4f}  {response.centre_hz / 1e6:10.5f}  {ratio:10.5f}  "
-                     f"{expected:8.5f}  {response.ripple_db:9.3f}  {response.image_rejection_db:18.3f}")
+        lines.append(f"{corner.name}: {code:4d}  {response.vtune:.4f}  {response.centre_hz / 1e6:10.5f}  "
+                     f"{ratio:10.5f}  {expected:8.5f}  {response.ripple_db:9.3f}  "
+                     f"{response.image_rejection_db:18.3f}")
     write_csv(os.path.join(folder, "codes.csv"),
               ["code", "vtune_v", "centre_hz", "ratio_to_code_8", "expected_ratio", "ripple_db", "image_rejection_db"],
               rows)
     worst = max(abs(float(row[3]) / float(row[4]) - 1) for row in rows)
-    lines.append(f"{corner.name}: centre ratio against 1 + {parameters.cm_step:.5g} (code - 8): worst {worst * 100:.3f}%")
+    lines.append(f"{corner.name}: centre ratio against 1 + {parameters.cm_step:.5g} (code - 8): "
+                 f"worst {worst * 100:.3f}%")
 
 
 def wide_record(corner, folder, lines):
@@ -251,7 +259,7 @@ def wide_record(corner, folder, lines):
     for code in WIDE_CODES:
         try:
             vtune, ((f, pos), (_, neg)) = model.locked_filter_response(corner.parameters, code, WIDE, WIDE,
-                                                                       folder=folder, name=f"wide{code}")
+                                                                       folder=decks(folder), name=f"wide{code}")
         except MeasurementError as error:
             lines.append(f"{corner.name}: wide sweep at code {code}: FAILED ({error})")
             continue
@@ -352,7 +360,7 @@ def main():
     for corner in corners:
         folder = os.path.join(args.folder, corner.name)
         os.makedirs(folder, exist_ok=True)
-        model.compile_model(folder)
+        model.compile_model(decks(folder))
         timed(im3_record, corner, lines, corner, folder, lines)
         timed(compression_record, corner, lines, corner, folder, lines)
         timed(spectrum_record, corner, lines, corner, folder, lines)
