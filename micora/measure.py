@@ -635,22 +635,3 @@ def pin_rise(t, pin, threshold, t0=0.0):
     falls = int(np.count_nonzero((changes > index) & ~high[changes]))
     return float(rise), falls
 
-
-def compression_point(levels, gains, drop_db=1.0):
-    """The input level at which the gain has fallen drop_db below its value at the smallest level,
-    interpolated in dB between the two levels that bracket it. Levels must rise."""
-    levels = _array(levels, "levels", 3)
-    gains = np.abs(_array(gains, "gains", 3, dtype=complex))
-    if levels.size != gains.size:
-        raise MeasurementError(f"{levels.size} levels for {gains.size} gains")
-    if np.any(levels <= 0) or np.any(np.diff(levels) <= 0):
-        raise MeasurementError(f"levels must be positive and rising: {levels}")
-    if np.any(gains <= 0):
-        raise MeasurementError("a gain is zero")
-    drop_db = _positive(drop_db, "drop_db")
-    loss = 20 * np.log10(gains[0] / gains)
-    beyond = np.nonzero(loss >= drop_db)[0]
-    if beyond.size == 0:
-        raise MeasurementError(f"the gain falls at most {loss.max():.2f} dB over the levels")
-    index = beyond[0]
-    return float(_interp_x(levels[index - 1], loss[index - 1], levels[index], loss[index], drop_db))

@@ -692,29 +692,3 @@ def test_pin_garbled_fails():
     with pytest.raises(MeasurementError):
         M.pin_rise(t[::-1], pin, 0.9)
 
-
-# compression
-
-def test_compression_point_of_a_known_curve():
-    levels = np.array([0.01, 0.05, 0.1, 0.2, 0.3, 0.4])
-    # gain falls 0.5 dB at 0.2 and 1.5 dB at 0.3, so 1 dB lies halfway
-    loss = np.array([0.0, 0.0, 0.1, 0.5, 1.5, 3.0])
-    gains = 10 ** (-loss / 20)
-    assert M.compression_point(levels, gains) == pytest.approx(0.25)
-    assert M.compression_point(levels, gains, drop_db=3) == pytest.approx(0.4)
-
-
-def test_compression_point_uses_complex_magnitude():
-    levels = [0.01, 0.1, 0.2]
-    gains = [1j, 0.95j, -0.8]
-    assert 0.1 < M.compression_point(levels, gains) < 0.2
-
-
-@pytest.mark.parametrize("levels, gains", [([0.01, 0.1, 0.2], [1.0, 0.99, 0.98]),
-                                           ([0.1, 0.01, 0.2], [1.0, 0.5, 0.4]),
-                                           ([0.01, 0.1], [1.0, 0.5]),
-                                           ([0.01, 0.1, 0.2], [1.0, 0.0, 0.4]),
-                                           ([0.01, 0.1, 0.2], [1.0, 0.5])])
-def test_compression_point_refuses_garbled_sweeps(levels, gains):
-    with pytest.raises(MeasurementError):
-        M.compression_point(levels, gains)

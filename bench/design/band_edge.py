@@ -13,7 +13,7 @@ from micora.spice import read_wrdata, run_ngspice
 
 F1, F2, TONE = 0.9e6, 1.1e6, 0.03
 F_EDGE = 1.0e6
-LEVELS = (0.02, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
+LEVELS = (0.01, 0.03, 0.04, 0.05, 0.06, 0.08, 0.1, 0.15, 0.2)
 SETTLE, WINDOW = 8e-6, 10e-6
 
 
@@ -63,7 +63,7 @@ def main():
     for index, level in enumerate(LEVELS):
         data = read_wrdata(os.path.join(corner.folder, f"edge_level{index}.txt"))
         gains.append(measure.phasor(data["time"], data["out_i"], F_EDGE, SETTLE, SETTLE + WINDOW) / level)
-    gains = np.array(gains)
+    gains = np.abs(np.array(gains))
 
     print(f"im3_edge_dbc = {im3:.3f}")
     for level, gain in zip(LEVELS, gains):
