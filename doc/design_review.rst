@@ -100,10 +100,11 @@ Plan review
    * - 10. Node 2 swings twice the input at the band edges.
      - medium
      - None to the topology; the datasheet states the clipping level.
-     - ``bench/design/band_edge.toml`` (outside CI, on the circuits of commit a70c6a5, extracted core):
-       IM3 with 30 mV tones at 0.9 and 1.1 MHz reads -36.4, -40.7 and -44.8 dBc at slow_cold,
-       tt and fast_hot, and a single 1.0 MHz tone compresses by 1 dB at 52, 64 and 103 mV peak
-       differential. The datasheet states these as the band-edge limits.
+     - ``bench/design/band_edge.toml`` (outside CI, on the circuits of commit 4484546, extracted
+       core): IM3 with 30 mV tones at 0.9 and 1.1 MHz reads -36.4, -40.7 and -44.8 dBc at
+       slow_cold, tt and fast_hot, and a single 1.0 MHz tone holds its gain within 0.1 dB up to
+       60 mV and then clips, compressing by 1 dB at 81, 89 and 102 mV peak differential. The
+       datasheet states these as the band-edge limits.
    * - 11. A fresh lock for every trim code makes the trim bench cost one top bench
        per run.
      - medium

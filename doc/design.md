@@ -38,11 +38,11 @@ In the whole-circuit bench the logic runs under Icarus inside ngspice through d_
 
 ## Model
 
-model/micora_filter.va is the filter as the equations of its nodes, compiled by OpenVAF and run in ngspice. Each of the six differential nodes (nodes 1, 2 and 3 of I and Q) has its capacitance and the currents of the cells on it. A cell of k units gives k gu (v - tau dv/dt), where the unit's Gm follows the tuning law gu = gm1 g / (2 g + gm1) and g = kp (V_TUNE - vth) is the triode device's conductance (with a smooth knee at threshold), and it adds k cin to its input node and k cout and k go to its output node. The master module gives the master's frequency 5 gu / (2 pi cm8 (1 + cm_step (code - 8))) and drives V_TUNE until that frequency is 2 MHz, so the operating point of a deck is the locked V_TUNE.
+model/micora_filter.va is the filter as the equations of its nodes, compiled by OpenVAF and run in ngspice. Each of the six differential nodes (nodes 1, 2 and 3 of I and Q) has its capacitance and the currents of the cells on it. A cell of k units gives k gu vl tanh(v / vl), delayed by tau (the excess delay, here a small lead), where the unit's Gm follows the tuning law gu = gm1 g / (2 g + gm1) and g = kp (V_TUNE - vth) is the triode device's conductance (with a smooth knee at threshold), and it adds k cin to its input node and k cout and k go to its output node. The master module gives the master's frequency 5 gu / (2 pi cm8 (1 + cm_step (code - 8))) and drives V_TUNE until that frequency is 2 MHz, so the operating point of a deck is the locked V_TUNE.
 
-The model bench fits every parameter at the corner it is given, in the same run. The unit cell (biased by the bias block, its outputs held at vcm) is swept over V_TUNE at 2 MHz for its Gm, phase, input and output admittance, and the tuning law is fitted to the Gm. The node capacitances are read from the capacitors that the whole netlist instantiates, the extracted core's included: what lies across a node plus a quarter of what each side carries to other nets. cm8 and cm_step come from the master's locked V_TUNE at codes 0, 8 and 15. The bench then compares the model's centre frequency with the transistor filter's on the same held V_TUNE (code 8's), and also prints both image rejections and ripples. The dies bench fits the same parameters at tt, measures the unit's Gm mismatch and the MIM unit's from 24 instances of each in one Monte Carlo run, draws 200 dies (each k-unit cell with sigma/sqrt(k), each capacitor likewise) and runs the production trim procedure of micora/trim.py on each die through the model.
+The model bench fits every parameter at the corner it is given, in the same run. The unit cell (biased by the bias block, its outputs held at vcm) is swept over V_TUNE at 2 MHz for its Gm, phase, input and output admittance, and the tuning law is fitted to the Gm. A DC sweep of the same cell over +-0.3 V of input gives vl, the level at which its current limits. The node capacitances are read from the capacitors that the whole netlist instantiates, the extracted core's included: what lies across a node plus a quarter of what each side carries to other nets. cm8 and cm_step come from the master's locked V_TUNE at codes 0, 8 and 15. The bench then compares the model's centre frequency with the transistor filter's on the same held V_TUNE (code 8's), and also prints both image rejections and ripples. The dies bench fits the same parameters at tt, measures the unit's Gm mismatch and the MIM unit's from 24 instances of each in one Monte Carlo run, draws 200 dies (each k-unit cell with sigma/sqrt(k), each capacitor likewise) and runs the production trim procedure of micora/trim.py on each die through the model.
 
-The model is linear and has no noise. It leaves out the master's amplitude and its effect on frequency, the ripple filter's offset between the master's and the filter's V_TUNE, and mismatch in anything but the cells' Gm and the node capacitors.
+The model has no noise, and one tanh cannot follow both the unit's nearly linear start and its hard stop when a cascode runs dry: fitted over the whole sweep it overstates the IM3 at 30 mV by 16 to 20 dB, and with vl taken from the cubic term near zero it comes within 1.6 to 2.5 dB of the transistors (doc/model-records.md). It leaves out the master's amplitude and its effect on frequency, the ripple filter's offset between the master's and the filter's V_TUNE, and mismatch in anything but the cells' Gm and the node capacitors.
 
 ## Benches
 
