@@ -82,7 +82,7 @@ Plan review
      - medium
      - Two windows of 16 reference cycles.
      - The logic bench checks that the pin rises on the 51st reference edge after en with its
-       master model locked (25.5 us), and the top bench prints the pin's rise at every corner
+       master model locked (about 25 us), and the top bench prints the pin's rise at every corner
        (lock_pin_us in the README's table; 27.0 us at tt in ``signoff sim`` of the top bench on
        commit 94eb977, outside CI).
    * - 9. Lock stays high after the reference stops.
@@ -261,7 +261,8 @@ Review of the second cut's plan
      - high
      - top ends at 66 us; staircases for the trim search; the closed-loop check only in the
        trim bench.
-     - Met; see C11 and the README's CPU table (CI run of commit 4b70816, 74 CPU minutes).
+     - Met; see C11 and the README's CPU table (CI run of commit 4484546, 109 CPU minutes with
+       the model, dies, logic and flow benches and micora_ctrl in the top bench).
    * - P3. 55 degrees from the impedance alone still let the loop ring.
      - medium
      - The sampling lag is counted inside the margin and the crossover spreads at most 2 to 1.

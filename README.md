@@ -19,19 +19,20 @@ The unit cell is a folded-cascode transconductor with an NMOS input pair, a trio
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit 4b70816 on 2026-12-22 (empty HOME, 8 cores, 14 minutes, 74 CPU minutes). The models configuration (signoff/micora.toml) ended SIGNOFF OPEN, its open rows being those of the third stage, and the core's configuration (signoff/micora_core.toml) ended SIGNOFF PASS. In that run every bench of the models configuration simulates the drawn core (micora_core: the master VCO and resonator 2) as its C-only extraction, and the rest of the circuit (resonators 1 and 3, the ladder, the loop and the bias) as transistor netlists with estimated wire loads: the Source column says "extracted core" for those figures. signoff's own table calls them "on the schematic", because the leaf cells are schematics. Two later runs of `.ci/run` on clean clones, of commits 161b2bc (15 minutes, 76 CPU minutes) and 49962a5 (16 minutes, 83 CPU minutes, with other simulations sharing the machine), ended the same way, with every figure within 0.03 of the table's; each run draws and extracts the core again, and the last digits move.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit 4484546 on 2026-12-22 (empty HOME, 8 cores, 22 minutes, 109 CPU minutes). Both configurations ended SIGNOFF PASS: the models configuration (signoff/micora.toml), whose rows judge every bench, and the core's (signoff/micora_core.toml), with DRC, LVS and the extracted core's row. In that run every bench of the models configuration simulates the drawn core (micora_core: the master VCO and resonator 2) as its C-only extraction, and the rest of the circuit (resonators 1 and 3, the ladder, the loop and the bias) as transistor netlists with estimated wire loads: the Source column says "extracted core" for those figures. signoff's own table calls them "on the schematic", because the leaf cells are schematics. The model's figures come from the Verilog-A model with parameters fitted in the same run. doc/datasheet.md gives the same figures with the curves.
 
 | Row | Limit | slow_cold | tt | fast_hot | Source | State |
 |---|---|---|---|---|---|---|
-| Image rejection, whole circuit locked (top, transient) | at least 30 dB | 36.68 | 36.69 | 36.60 | extracted core | met |
+| Image rejection, whole circuit locked (top, transient) | at least 30 dB | 36.69 | 36.69 | 36.61 | extracted core | met |
 | Lock from power-up (top) | at most 60 us | 6.63 | 3.13 | 7.63 | extracted core | met |
 | VCO start-up (top) | at most 20 us | 6.04 | 5.67 | 5.72 | extracted core | met |
-| Settled master amplitude at code 8 (top, reported) | 30 to 45 mV | 33.99 | 39.44 | 40.56 | extracted core | met |
+| Lock pin's rise from power-up (top, micora_ctrl under d_cosim, reported) | | 27.0 | 27.0 | 27.0 | extracted core and logic | reported |
+| Settled master amplitude at code 8 (top, reported) | 30 to 45 mV | 33.99 | 39.43 | 40.56 | extracted core | met |
 | Supply current (top) | at most 3 mA at tt | | 2.70 | | extracted core | met |
-| Reference spur (top, stretch) | at most -50 dBc | -70.1 | -67.9 | -66.8 | extracted core | met |
+| Reference spur (top, stretch) | at most -50 dBc | -70.0 | -67.9 | -66.8 | extracted core | met |
 | Image rejection after lock and trim (trim, .ac) | at least 30 dB | 36.62 | 36.52 | 36.45 | extracted core | met |
 | Image rejection, 8 mismatch samples at tt (trim) | at least 30 dB | | 35.61 worst of 8 | | extracted core | met |
-| Centre-frequency error after trim (trim) | at most 4% | 1.41 | 0.07 | 0.32 | extracted core | met |
+| Centre-frequency error after trim (trim) | at most 4% | 1.41 | 0.08 | 0.31 | extracted core | met |
 | Centre-frequency error, 8 mismatch samples at tt (trim) | at most 4% | | 0.43 worst of 8 | | extracted core | met |
 | Centre-frequency error before trim (trim, reported) | | -1.40 | -1.08 | -0.66 | extracted core | reported |
 | Passband ripple, 1.0 to 3.0 MHz (trim) | at most 1.5 dB | 1.14 | 1.10 | 1.05 | extracted core | met |
@@ -40,21 +41,24 @@ Every figure below comes from the sign-off run that `.ci/run` made on a clean cl
 | Worst common-mode phase margin, whole filter and master (cmfb) | at least 45 deg | 55.4 | 56.2 | 54.9 | schematic | met |
 | Bias start-up after a 1 us ramp (bias; 0 us after a 1 ms ramp) | at most 10 us | 2.04 | 2.03 | 1.81 | schematic | met |
 | Extracted master at code 8 against extracted resonator 2 (core) | -8 to +7% | 0.29 | 0.20 | 0.31 | extracted | met |
-| Extracted resonator 2 against a schematic copy (core, reported) | | 0.51 | 0.10 | -0.73 | extracted | reported |
-| Master amplitude at codes 0 and 15 and over mismatch (outside CI, see below) | 30 to 45 mV | | | | extracted core | open |
-| Model agreement, 200 dies, logic and flow | | | | | | not built yet |
+| Model against transistors, centre frequency on the same V_TUNE (model) | at most 2% | 0.30 | 0.43 | 0.21 | model and extracted core | met |
+| Image rejection after trim, worst of 200 dies at tt (dies, stretch) | at least 35 dB | | 35.74 | | model | met |
+| micora_ctrl's self-checking bench, failed checks (logic) | 0 | | 0 of 72 | | RTL under Icarus | met |
+| Outputs unknown after reset (logic) | 0 | | 0 of 812 bits | | RTL under Icarus | met |
+| Setup and hold slack, slow and fast Liberty corners, 5% derate (flow) | at least 0 ns | | 196.24 and 0.186 | | routed on sky130hd | met |
+| Route violations after detailed route (flow) | 0 | | 0 | | routed on sky130hd | met |
 
-The trim is a production trim: each corner's part is trimmed at 27 C and 1.8 V and measured at its own temperature and supply with the code held. Both planted faults were caught in that run: the bias with its start-up device disabled fails the bias row, and one master capacitor piece drawn at half length fails LVS. DRC (Magic and KLayout) and LVS of the core are clean, and signoff matched the project's merged extraction against the schematic. The noise bench checks its own referral: with only the four 1 kohm source resistors counted it reads 5.07, 5.76 and 6.29 nV/sqrt(Hz) at the three temperatures, their own thermal noise.
+The trim is a production trim: each corner's part is trimmed at 27 C and 1.8 V and measured at its own temperature and supply with the code held. All four planted faults were caught in that run: the bias with its start-up device disabled fails the bias row, resonator 3 given 5 units in place of 10 fails the model row, micora_ctrl's reference toggle passed through one flop in place of two fails the logic bench, and one master capacitor piece drawn at half length fails LVS. DRC (Magic and KLayout) and LVS of the core are clean, and signoff matched the project's merged extraction against the schematic. The noise bench checks its own referral: with only the four 1 kohm source resistors counted it reads 5.07, 5.76 and 6.29 nV/sqrt(Hz) at the three temperatures, their own thermal noise.
 
 The reference spur rose from about -122 dBc on the schematic core to -67 to -70 dBc with the extracted core, still far inside its row; which coupling in the drawn core raised it was not traced.
 
-Not in CI: `signoff run bench/design/master_window.toml` on the circuits of commit 4b70816 ran the master alone at codes 0, 8 and 15. At the three corners it read 31.3 to 43.7 mV, inside the window, settled 4.2 to 4.6 us after en, and a second run of that bench (with the frequency's move across the window added, on the circuits of commit 161b2bc) gave the same amplitudes and a move of 0.02 to 0.22% across 30 to 45 mV, against the 0.3% allowed. Over the eight mismatch samples at tt it read 30.3 to 54.6 mV, with 8 of 24 readings above 45 mV, so that rule of the second cut is not met and stands in signoff/pending (master_amplitude_mismatch). Outside CI too, `make crossings` was run on commit ef8c215, whose circuits are those of 4b70816 (doc/crossings.md): at crossings of the transistor and passive corners that the signed-off corners do not pair, the tails follow the resistor corner and fail the bias bench's windows, the locked V_TUNE leaves the pump's range at ff and hot with high passives, where the loop does not lock, and IM3 misses at high passives. Those failures are not mended yet. Every open part stands in signoff/pending.
+Open, and listed in signoff/pending: the master's amplitude over mismatch, which analysis and three recorded attempts show out of reach with the specification's conductance (8 of 24 readings above 45 mV at tt, at most 54.6 mV, in `signoff run bench/design/master_window.toml` on the circuits of commit 4b70816, outside CI; the three corners read 31.3 to 43.7 mV); and the failures that `make crossings` found on commit ef8c215 at crossings of the transistor and passive corners that the signed-off corners do not pair (doc/crossings.md): the tails follow the resistor corner and fail the bias bench's windows, the locked V_TUNE leaves the pump's range at ff and hot with high passives, where the loop does not lock, and IM3 misses at high passives. Those are not mended.
 
-![V_TUNE and master start-up at tt](doc/top_tt.png)
+![V_TUNE, master start-up and the lock pin at tt](doc/top_tt.png)
 
-![Locked and trimmed response at tt](doc/response_tt.png)
+![Locked and trimmed response at the three corners](doc/response_corners.png)
 
-![The drawn core, from the GDS of the CI run of commit 4b70816](doc/micora_core.png)
+![The drawn core, from the GDS of the CI run of commit 4484546](doc/micora_core.png)
 
 ## Ports
 
@@ -77,23 +81,28 @@ make layout     # draws micora_core into build/layout with Magic, and extracts i
 make rtl        # compiles micora_ctrl for ngspice's d_cosim under Icarus (build/rtl)
 make test       # pytest, then signoff run on every configuration in signoff/, then the open items
 make crossings  # each block's shortest bench at the crossings of the specification's ranges (outside CI)
+make model-records  # long records on the Verilog-A model from a sign-off run's parameters (outside CI)
 ```
 
 `make test` is what CI runs (`.ci/run` installs the Python packages first). Each bench can also be run alone at one corner, for example `signoff sim signoff/micora.toml trim --corner tt`.
 
-CPU time of each bench in the CI run of commit 4b70816, from the cpu_s figure that every bench prints (ngspice's analysis time for the decks top, cmfb and bias; the CPU time of the bench's simulations for the command benches). The whole run took 74 CPU minutes (`time` of `.ci/run`: 72.5 minutes user, 1.5 system) against the project's budget of 200, and 14 minutes on 8 cores.
+CPU time of each bench in the CI run of commit 4484546, from the cpu_s figure that every bench prints (ngspice's analysis time for the decks top, cmfb and bias; the CPU time of the bench's child processes for the command benches). The whole run took 109 CPU minutes (`time` of `.ci/run`: 106.9 minutes user, 2.5 system) against the project's budget of 200, and 22 minutes on 8 cores.
 
 | Bench | CPU per run | Runs | Target per run |
 |---|---|---|---|
-| top | 6.7 to 7.2 minutes | 3 corners | 15 minutes |
-| trim | 3.3 to 4.6 minutes (3.7 on average) | 3 corners and 8 mismatch samples | 6 minutes |
-| noise | 0.7 to 0.9 minutes | 3 corners | 2 minutes |
-| im3 | 1.1 to 1.5 minutes | 3 corners | 3 minutes |
-| core | 12 to 32 seconds | 3 corners | 3 minutes |
+| top | 15.0 minutes (897.7 to 899.2 s) | 3 corners | 15 minutes |
+| trim | 3.4 to 5.1 minutes (4.1 on average) | 3 corners and 8 mismatch samples | 6 minutes |
+| noise | 0.7 to 1.0 minutes | 3 corners | 2 minutes |
+| im3 | 1.1 to 1.6 minutes | 3 corners | 3 minutes |
+| core | 14 to 34 seconds | 3 corners | 3 minutes |
+| model | 1.3 to 1.7 minutes | 3 corners | 4 minutes |
+| dies | 1.4 minutes | tt | 5 minutes |
+| logic | 0.1 s | once | together with flow, 10 minutes |
+| flow | 1.7 minutes | once | together with logic, 10 minutes |
 | cmfb | 8 to 11 seconds | 3 corners | 1 minute |
-| bias | 0.2 s (1 us ramp) and 4.0 to 4.2 s (1 ms ramp) | 3 corners at two ramps | 1 minute |
+| bias | 0.2 s (1 us ramp) and 4.0 to 4.6 s (1 ms ramp) | 3 corners at two ramps | 1 minute |
 
-The decks run on KLU, ngspice's sparse solver (doc/notes/sparse-solver.md), and the core on its extraction with merged fingers (doc/notes/extracted-core-fingers.md). signoff's own checks (extraction, LVS, DRC, the faults' reruns) take the rest of the run.
+The top bench runs micora_ctrl under Icarus through d_cosim, which costs about 5 CPU minutes a run (doc/notes/top-cosim-cpu.md). The decks run on KLU, ngspice's sparse solver (doc/notes/sparse-solver.md), and the core on its extraction with merged fingers (doc/notes/extracted-core-fingers.md). signoff's own checks (extraction, LVS, DRC, the faults' reruns) take the rest of the run.
 
 ## Tools
 

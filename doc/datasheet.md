@@ -36,16 +36,91 @@ When the reference stops, the charge pump's floor keeps the master running, and 
 
 ## Results
 
-RESULTS
+Every figure in this section comes from the sign-off run that `.ci/run` made on a clean clone of commit 4484546 on 2026-12-22, unless its line names another run. Both of that run's configurations ended SIGNOFF PASS. The Source column says what was simulated: "extracted core" means the master VCO and resonator 2 as the C-only extraction of their drawn layout, with the rest of the circuit as transistor netlists with estimated wire loads; "schematic" means transistor netlists alone; "model" means the Verilog-A model with parameters fitted in the same run.
+
+| Figure | Limit | slow_cold | tt | fast_hot | Source |
+|---|---|---|---|---|---|
+| Image rejection at 2 MHz, whole circuit locked, transient | at least 30 dB | 36.69 | 36.69 | 36.61 | extracted core |
+| Image rejection after lock and trim, .ac | at least 30 dB | 36.62 | 36.52 | 36.45 | extracted core |
+| Image rejection after trim, worst of 8 mismatch samples | at least 30 dB | | 35.61 | | extracted core |
+| Image rejection after trim, worst of 200 mismatched dies (stretch) | at least 35 dB | | 35.74 | | model |
+| Centre-frequency error after trim | at most 4% | 1.41 | 0.08 | 0.31 | extracted core |
+| Centre-frequency error after trim, worst of 8 mismatch samples | at most 4% | | 0.43 | | extracted core |
+| Centre-frequency error before trim (code 8) | reported | -1.40 | -1.08 | -0.66 | extracted core |
+| Passband ripple, 1.0 to 3.0 MHz, after trim | at most 1.5 dB | 1.14 | 1.10 | 1.05 | extracted core |
+| Input-referred noise per port, 0.8 to 3.2 MHz, .noise with V_TUNE held | at most 180 uVrms | 117.3 | 139.7 | 164.9 | extracted core |
+| IM3, quadrature tones at 1.9 and 2.1 MHz, 30 mV peak each | at most -40 dBc | -43.1 | -46.9 | -50.9 | extracted core |
+| Lock from power-up, V_TUNE within 1% of its final value | at most 60 us | 6.63 | 3.13 | 7.63 | extracted core |
+| Master start-up from power-up | at most 20 us | 6.04 | 5.67 | 5.72 | extracted core |
+| Lock pin's rise from power-up (en at 2 us) | reported | 27.0 | 27.0 | 27.0 | extracted core, micora_ctrl under d_cosim |
+| Master's settled amplitude at code 8 | 30 to 45 mV | 33.99 | 39.43 | 40.56 | extracted core |
+| Supply current after lock | at most 3 mA at tt | 2.62 | 2.70 | 2.83 | extracted core |
+| Reference spur at the output (stretch) | at most -50 dBc | -70.0 | -67.9 | -66.8 | extracted core |
+| Worst common-mode phase margin, whole filter and master | at least 45 deg | 55.4 | 56.2 | 54.9 | schematic |
+| Bias start-up after a 1 us supply ramp | at most 10 us | 2.04 | 2.03 | 1.81 | schematic |
+| Extracted master at code 8 against extracted resonator 2 | -8 to +7% | 0.29 | 0.20 | 0.31 | extracted core |
+| Model against transistors, centre frequency on the same V_TUNE | at most 2% | 0.30 | 0.43 | 0.21 | model and extracted core |
+| micora_ctrl's logic bench, failed checks | 0 | | 0 of 72 | | RTL, Icarus |
+| micora_ctrl's outputs unknown after reset | 0 | | 0 of 812 bits | | RTL, Icarus |
+| micora_ctrl's worst setup and hold slack, slow and fast Liberty corners, 5% derate | at least 0 ns | | 196.24 and 0.186 | | routed on sky130hd |
+| micora_ctrl's route violations | 0 | | 0 | | routed on sky130hd |
+
+The trim in these rows is the production trim: each corner's part was trimmed at 27 C and 1.8 V and measured at its own temperature and supply with the code held. The trim chose code 8 at slow_cold and code 9 at tt and fast_hot. The supply current at slow_cold and fast_hot is printed by the same bench; the specification states it at tt only. Noise is an estimate from .noise with V_TUNE held, since ngspice has no periodic noise analysis; with only the source resistors counted the bench reads 5.07, 5.76 and 6.29 nV/sqrt(Hz) per port, their own thermal noise.
+
+### Band-edge limits
+
+Node 2 swings about twice the input near the band edges, so the filter clips there first. `bench/design/band_edge.toml`, outside CI on the circuits of commit 4484546 with the extracted core, gives:
+
+| Figure | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| IM3, positive-frequency tones at 0.9 and 1.1 MHz, 30 mV peak each | -36.4 dBc | -40.7 dBc | -44.8 dBc |
+| Gain change of one 1.0 MHz tone from 10 to 60 mV peak | +0.05 dB | +0.04 dB | +0.03 dB |
+| 1 dB compression of one 1.0 MHz tone | 81 mV | 89 mV | 102 mV |
+
+The gain holds to within 0.1 dB up to 60 mV and then falls quickly, because the unit cells stop near 3 uA of output current. The IM3 row of the specification (tones at 1.9 and 2.1 MHz) is met at every corner, but at the lower band edge at slow_cold two 30 mV tones give -36.4 dBc.
+
+### Reference loss
+
+`bench/design/reference_loss.toml`, outside CI at slow_cold on the circuits of commit a70c6a5, stops the reference from 34 to 44 us after lock. The lock pin fell 6.6 us after the reference's last edge, the master ran on at 1.28 MHz with V_TUNE no lower than 1.08 V, and after the reference returned V_TUNE was within 1% of its final value in 14.1 us, the master ended locked at 2.0001 MHz, and the lock pin rose again after 19.0 us. The logic bench, with its master model held at 2 MHz, clears lock 4.96 us (reference stopped high) and 5.27 us (stopped low) after the reference stops, on the tenth master edge.
+
+### Open items
+
+signoff/pending lists what is not met. The master's amplitude over mismatch at tt reads up to 54.6 mV, above the 30 to 45 mV window of the design's own rules, in 8 of 24 readings (`signoff run bench/design/master_window.toml` on the circuits of commit 4b70816, outside CI); three recorded attempts show it out of reach with the present conductance, and the signed-off corners read 31.3 to 43.7 mV. `make crossings` on commit ef8c215 found failures at crossings of the transistor and passive corners that the signed-off corners do not pair: the bias windows at five crossings, no lock at ff, 85 C with high passives (V_TUNE 1.85 V), and IM3 of -39.4 and -34.6 dBc at high passives (doc/crossings.md). None of these is mended.
 
 ## Curves
 
-CURVES
+The plots are drawn by `python3 bench/design/plots.py BUILD/signoff/micora "run name"` from the CI run of commit 4484546, and the layout by layout/plot.py from that run's GDS.
+
+![V_TUNE, master start-up and the lock pin at tt](top_tt.png)
+
+![Locked and trimmed response at the three corners](response_corners.png)
+
+![Output spectrum of the IM3 bench at its worst corner](im3_spectrum.png)
+
+![Input-referred noise density per port](noise_density.png)
+
+![Centre error and image rejection of 200 dies, trimmed on the model](dies_centre.png)
+
+![The drawn core: master VCO beside resonator 2](micora_core.png)
 
 ## The model
 
-MODEL
+model/micora_filter.va (OpenVAF) writes the filter as the equations of its six nodes and the master's frequency against V_TUNE and trim code (doc/design.md). The model bench fits its parameters on transistors at every corner in each CI run, and in the run of commit 4484546 it placed the centre within 0.43% of the transistor filter's on the same V_TUNE, with image rejection within 0.02 dB and ripple within 0.08 dB.
+
+| Parameter | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| gm1 (uS), kp (uS/V), vth (V) | 135.3, 140.5, 0.892 | 115.3, 104.2, 0.945 | 102.4, 84.8, 0.995 |
+| Unit Gm at code 8's V_TUNE, by the fitted law (uS) | 25.2 | 22.6 | 20.3 |
+| Excess delay tau (ns, a lead) | -0.51 | -0.42 | -0.38 |
+| cin, cout per unit (fF) | 16.98, 6.59 | 16.68, 6.31 | 16.36, 6.11 |
+| c1, c2, c3 (pF) | 19.89, 9.79, 19.89 | 17.73, 8.79, 17.76 | 15.68, 7.85, 15.74 |
+| cm8 (pF), cm_step | 10.04, 0.01048 | 9.000, 0.01061 | 8.067, 0.01050 |
+| vl, over +-0.3 V and from the cubic near zero (V) | 0.139, 0.403 | 0.151, 0.490 | 0.181, 0.659 |
+
+The dies bench measured a unit Gm mismatch of 0.387% and a MIM unit mismatch of 0.0147% (one sigma, 24 instances each at tt), drew 200 dies and trimmed each by the production procedure on the model. Every die chose code 9; the centre error was -1.08 to -1.89% before trim and at most 0.87% after, and the image rejection 35.74 dB worst and 36.48 dB median. The trim balances its 0.5 and 3.5 MHz tones, and that balance lies a little away from the -3 dB centre, so the error after trim can exceed half a code step.
+
+`make model-records` runs longer records on the model from a sign-off run's parameters (doc/model-records.md): IM3 against tone level, compression, a 200 us spectrum, the response at codes 0, 8 and 15 and 1000 dies at each corner. With vl fitted over the unit's whole DC sweep the model's IM3 at 30 mV is 16 to 20 dB worse than the transistors', because one tanh cannot follow the unit's nearly linear start and its hard stop; with vl from the cubic term near zero it comes within 1.6 to 2.5 dB. Those records ran on commit 0903635 from `signoff sim` runs of the model, dies and im3 benches, not from the CI run.
 
 ## Not covered
 
-NOT_COVERED
+The model has no noise, no supply rails and no common-mode behaviour, and it leaves out the master's amplitude, the ripple filter's offset between the master's and the filter's V_TUNE, and mismatch other than the cells' Gm and the node capacitors. In the whole-circuit bench micora_ctrl runs as RTL under Icarus, with ideal bridges at half the supply standing for its input and output cells; its gate-level netlist from the flow is not simulated with the analog blocks.
