@@ -41,16 +41,19 @@ NODES = {
 
 # unit cell
 
+# supply and bias block around a unit cell; the copy ecm keeps the cell's DC current off vcm
+UNIT_BIAS = """vsup vdd 0 {vdd}
+vss vss 0 0
+ven en 0 {vdd}
+xbias en vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
+ecm vcmh 0 vcm 0 1"""
+
 UNIT_DECK = """Micora unit cell against V_TUNE at 2 MHz
 {includes}
 
-vsup vdd 0 {{vdd}}
-vss vss 0 0
-ven en 0 {{vdd}}
-xbias en vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
+""" + UNIT_BIAS.replace("{", "{{").replace("}", "}}") + """
 
-* inputs and outputs held at the bias block's vcm; the copy keeps the cell's DC current off vcm
-ecm vcmh 0 vcm 0 1
+* inputs and outputs held at the bias block's vcm
 vip ip vcmh dc 0 ac 0.5
 vin in vcmh dc 0 ac 0.5 180
 vop op vcmh dc 0 ac 0 0
@@ -176,13 +179,9 @@ def excess_delay(gm):
 UNIT_DC_DECK = """Micora unit cell against its differential input, DC
 {includes}
 
-vsup vdd 0 {{vdd}}
-vss vss 0 0
-ven en 0 {{vdd}}
-xbias en vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
+""" + UNIT_BIAS.replace("{", "{{").replace("}", "}}") + """
 
 * outputs held at the bias block's vcm; the input swings half each side of it
-ecm vcmh 0 vcm 0 1
 vdiff diff 0 dc 0
 eip ip vcmh diff 0 0.5
 ein in vcmh diff 0 -0.5

@@ -32,7 +32,7 @@ At power-up en is held low. The loop filter is precharged inside the tuning wind
 
 A part is trimmed once, at 27 C and 1.8 V. The tester applies positive-frequency quadrature tones at 0.5 and 3.5 MHz, compares the two output amplitudes, and searches the code by successive approximation. Every code change is followed by a pulse of en and a wait for lock, because the register loads only while en is low. The search ends by comparing its code with the next one up and keeping the one whose tones are closer to balance. The part then keeps its code over the whole temperature and supply range.
 
-When the reference stops, the charge pump's floor keeps the master running, and micora_ctrl clears the lock pin on the tenth master edge after the reference's last edge: eight edges after the synchroniser's two. The lock pin rises again two windows after the reference returns.
+When the reference stops, the charge pump's floor keeps the master running, and micora_ctrl clears the lock pin on the tenth master edge after the reference's last edge: eight edges after the synchroniser's two. The lock pin rises again once two windows in a row are good after the reference returns (19.0 us after its return in the whole-circuit run at slow_cold described below).
 
 ## Results
 
