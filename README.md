@@ -102,7 +102,7 @@ CPU time of each bench in the CI run of commit 4484546, from the cpu_s figure th
 | cmfb | 8 to 11 seconds | 3 corners | 1 minute |
 | bias | 0.2 s (1 us ramp) and 4.0 to 4.6 s (1 ms ramp) | 3 corners at two ramps | 1 minute |
 
-The top bench runs micora_ctrl under Icarus through d_cosim, which costs about 5 CPU minutes a run (doc/notes/top-cosim-cpu.md). The decks run on KLU, ngspice's sparse solver (doc/notes/sparse-solver.md), and the core on its extraction with merged fingers (doc/notes/extracted-core-fingers.md). signoff's own checks (extraction, LVS, DRC, the faults' reruns) take the rest of the run.
+The top bench runs micora_ctrl under Icarus through d_cosim, which costs about 5 CPU minutes a run (doc/notes/top-cosim-cpu.md). A later `.ci/run` on a clean clone of commit 44b1c87, whose circuits and benches are those of 4484546 (it shares the unit decks' bias lines in one string), took 27 minutes and 150 CPU minutes, with the top bench at 18.3 to 19.4 minutes a run, over its 15-minute target; its figures agree with the table's within 0.07. Why the same benches took more CPU in that run was not looked for. The decks run on KLU, ngspice's sparse solver (doc/notes/sparse-solver.md), and the core on its extraction with merged fingers (doc/notes/extracted-core-fingers.md). signoff's own checks (extraction, LVS, DRC, the faults' reruns) take the rest of the run.
 
 ## Tools
 
