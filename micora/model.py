@@ -258,6 +258,20 @@ def _sweep_line(sweep):
     return f"ac lin {int(points)} {f_start:.9g} {f_stop:.9g}"
 
 
+def _operating_point(osdi):
+    """The control block's start: load the model, find the locked operating point and print V_TUNE."""
+    return f""".control
+pre_osdi {osdi.name}
+set num_threads=1
+* No transient operating point: without a lock V_TUNE runs away in it and the run never ends.
+optran 1 1 1 0 1u 0
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+op
+print v(vtune)"""
+
+
 def _deck(title, parameters, mismatch, tuning, runs, osdi, name):
     """A deck with the filter on node vtune, set by tuning, and the quadrature input. runs is a list
     of (tag, sign, sweep); each writes the I output's differential gain to {name}_{tag}.txt."""
@@ -280,16 +294,7 @@ nfilter inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q vtune vcm filter
 
 {quadrature_ac_sources(1)}
 
-.control
-pre_osdi {osdi.name}
-set num_threads=1
-* No transient operating point: without a lock V_TUNE runs away in it and the run never ends.
-optran 1 1 1 0 1u 0
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-op
-print v(vtune)
+{_operating_point(osdi)}
 {chr(10).join(lines)}
 .endc
 .end
@@ -444,15 +449,7 @@ nfilter inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q vtune vcm filter
 
 {sources}
 
-.control
-pre_osdi {osdi.name}
-set num_threads=1
-optran 1 1 1 0 1u 0
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-op
-print v(vtune)
+{_operating_point(osdi)}
 tran {TRANSIENT_STEP:.9g} {stop:.9g} 0 {TRANSIENT_STEP:.9g}
 let out_i = v(outp_i) - v(outn_i)
 let out_q = v(outp_q) - v(outn_q)
