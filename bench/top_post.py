@@ -11,6 +11,8 @@ from micora.errors import MeasurementError
 from micora.spice import analysis_cpu_seconds, read_wrdata
 
 REF_PERIOD = 500e-9
+F_REF = 2e6
+LOCK_WINDOW = 5e-6
 T_EN = 2e-6
 T_QUIET, T_POS, T_NEG, T_END = 44e-6, 50e-6, 58e-6, 66e-6
 SETTLE = 4e-6
@@ -41,9 +43,12 @@ def main():
     lock_window = t <= T_POS
     t_lock, vtune, vco = t[lock_window], data["vtune_f"][lock_window], data["vco"][lock_window]
     print(f"vtune_final_v = {vtune[-1]:.4f}")
+    # the master's frequency over the lock check's window, printed whether or not it locked
+    f_end = measure.frequency(t_lock, vco, T_POS - LOCK_WINDOW, T_POS)
+    print(f"lock_f_mhz = {f_end / 1e6:.5f}")
+    print(f"master_error_pct = {(f_end / F_REF - 1) * 100:.4f}")
     try:
-        f_end, drift = measure.lock_check(t_lock, vtune, vco)
-        print(f"lock_f_mhz = {f_end / 1e6:.5f}")
+        _, drift = measure.lock_check(t_lock, vtune, vco, f_target=F_REF, window=LOCK_WINDOW)
         print(f"lock_drift_mv = {drift * 1e3:.4f}")
         # V_TUNE is sampled a quarter period after each reference rising edge, away from the pump pulses
         print(f"lock_us = {measure.lock_time(t_lock, vtune, REF_PERIOD, REF_PERIOD / 4) * 1e6:.3f}")

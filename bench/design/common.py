@@ -13,12 +13,13 @@ CELLS = os.path.join(os.getcwd(), "cells")
 IDEAL_BIAS = os.path.join(os.getcwd(), "bench", "design", "ideal_bias.spice")
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
 
-VDD = {"tt": 1.8, "slow_cold": 1.71, "fast_hot": 1.89}
-CORNERS = ("tt", "slow_cold", "fast_hot")
+VDD = {"tt": 1.8, "slow_cold": 1.71, "fast_hot": 1.89, "slow_hot": 1.71, "fast_cold": 1.89}
+CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold")
 
 # process, resistor and capacitor corner, temperature, as in the specification's corners
 CORNER_MODELS = {"tt": ("tt", "nom", "typical", 27), "slow_cold": ("ss", "high", "high", -40),
-                 "fast_hot": ("ff", "low", "low", 85)}
+                 "fast_hot": ("ff", "low", "low", 85), "slow_hot": ("ss", "high", "high", 85),
+                 "fast_cold": ("ff", "low", "low", -40)}
 
 
 def write_headers():
