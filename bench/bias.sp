@@ -5,7 +5,7 @@ vsup vdd 0 pwl(0 0 {tramp} {vdd})
 vgnd vss 0 0
 vtune vtune 0 1.3
 
-xbias vss vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
+xbias vss vbn vbs vbnc vbp vbpc vcm vpre vtune vdd vss bias
 
 * the filter's bias load, 120 units with their outputs held by their own CMFB
 xload vcm vcm outp outn outp outn vtune vcm vbn vbs vbnc vbp vbpc vdd vss transconductor units=120
@@ -33,13 +33,13 @@ let vdd_final = v(vdd)[length(v(vdd))-1]
 let ramp_done = v(vdd) ge 0.999999*vdd_final
 let ramp_end = vecmin(time + 1 - ramp_done)
 
-* windows, uA, about 10% outside the unit's currents at the three corners
-* (tail 5.9 to 6.3, sink 2.85 to 3.0, top 7.7 to 8.1 from slow_cold to fast_hot, probed at
+* windows, uA, about 10% outside the unit's currents at the five corners with V_TUNE at 1.3 V
+* (tail 5.6 to 7.6, sink 2.6 to 3.6, top 7.2 to 9.6 from slow_hot to fast_cold, probed at
 * the unit's drain voltages at tt)
 let tail_ua = i(vprobe_tail)*1e6
 let sink_ua = i(vprobe_sink)*1e6
 let top_ua = i(vprobe_top)*1e6
-let outside = (tail_ua lt 5.3) + (tail_ua gt 7) + (sink_ua lt 2.5) + (sink_ua gt 3.4) + (top_ua lt 6.9) + (top_ua gt 9)
+let outside = (tail_ua lt 5) + (tail_ua gt 8.4) + (sink_ua lt 2.35) + (sink_ua gt 3.95) + (top_ua lt 6.5) + (top_ua gt 10.6)
 * last time any current sits outside its window; the whole record if it ends outside
 let last_out = vecmax((outside gt 0)*time)
 if last_out lt ramp_end

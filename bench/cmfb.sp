@@ -8,7 +8,7 @@ Micora common-mode loops of the whole filter and the master, every CMFB loop of 
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-xbias vss vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
+xbias vss vbn vbs vbnc vbp vbpc vcm vpre vtune vdd vss bias
 * about the locked V_TUNE at tt (1.19, 1.31 and 1.38 V at slow_cold, tt and fast_hot)
 vtune vtune 0 1.3
 vtrim3 trim3 0 {vdd}

@@ -12,7 +12,7 @@ from micora.errors import MeasurementError
 from micora.spice import read_wrdata, run_ngspice
 
 # Where the schematic reference resonator 2 resonates near 2 MHz.
-VTUNE_2MHZ = {"tt": 1.32, "slow_cold": 1.17, "fast_hot": 1.36}
+VTUNE_2MHZ = {"tt": 1.32, "slow_cold": 1.17, "fast_hot": 1.36, "slow_hot": 1.43, "fast_cold": 1.16}
 # A schematic resonator 2 that gives up only node 2's unit parasitics (11 output units at 6.8 fF
 # and 11 input units at 17.3 fF) and its outside loads (100 and 296 fF), as resonators 1 and 3
 # give up theirs: where node 2 should resonate in the whole filter.
@@ -60,7 +60,7 @@ vsup vdd 0 {{vdd}}
 vss vss 0 0
 vbias_en bias_en 0 {{vdd}}
 vt vtune 0 {vtune}
-xbias bias_en vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
+xbias bias_en vbn vbs vbnc vbp vbpc vcm vpre vtune vdd vss bias
 xres2 n2p_i n2n_i n2p_q n2n_q vtune vcm vbn vbs vbnc vbp vbpc vdd vss resonator units=5 parasitic={REFERENCE_PARASITIC}
 {NODE_TWO}
 .control
@@ -86,7 +86,7 @@ ven en 0 pwl(0 0 {T_EN} 0 {T_EN + 2e-9} {{vdd}})
 vbias_en bias_en 0 {{vdd}}
 vt vtune 0 {vtune}
 {trim_sources(8)}
-xbias bias_en vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
+xbias bias_en vbn vbs vbnc vbp vbpc vcm vpre vtune vdd vss bias
 xcore n2p_i n2n_i n2p_q n2n_q vco_ip vco_in vco_qp vco_qn vtune vtune en trim0 trim1 trim2 trim3 vcm vbn vbs vbnc vbp vbpc vdd vss micora_core
 * the slicer's input stage on the master's I node, as the slicer dummy on Q; its output stage
 * doesn't load the node and only slows the transient

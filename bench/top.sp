@@ -5,7 +5,8 @@ Micora whole circuit: power-up, lock, quiet window, +2 MHz and -2 MHz tones
 .model micora_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/micora_ctrl_cosim.vvp"] delay=1e-10
 
 .param tone=0.05 image_tone=tone
-.param t_quiet=44u t_pos=50u t_neg=58u t_end=66u
+* the lock window ends at 60 us, the lock row's limit, and the quiet and tone windows follow
+.param t_quiet=54u t_pos=60u t_neg=68u t_end=76u
 
 * supply, enable and trim code 8
 vsup vdd 0 pwl(0 0 1u {vdd})
@@ -44,7 +45,7 @@ xdut inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q vcm ref en trim0 trim1 
 
 * next stage: one transconductor input and 0.5 pF per side, biased by its own bias block
 vsupl vddl 0 pwl(0 0 1u {vdd})
-xbias_load vddl lvbn lvbs lvbnc lvbp lvbpc lvcm lvpre vddl vss bias
+xbias_load vddl lvbn lvbs lvbnc lvbp lvbpc lvcm lvpre vtune_l vddl vss bias
 vtl vtune_l 0 1.15
 xload_i outp_i outn_i lo1 lo2 lo1 lo2 vtune_l lvcm lvbn lvbs lvbnc lvbp lvbpc vddl vss transconductor units=1
 xload_q outp_q outn_q lo3 lo4 lo3 lo4 vtune_l lvcm lvbn lvbs lvbnc lvbp lvbpc vddl vss transconductor units=1

@@ -1,5 +1,5 @@
 * Micora bias: Vgs/R reference run from a constant-gm core, bias lines and mid-rail levels
-.subckt bias en vbn vbs vbnc vbp vbpc vcm vpre vdd vss
+.subckt bias en vbn vbs vbnc vbp vbpc vcm vpre vtune vdd vss
 * en is not used.
 
 * constant-gm core, 2.4 uA per branch at tt
@@ -35,6 +35,16 @@ XMcp pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=1
 * loop compensation of the follower
 XCc cb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
+* tail boost from V_TUNE
+* Hot with slow devices and high passives the tails fall to 5.1 uA, gm1 R drops to 1.5 and the
+* master needs 1.74 V of V_TUNE. The pair adds the constant-gm copy to XMcp's diode once V_TUNE
+* passes 14/17 of VDD, so gm1 rises there and V_TUNE locks near 1.44 V. Everywhere else V_TUNE
+* stays 0.14 V or more under that level and the pair leaves the tails alone. XMst_a sinks from pc,
+* the one high node of the reference, because a pfet_01v8 diode sits 1.1 V under vdd.
+XMst_a pc vtune st_s vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMst_b vdd div3 st_s vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMst_tail st_s ng vss vss sky130_fd_pr__nfet_01v8 w=13.2 l=2 nf=2 ad=3.83 as=3.83 pd=27.8 ps=27.8
+
 * copy into nsum, and to the pfet diode psum
 XMsum_c nsum pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMnsum nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
@@ -66,7 +76,7 @@ XMbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16.5 l=4 nf=3 ad=4.785 as=4.785 p
 XMbpc_snk vbpc nsum vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vcm (9 of 17) and vpre (11 of 17) divider
+* vcm (9 of 17), vpre (11 of 17) and the boost level (14 of 17) divider
 * 26 um units of 8.8 kohm, 12 uA in all. The string is stiff enough (37 kohm at vcm) for vcm to settle
 * within 3.3 us under the gates of a 120-unit load.
 XRdiv1 vdd div1 vss sky130_fd_pr__res_high_po w=1 l=26

@@ -32,19 +32,21 @@ XRf7 f_6 f_7 vss sky130_fd_pr__res_high_po w=1 l=228.0
 XRf8 f_7 vtune_f vss sky130_fd_pr__res_high_po w=1 l=228.0
 XCf vtune_f vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 
-* precharge of C1 and vtune_f to 0.72 VDD while en is low, inside every corner's locking range
+* precharge of C1 and vtune_f to 0.75 VDD while en is low, inside every corner's locking range
+* The level sits between the lowest lock (0.61 VDD, fast_cold) and the highest (0.83 VDD,
+* slow_hot) and nearer the top, because the pump is weakest at slow_hot (0.79 uA).
 * The dividers are switched at the rails. A transmission gate from vpre at mid-rail barely conducts
 * at slow_cold, so vpre is left unused. vctl follows through R within 0.2 us.
 * The switches are L 0.35 because L 0.15 leaked 38 nA into the filter at fast_hot.
-* The C1 divider (4.3 and 11.7 kohm) brings C1 within 1% by about 2 us after power-up and draws
+* The C1 divider (about 4.1 and 13.0 kohm) brings C1 within 1% by about 2 us after power-up and draws
 * about 110 uA while en is low.
 Xen_inv en en_b vdd vss inverter
 XMhold_top hold_top en vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XRhold_top hold_top hold vss sky130_fd_pr__res_high_po w=1 l=13
-XRhold_bot hold hold_bot vss sky130_fd_pr__res_high_po w=1 l=35.5
+XRhold_top hold_top hold vss sky130_fd_pr__res_high_po w=1 l=10.6
+XRhold_bot hold hold_bot vss sky130_fd_pr__res_high_po w=1 l=37.9
 XMhold_bot hold_bot en_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMtune_top tune_top en vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRtune_top tune_top vtune_f vss sky130_fd_pr__res_high_po w=1 l=95
-XRtune_bot vtune_f tune_bot vss sky130_fd_pr__res_high_po w=1 l=250
+XRtune_top tune_top vtune_f vss sky130_fd_pr__res_high_po w=1 l=83
+XRtune_bot vtune_f tune_bot vss sky130_fd_pr__res_high_po w=1 l=262
 XMtune_bot tune_bot en_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends

@@ -2,7 +2,7 @@
 .subckt micora inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q vcm ref en trim0 trim1 trim2 trim3 lock vdd vss
 
 * bias and levels
-Xbias en vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
+Xbias en vbn vbs vbnc vbp vbpc vcm vpre vtune vdd vss bias
 
 * filter, with resonator 2 in the core
 Xfilter inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q n2p_i n2n_i n2p_q n2n_q vtune_f vcm vbn vbs vbnc vbp vbpc vdd vss complex_filter

@@ -6,16 +6,15 @@
 XM1a p n tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
 XM1b n p tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
 
-* tail, 6.6 uA from vbn and 0.5 uA from the local Vgs / R at tt
+* tail, 6.4 uA from vbn and 0.8 uA from the local Vgs / R at tt
 * The net negative conductance is a few percent of either side, so 10% of tail current moves the
 * amplitude by about 60%. The diode pair runs from vbn, so a tail from vbn tracks it over the
-* corners. The Vgs / R share falls 14% at slow_cold against 6% for vbn, which starved the pair
-* there (5 mV); it is cut to its smallest device and keeps only its place in the layout.
+* corners. The Vgs / R share falls 14% at slow_cold against 6% for vbn, so it is kept small. It
+* does not follow the bias's V_TUNE boost, which raises vbn by about 60% at slow_hot, so its
+* share holds the amplitude down there.
 * The sense device is low-threshold for headroom under XMcopy at slow_cold (pump reference note).
-* vbn share, W 5.45 before the second-cut bias
-XM2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=2 ad=2.552 as=2.552 pd=18.18 ps=18.18
-* Vgs / R share, W 2.6 before the second-cut bias
-XM2b tail share vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=2 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XM2b tail share vss vss sky130_fd_pr__nfet_01v8 w=0.66 l=2 ad=0.191 as=0.191 pd=1.9 ps=1.9
 XMshare share share vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMshare_p share copy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcopy copy copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

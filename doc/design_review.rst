@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before design work began (findings 1 to 11). The first cut was then
 measured at every corner (C1 to C13), the second cut's plan was read again (P1 to P5), and a
-second reading of the plan worked three more cases through it (R1 to R3). Each finding gives the
-failing case that showed it, its severity, the fix (or the reason for none) and the test or run
-that covers it. Design-bench results name the run and commit that made them. The sign-off
-figures of every row are given once, in the README's results table, with the CI run that made them.
+second reading of the plan worked three more cases through it (R1 to R3); R4 came with the
+slow_hot corner. Each finding gives the failing case that showed it, its severity, the fix (or the
+reason for none) and the test or run that covers it. Design-bench results name the run and commit
+that made them. The sign-off figures of every row are given once, in the README's results table,
+with the CI run that made them.
 
 Plan review
 -----------
@@ -319,3 +320,7 @@ Second review of the plan
        35.61 to 36.54 dB and at most 0.432% over the eight mismatch samples; top read
        36.69 dB; the core bench read resonator 2 0.10% above a schematic copy (it was about
        -9% with the estimated allowances) and the master 0.20% above resonator 2.
+   * - R4. At ss, 85 C, 1.71 V with high passives, 2 MHz needed V_TUNE above the supply.
+     - high
+     - The bias boosts every tail as V_TUNE nears 14/17 VDD.
+     - top and trim at slow_hot in the README's CI run; doc/notes/slow-hot-tuning-range.md.

@@ -39,8 +39,8 @@ proc lead_length {units} { return [expr {(5.45 * $units - 0.15) / $units}] }
 set conductance_devices {
     M1a     n    48   0.5  6 p       n       tail
     M1b     n    48   0.5  6 n       p       tail
-    M2      n    8.8  2    1 tail    vbn     vss
-    M2b     n    0.42 2    1 tail    share   vss
+    M2      n    8.5  2    1 tail    vbn     vss
+    M2b     n    0.66 2    1 tail    share   vss
     Mshare  n    2    2    1 share   share   vss
     Mfollow n    4    1    1 copy    sense_d vgs
     Msense  nlvt 8    1    2 sense_d vgs     vss

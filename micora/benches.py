@@ -101,7 +101,7 @@ def trim_sources(code):
 # The netlist is written in one order in every deck, so that a mismatch sample draws the same
 # devices in the staircase, the closed loop and the filter runs.
 MASTER = """* bias, master core and slicer
-xbias en vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
+xbias en vbn vbs vbnc vbp vbpc vcm vpre vtune vdd vss bias
 xcore n2p_i n2n_i n2p_q n2n_q vco_ip vco_in vco_qp vco_qn vtune vtf en trim0 trim1 trim2 trim3 vcm vbn vbs vbnc vbp vbpc vdd vss micora_core
 xslicer vco_ip vco_in fb vbn vdd vss slicer
 """
@@ -117,7 +117,7 @@ xfilter inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q n2p_i n2n_i n2p_q n2
 
 * next stage: one transconductor input and 0.5 pF per side, with its own bias
 vsupl vddl 0 {vdd}
-xbias_load vddl lvbn lvbs lvbnc lvbp lvbpc lvcm lvpre vddl vss bias
+xbias_load vddl lvbn lvbs lvbnc lvbp lvbpc lvcm lvpre vtune_l vddl vss bias
 vtl vtune_l 0 1.15
 xload_i outp_i outn_i lo1 lo2 lo1 lo2 vtune_l lvcm lvbn lvbs lvbnc lvbp lvbpc vddl vss transconductor units=1
 xload_q outp_q outn_q lo3 lo4 lo3 lo4 vtune_l lvcm lvbn lvbs lvbnc lvbp lvbpc vddl vss transconductor units=1
@@ -325,10 +325,12 @@ class Master:
 
 CLOSED_LOOP_TIME = 16e-6
 LOOP_STEP = "2n"
-# The kick drives the master's I node negative for 48 ns, so its first rising zero crossing, and
-# the slicer's first fb edge, come about a quarter period after the kick ends. The reference's first
-# edge is put there, so the loop starts near zero phase error and V_TUNE stays near its estimate
-# (doc/notes/closed-loop-check-start.md).
+# The kick drives the master's I node negative with 312 fC in 5.3 ns, so its first rising zero
+# crossing comes about a quarter period later, and the slicer's first fb edge about 60 ns after that
+# (near 190 ns). The reference's first edge is put 20 ns before it, so the loop starts near zero
+# phase error and V_TUNE stays near its estimate. The kick is short so that it overcomes a mismatch
+# sample's offset on the I node before the slicer can follow it (doc/notes/closed-loop-check-start.md).
+KICK = "pulse(0 65u 0 0.5n 0.5n 4.3n 1)"
 FIRST_REFERENCE_EDGE = REF_PERIOD / 4 + 48e-9
 
 
@@ -352,10 +354,10 @@ rsin inn_i vcm 1k
 rsqp inp_q vcm 1k
 rsqn inn_q vcm 1k
 
-* start: V_TUNE at the estimate, the PFD cleared with fb low, the master kicked by 310 fC towards a negative I (about 40 mV, near its settled amplitude)
+* start: V_TUNE at the estimate, the PFD cleared with fb low, the master kicked by 312 fC towards a negative I (about 40 mV, near its settled amplitude)
 * The slicer releases fb at the first step, so the PFD's first dn is set by a real edge.
 .ic v(vtune)={vtune:.6f} v(vtune_f)={vtune:.6f} v(up)=0 v(dn)=0 v(fb)=0
-ikick vco_ip vco_in pulse(0 6.5u 0 1n 1n 48n 1)
+ikick vco_ip vco_in {KICK}
 .save v(vtune) v(vtune_f) v(vco_ip) v(vco_in) v(ref) v(fb) v(up) v(dn)
 .tran {LOOP_STEP} {t_stop:.9g} 0 {LOOP_STEP}
 {RUN_AND_WRITE}
@@ -385,8 +387,9 @@ def _window_mean(t, v, start, stop):
 # filter at a held V_TUNE
 
 def filter_deck(corner, vtune, body, title, code=8):
-    """The whole netlist at rest (en low, so the loop is precharged and the master held by its kick),
-    the filter on a held V_TUNE, the next stage on its outputs, and the bench's own sources in body."""
+    """The whole netlist at rest (en low, so the master is held by its kick), the filter and the
+    pump node (which sets the bias's tail boost) on a held V_TUNE, the next stage on the filter's
+    outputs, and the bench's own sources in body."""
     return f"""{title}
 {_supply(corner, "0")}
 {trim_sources(code)}
@@ -394,6 +397,7 @@ def filter_deck(corner, vtune, body, title, code=8):
 {MASTER}
 {LOOP}
 vhold vtf 0 {vtune:.6f}
+vhold_pump vtune 0 {vtune:.6f}
 {FILTER}
 {body}
 .end

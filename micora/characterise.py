@@ -21,6 +21,12 @@ UNIT_OFFSETS = (-0.15, -0.1, -0.05, 0.0, 0.05, 0.15, 0.3)
 # the overdrive's smoothing, small against the 0.25 V or more that the triode device runs at
 OVERDRIVE_SMOOTHING = 0.02
 
+# the bias block's tail boost: a copy of a unit's tail against V_TUNE, from BOOST_START up to the
+# supply less BOOST_HEADROOM, in BOOST_POINTS steps
+BOOST_START = 0.9
+BOOST_HEADROOM = 0.05
+BOOST_POINTS = 41
+
 # the unit's limit: a DC sweep of its differential input at the locked V_TUNE
 LIMIT_SWEEP = (-0.3, 0.3, 0.005)
 # the slope and cubic term near zero are read from an odd fit over this span
@@ -45,7 +51,7 @@ NODES = {
 UNIT_BIAS = """vsup vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
-xbias en vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
+xbias en vbn vbs vbnc vbp vbpc vcm vpre vtune vdd vss bias
 ecm vcmh 0 vcm 0 1"""
 
 UNIT_DECK = """Micora unit cell against V_TUNE at 2 MHz
@@ -134,10 +140,52 @@ def overdrive(vtune, vth, smoothing=OVERDRIVE_SMOOTHING):
     return smoothing * np.logaddexp(0.0, x)
 
 
-def unit_law(vtune, gm1, kp, vth):
-    """Gm = gm1 / (2 + gm1 R), with the triode device's conductance 1/R = kp (V_TUNE - vth)."""
+@dataclasses.dataclass(frozen=True)
+class Boost:
+    """The bias block's tail boost: every tail is multiplied by 1 + boost (1 + tanh((V_TUNE - vboost) / vwidth)) / 2."""
+
+    boost: float = 0.0
+    vboost: float = 1.5
+    vwidth: float = 0.05
+    worst_error_pct: float = 0.0
+
+
+NO_BOOST = Boost()
+
+
+def boost_factor(vtune, boost):
+    """The tails' multiplier at vtune."""
+    return 1 + boost.boost * (1 + np.tanh((np.asarray(vtune, dtype=float) - boost.vboost) / boost.vwidth)) / 2
+
+
+def unit_law(vtune, gm1, kp, vth, boost=NO_BOOST):
+    """Gm = gm1 / (2 + gm1 R), with the triode device's conductance 1/R = kp (V_TUNE - vth) and gm1
+    raised with the tails by the bias block's boost."""
     g = kp * overdrive(vtune, vth)
+    gm1 = gm1 * boost_factor(vtune, boost)
     return gm1 * g / (2 * g + gm1)
+
+
+def fit_boost(vtune, tail):
+    """Least-squares fit of the boost to a tail current against V_TUNE, in relative error."""
+    vtune = np.asarray(vtune, dtype=float)
+    tail = np.asarray(tail, dtype=float)
+    if vtune.size < 8 or vtune.size != tail.size or np.any(tail <= 0) or not np.all(np.isfinite(tail)):
+        raise MeasurementError(f"cannot fit the boost to {tail} at {vtune}")
+    order = np.argsort(vtune)
+    vtune, tail = vtune[order], tail[order]
+    if np.any(np.diff(vtune) <= 0) or np.any(np.diff(tail) < -1e-3 * tail[0]):
+        raise MeasurementError(f"the tail falls with V_TUNE or a level repeats: {tail} at {vtune}")
+
+    def residual(p):
+        law = Boost(p[1], p[2], p[3])
+        return p[0] * tail[0] * boost_factor(vtune, law) / tail - 1
+
+    start = (1.0, tail[-1] / tail[0] - 1, float(vtune[np.argmax(np.diff(tail))]), 0.05)
+    fit = least_squares(residual, start, bounds=([0.5, 0.0, vtune[0], 0.005], [2.0, 10.0, vtune[-1], 0.5]))
+    if not fit.success:
+        raise MeasurementError(f"the boost fit failed: {fit.message}")
+    return Boost(float(fit.x[1]), float(fit.x[2]), float(fit.x[3]), float(np.max(np.abs(fit.fun)) * 100))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -146,10 +194,12 @@ class UnitLaw:
     kp: float
     vth: float
     worst_error_pct: float
+    boost: Boost = NO_BOOST
 
 
-def fit_unit_law(vtune, gm):
-    """Least-squares fit of the unit law to |Gm| against V_TUNE, in relative error."""
+def fit_unit_law(vtune, gm, boost=NO_BOOST):
+    """Least-squares fit of the unit law to |Gm| against V_TUNE, in relative error, with the
+    bias block's boost already known."""
     vtune = np.asarray(vtune, dtype=float)
     gm = np.abs(np.asarray(gm))
     if vtune.size < 4 or vtune.size != gm.size or np.any(gm <= 0) or not np.all(np.isfinite(gm)):
@@ -159,14 +209,49 @@ def fit_unit_law(vtune, gm):
 
     def residual(p):
         gm1, kp, vth = p[0] * 1e-4, p[1] * 1e-4, p[2]
-        return unit_law(vtune, gm1, kp, vth) / gm - 1
+        return unit_law(vtune, gm1, kp, vth, boost) / gm - 1
 
     start = (4 * gm.max() * 1e4, 1.0, float(vtune.min()) - 0.3)
     fit = least_squares(residual, start, bounds=([0.1, 0.01, 0.0], [100.0, 100.0, float(vtune.min())]))
     if not fit.success:
         raise MeasurementError(f"the unit law fit failed: {fit.message}")
     worst = float(np.max(np.abs(fit.fun)) * 100)
-    return UnitLaw(fit.x[0] * 1e-4, fit.x[1] * 1e-4, float(fit.x[2]), worst)
+    return UnitLaw(fit.x[0] * 1e-4, fit.x[1] * 1e-4, float(fit.x[2]), worst, boost)
+
+
+BOOST_DECK = """Micora bias block's tail boost against V_TUNE
+{includes}
+
+""" + UNIT_BIAS.replace("{", "{{").replace("}", "}}") + """
+
+* a unit's tail device on vbn, its drain held at the unit's source voltage
+vt vtune 0 {first:.4f}
+vprobe probe 0 0.3
+xtail probe vbn vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=2 nf=1 ad=2.262 as=2.262 pd=16.18 ps=16.18
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vt {first:.4f} {last:.4f} {step:.6f}
+let tail = -i(vprobe)
+wrdata {name}.txt tail
+.endc
+.end
+"""
+
+
+def bias_boost(corner, name="boost"):
+    """The tail of a unit on the bias block against V_TUNE, fitted to the boost."""
+    first, last = BOOST_START, corner.vdd - BOOST_HEADROOM
+    step = (last - first) / (BOOST_POINTS - 1)
+    run_ngspice(BOOST_DECK.format(includes=corner.includes(), first=first, last=last, step=step, name=name),
+                corner.folder, name)
+    data = read_wrdata(os.path.join(corner.folder, f"{name}.txt"))
+    key = "v-sweep" if "v-sweep" in data else "vt-sweep" if "vt-sweep" in data else None
+    if key is None or "tail" not in data:
+        raise MeasurementError(f"{name}.txt lacks the sweep or the tail current: {sorted(data)}")
+    return fit_boost(np.real(data[key]), np.real(data["tail"]))
 
 
 def excess_delay(gm):
@@ -354,7 +439,7 @@ def fit_master_law(locked, law):
     codes = np.array(sorted(locked), dtype=float)
     vtune = np.array([locked[code] for code in sorted(locked)])
     # capacitance that puts each code at 2 MHz, then a straight line in the code
-    needed = MASTER_UNITS * unit_law(vtune, law.gm1, law.kp, law.vth) / W_TEST
+    needed = MASTER_UNITS * unit_law(vtune, law.gm1, law.kp, law.vth, law.boost) / W_TEST
     slope, intercept = np.polyfit(codes - 8, needed, 1)
     cm8, cm_step = intercept, slope / intercept
     fitted = cm8 * (1 + cm_step * (codes - 8))
@@ -457,7 +542,7 @@ def characterise(corner, master=None):
     locked = dict(zip(MASTER_CODES, master.vtune(*MASTER_CODES)))
     vtune = locked[8]
     sweep = unit_cell(corner, [vtune + offset for offset in UNIT_OFFSETS])
-    law = fit_unit_law(sweep.vtune, sweep.gm)
+    law = fit_unit_law(sweep.vtune, sweep.gm, bias_boost(corner))
     master_fit = fit_master_law(locked, law)
     nodes = node_capacitances(corner, vtune)
     limit = fit_unit_limit(*unit_transfer(corner, vtune))
@@ -466,6 +551,7 @@ def characterise(corner, master=None):
     slope, _ = np.polyfit(sweep.vtune - vtune, conductance, 1)
     parameters = {
         "gm1": law.gm1, "kp": law.kp, "vth": law.vth, "vs": OVERDRIVE_SMOOTHING,
+        "boost": law.boost.boost, "vboost": law.boost.vboost, "vwidth": law.boost.vwidth,
         "go0": _at(sweep.vtune, conductance, vtune), "go1": float(slope), "vref_go": vtune,
         "tau": _at(sweep.vtune, excess_delay(sweep.gm), vtune), "vl": limit.vl,
         "cin": _at(sweep.vtune, sweep.input_admittance.imag / W_TEST, vtune),

@@ -38,6 +38,9 @@ class ModelParameters:
     kp: float = 115e-6
     vth: float = 0.95
     vs: float = 0.02
+    boost: float = 0.0
+    vboost: float = 1.5
+    vwidth: float = 0.05
     go0: float = 0.1e-6
     go1: float = 0.0
     vref_go: float = 1.3
@@ -57,10 +60,10 @@ class ModelParameters:
             value = getattr(self, field.name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise MeasurementError(f"model parameter {field.name} is not a finite number: {value!r}")
-        for name in ("gm1", "kp", "vs", "vl", "c1", "c2", "c3", "cm8"):
+        for name in ("gm1", "kp", "vs", "vwidth", "vl", "c1", "c2", "c3", "cm8"):
             if getattr(self, name) <= 0:
                 raise MeasurementError(f"model parameter {name} must be positive, got {getattr(self, name)!r}")
-        for name in ("go0", "cin", "cout", "cload"):
+        for name in ("boost", "go0", "cin", "cout", "cload"):
             if getattr(self, name) < 0:
                 raise MeasurementError(f"model parameter {name} must not be negative, got {getattr(self, name)!r}")
         if not 0 <= self.cm_step <= 0.1:
@@ -71,12 +74,13 @@ class ModelParameters:
         x = (vtune - self.vth) / self.vs
         overdrive = self.vs * (max(x, 0.0) + math.log1p(math.exp(-abs(x))))
         g = self.kp * overdrive
-        return self.gm1 * g / (2 * g + self.gm1)
+        gm1 = self.gm1 * (1 + self.boost * (1 + math.tanh((vtune - self.vboost) / self.vwidth)) / 2)
+        return gm1 * g / (2 * g + gm1)
 
 
-FILTER_FIELDS = ("gm1", "kp", "vth", "vs", "go0", "go1", "vref_go", "tau", "vl", "cin", "cout", "c1", "c2", "c3",
+FILTER_FIELDS = ("gm1", "kp", "vth", "vs", "boost", "vboost", "vwidth", "go0", "go1", "vref_go", "tau", "vl", "cin", "cout", "c1", "c2", "c3",
                  "cload")
-MASTER_FIELDS = ("gm1", "kp", "vth", "vs", "cm8", "cm_step")
+MASTER_FIELDS = ("gm1", "kp", "vth", "vs", "boost", "vboost", "vwidth", "cm8", "cm_step")
 
 
 @dataclasses.dataclass(frozen=True)

@@ -4,13 +4,14 @@
 `include "disciplines.vams"
 
 // Unit transconductor on V_TUNE: the triode degeneration conducts g = kp ov, with a smooth
-// overdrive, and a degenerated pair of gm1 gives Gm = gm1 / (2 + gm1 / g).
+// overdrive, and a degenerated pair of gm1 gives Gm = gm1 / (2 + gm1 / g). The bias block's
+// boost raises every tail, and gm1 with it, by boost (1 + tanh((V_TUNE - vboost) / vwidth)) / 2.
 // The softplus is split at zero so that exp never overflows during Newton steps far from the
 // operating point.
 `define UNIT_LAW \
     analog function real unit_gm; \
-        input vtune, gm1, kp, vth, vs; \
-        real vtune, gm1, kp, vth, vs, x, overdrive, g; \
+        input vtune, gm1, kp, vth, vs, boost, vboost, vwidth; \
+        real vtune, gm1, kp, vth, vs, boost, vboost, vwidth, x, overdrive, g, gm1v; \
         begin \
             x = (vtune - vth) / vs; \
             if (x > 0) \
@@ -18,7 +19,8 @@
             else \
                 overdrive = vs * ln(1 + exp(x)); \
             g = kp * overdrive; \
-            unit_gm = gm1 * g / (2 * g + gm1); \
+            gm1v = gm1 * (1 + boost * (1 + tanh((vtune - vboost) / vwidth)) / 2); \
+            unit_gm = gm1v * g / (2 * g + gm1v); \
         end \
     endfunction
 
@@ -26,7 +28,10 @@
     parameter real gm1 = 100e-6 from (0:inf); \
     parameter real kp = 115e-6 from (0:inf); \
     parameter real vth = 0.95; \
-    parameter real vs = 0.02 from (0:inf);
+    parameter real vs = 0.02 from (0:inf); \
+    parameter real boost = 0 from [0:inf); \
+    parameter real vboost = 1.5; \
+    parameter real vwidth = 0.05 from (0:inf);
 
 module micora_filter(inp_i, inn_i, inp_q, inn_q, outp_i, outn_i, outp_q, outn_q, vtune, vcm);
     inout inp_i, inn_i, inp_q, inn_q, outp_i, outn_i, outp_q, outn_q, vtune, vcm;
@@ -73,7 +78,7 @@ module micora_filter(inp_i, inn_i, inp_q, inn_q, outp_i, outn_i, outp_q, outn_q,
     `UNIT_LAW
 
     analog begin
-        gu = unit_gm(V(vtune), gm1, kp, vth, vs);
+        gu = unit_gm(V(vtune), gm1, kp, vth, vs, boost, vboost, vwidth);
         go = go0 + go1 * (V(vtune) - vref_go);
 
         // node loads: 22 outputs and 16 inputs on node 1, 11 and 11 on node 2, 16 and 16 on node 3
@@ -152,7 +157,7 @@ module micora_master(vtune, trim0, trim1, trim2, trim3, vdd);
         code = (V(trim0) > V(vdd) / 2 ? 1 : 0) + (V(trim1) > V(vdd) / 2 ? 2 : 0)
             + (V(trim2) > V(vdd) / 2 ? 4 : 0) + (V(trim3) > V(vdd) / 2 ? 8 : 0);
 
-        gu = unit_gm(V(vtune), gm1, kp, vth, vs);
+        gu = unit_gm(V(vtune), gm1, kp, vth, vs, boost, vboost, vwidth);
         frequency = 5 * gu * (1 + d_master)
             / (2 * `M_PI * cm8 * (1 + e_master) * (1 + cm_step * (code - 8)));
 

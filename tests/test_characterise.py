@@ -98,6 +98,62 @@ def test_fit_refuses_garbled_sweeps(vtune, gm):
         C.fit_unit_law(vtune, gm)
 
 
+# the bias block's boost
+
+BOOST = C.Boost(boost=0.7, vboost=1.41, vwidth=0.05)
+BOOST_LEVELS = np.linspace(0.9, 1.66, 41)
+
+
+def test_boost_factor_known_values():
+    # half the boost at vboost, none far below, all of it far above
+    assert C.boost_factor(1.41, BOOST) == pytest.approx(1.35)
+    assert C.boost_factor(0.9, BOOST) == pytest.approx(1.0, abs=1e-6)
+    assert C.boost_factor(1.8, BOOST) == pytest.approx(1.7, abs=1e-6)
+    # one width above vboost: (1 + tanh 1) / 2 of the boost
+    assert C.boost_factor(1.46, BOOST) == pytest.approx(1 + 0.7 * (1 + math.tanh(1)) / 2)
+
+
+def test_unit_law_with_boost_raises_gm1():
+    # far above vboost gm1 is 1.7 times its own value
+    raised = dict(LAW, gm1=1.7 * LAW["gm1"])
+    assert C.unit_law(1.9, **LAW, boost=BOOST) == pytest.approx(C.unit_law(1.9, **raised), rel=1e-6)
+    assert C.unit_law(1.0, **LAW, boost=BOOST) == pytest.approx(C.unit_law(1.0, **LAW), rel=1e-6)
+
+
+def test_boost_fit_recovers_a_known_boost():
+    tail = 5.1e-6 * C.boost_factor(BOOST_LEVELS, BOOST)
+    fit = C.fit_boost(BOOST_LEVELS, tail)
+    assert fit.boost == pytest.approx(0.7, rel=1e-3)
+    assert fit.vboost == pytest.approx(1.41, abs=1e-3)
+    assert fit.vwidth == pytest.approx(0.05, rel=1e-2)
+    assert fit.worst_error_pct < 0.01
+    # the same sweep in falling order gives the same fit
+    assert C.fit_boost(BOOST_LEVELS[::-1], tail[::-1]).vboost == pytest.approx(fit.vboost)
+
+
+def test_boost_fit_of_a_flat_tail_gives_no_boost():
+    fit = C.fit_boost(BOOST_LEVELS, np.full(BOOST_LEVELS.size, 6.1e-6))
+    assert fit.boost < 1e-3
+
+
+def test_unit_law_fit_with_a_known_boost():
+    vtune = 1.43 + np.array(C.UNIT_OFFSETS)
+    gm = C.unit_law(vtune, **LAW, boost=BOOST)
+    fit = C.fit_unit_law(vtune, gm, BOOST)
+    assert fit.gm1 == pytest.approx(LAW["gm1"], rel=1e-3) and fit.boost == BOOST
+    # without the boost the same sweep cannot be fitted as well
+    assert C.fit_unit_law(vtune, gm).worst_error_pct > 10 * fit.worst_error_pct
+
+
+@pytest.mark.parametrize("vtune, tail", [(BOOST_LEVELS[:5], np.full(5, 6e-6)),
+                                         (BOOST_LEVELS, np.linspace(7e-6, 5e-6, BOOST_LEVELS.size)),
+                                         (BOOST_LEVELS, np.where(BOOST_LEVELS > 1.2, np.nan, 6e-6)),
+                                         (BOOST_LEVELS, np.full(BOOST_LEVELS.size - 1, 6e-6))])
+def test_boost_fit_refuses_garbled_sweeps(vtune, tail):
+    with pytest.raises(MeasurementError):
+        C.fit_boost(vtune, tail)
+
+
 def test_excess_delay_sign():
     tau = 0.4e-9
     lag = np.array([20e-6 * np.exp(-1j * C.W_TEST * tau)])

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from micora import MeasurementError, SimulationError
+from micora import characterise as C
 from micora import ladder as L
 from micora import model as M
 from micora import trim
@@ -118,6 +119,9 @@ gm1 = 0.000115276
 kp = 0.000104214
 vth = 0.944727
 vs = 0.02
+boost = 0.672
+vboost = 1.408
+vwidth = 0.0531
 go0 = 9.97824e-09
 go1 = 7.35453e-09
 vref_go = 1.3021
@@ -139,10 +143,12 @@ def test_bench_parameters_read_every_field():
     parameters = M.bench_parameters(BENCH_LOG)
     assert parameters.vl == 0.151259 and parameters.tau == -4.18159e-10
     assert parameters.cm8 == 9.00006e-12 and parameters.vref_go == 1.3021
+    assert parameters.boost == 0.672 and parameters.vwidth == 0.0531
 
 
 @pytest.mark.parametrize("change", [("vl = 0.151259\n", ""), ("vl = 0.151259", "vl = 0.15.1"),
-                                    ("c2 = 8.79056e-12", "c2 = nan"), ("kp = 0.000104214", "kp = -1")])
+                                    ("c2 = 8.79056e-12", "c2 = nan"), ("kp = 0.000104214", "kp = -1"),
+                                    ("vwidth = 0.0531\n", ""), ("boost = 0.672", "boost = -0.1")])
 def test_bench_parameters_missing_or_garbled_fail(change):
     with pytest.raises(MeasurementError):
         M.bench_parameters(BENCH_LOG.replace(*change))
@@ -310,3 +316,11 @@ def test_no_lock_fails(folder):
     # with four times the master's capacitance no V_TUNE reaches 2 MHz
     with pytest.raises(MeasurementError):
         M.locked_response(dataclasses.replace(NOMINAL, cm8=36.4e-12), 8, folder=folder, name="nolock")
+
+
+def test_model_law_with_boost_matches_the_fitted_law():
+    boost = C.Boost(boost=0.7, vboost=1.41, vwidth=0.05)
+    parameters = M.ModelParameters(gm1=119e-6, kp=100e-6, vth=0.937, boost=0.7, vboost=1.41, vwidth=0.05)
+    for vtune in (1.2, 1.41, 1.5):
+        expected = C.unit_law(vtune, 119e-6, 100e-6, 0.937, boost)
+        assert parameters.unit_gm(vtune) == pytest.approx(float(expected), rel=1e-9)

@@ -3,7 +3,9 @@ Micora bias operating point
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-xbias vss vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
+* V_TUNE at the bias's boost input, below its level at every corner
+vtune_bias vtune 0 1.3
+xbias vss vbn vbs vbnc vbp vbpc vcm vpre vtune vdd vss bias
 
 .control
 set num_threads=1

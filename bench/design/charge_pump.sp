@@ -2,7 +2,9 @@ Micora charge pump current against output voltage
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
-xbias vss vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
+* V_TUNE at the bias's boost input, below its level at every corner
+vtune_bias vtune 0 1.3
+xbias vss vbn vbs vbnc vbp vbpc vcm vpre vtune vdd vss bias
 
 * one pump pumping up, one pumping down, outputs held at vout
 vout out 0 1.2

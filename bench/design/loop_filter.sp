@@ -2,7 +2,9 @@ Micora loop filter precharge, release and ripple filter
 
 vsup vdd 0 pwl(0 0 1u {vdd})
 vgnd vss 0 0
-xbias vss vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
+* V_TUNE at the bias's boost input, below its level at every corner
+vtune_bias vtune 0 1.3
+xbias vss vbn vbs vbnc vbp vbpc vcm vpre vtune vdd vss bias
 
 * en rises at 8 us, after the bias and the load have settled, so the kick is the switches' own.
 * The pump then draws 2.5 uA for 2 us.

@@ -34,7 +34,7 @@ ven en_src 0 pulse(0 {{vdd}} 2u 1n 1n 1 2)
 ren en_src en 100
 {trim_sources(code)}
 {reference}rref ref_src ref 100
-xbias en vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
+xbias en vbn vbs vbnc vbp vbpc vcm vpre vtune vdd vss bias
 xcore n2p_i n2n_i n2p_q n2n_q vco_ip vco_in vco_qp vco_qn vtune vtune_f en trim0 trim1 trim2 trim3 vcm vbn vbs vbnc vbp vbpc vdd vss micora_core
 xslicer vco_ip vco_in fb vbn vdd vss slicer
 xpfd ref fb en up dn vdd vss pfd

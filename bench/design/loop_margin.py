@@ -45,7 +45,7 @@ def deck(corner, vtune, name):
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 ven en 0 {{vdd}}
-xbias en vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
+xbias en vbn vbs vbnc vbp vbpc vcm vpre vtune vdd vss bias
 
 * loop filter, idle pump and the V_TUNE gates
 xloop vtune vtune_f en vpre vdd vss loop_filter

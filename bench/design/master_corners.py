@@ -54,7 +54,7 @@ vss vss 0 0
 ven en 0 pwl(0 0 {T_EN} 0 {T_EN + 1e-9} {{vdd}})
 vt vtune 0 {vtune}
 {trim_sources(code)}
-xbias en vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
+xbias en vbn vbs vbnc vbp vbpc vcm vpre vtune vdd vss bias
 xvco ip in qp qn vtune en trim0 trim1 trim2 trim3 vcm vbn vbs vbnc vbp vbpc vdd vss master_vco
 * slicer on I and its dummy on Q, as in the core
 xslicer ip in fb vbn vdd vss slicer

@@ -16,6 +16,8 @@ from common import CELLS, CORNERS, HEADERS, folder, read_wrdata, run_ngspice
 from micora import measure
 
 F = 2e6
+# the bias's V_TUNE at each corner's code 8 lock (master_window.toml), which sets its tail boost
+VTUNE = {"tt": 1.30, "slow_cold": 1.178, "fast_hot": 1.383, "slow_hot": 1.427, "fast_cold": 1.158}
 AMPLITUDES = (0.002, 0.01, 0.02, 0.03, 0.037, 0.045, 0.06)
 
 
@@ -43,7 +45,8 @@ def conductance(path, corner, tag):
 vdd vdd 0 pwl(0 0 1u {{vdd}})
 vss vss 0 0
 ven en 0 pwl(0 0 1.5u 0 1.501u {{vdd}})
-xbias en vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
+vtune vtune 0 {VTUNE[corner]}
+xbias en vbn vbs vbnc vbp vbpc vcm vpre vtune vdd vss bias
 * node level from an ideal source: the drives would load the divider at vcm
 vnode node 0 {{9/17*vdd}}
 {drives}

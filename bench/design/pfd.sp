@@ -2,7 +2,9 @@ Micora phase-frequency detector and charge pump near zero phase difference
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
-xbias vss vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
+* V_TUNE at the bias's boost input, below its level at every corner
+vtune_bias vtune 0 1.3
+xbias vss vbn vbs vbnc vbp vbpc vcm vpre vtune vdd vss bias
 
 * gate load of the filter on the pump's bias lines
 cload_vbn vbn vss 30p

@@ -46,7 +46,7 @@ xdut inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q vcm ref en trim0 trim1 
 
 * next stage: one transconductor input and 0.5 pF per side, biased by its own bias block
 vsupl vddl 0 pwl(0 0 1u {vdd})
-xbias_load vddl lvbn lvbs lvbnc lvbp lvbpc lvcm lvpre vddl vss bias
+xbias_load vddl lvbn lvbs lvbnc lvbp lvbpc lvcm lvpre vtune_l vddl vss bias
 vtl vtune_l 0 1.15
 xload_i outp_i outn_i lo1 lo2 lo1 lo2 vtune_l lvcm lvbn lvbs lvbnc lvbp lvbpc vddl vss transconductor units=1
 xload_q outp_q outn_q lo3 lo4 lo3 lo4 vtune_l lvcm lvbn lvbs lvbnc lvbp lvbpc vddl vss transconductor units=1

@@ -33,7 +33,7 @@ def deck(corner, body, control):
 vdd vdd 0 {{vdd}}
 vddu vddu 0 {{vdd}}
 vss vss 0 0
-xbias vss vbn vbs vbnc vbp vbpc vcm vpre vdd vss bias
+xbias vss vbn vbs vbnc vbp vbpc vcm vpre vtune vdd vss bias
 vt vtune 0 1.2
 vd vd 0 0
 einp inp vcmx vd 0 0.5

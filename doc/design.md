@@ -10,7 +10,7 @@ Every transconductor is a whole number of unit cells of about 23 uS, and every n
 
 ## Unit transconductor
 
-The unit (cells/transconductor.spice) is a folded cascode with an NMOS input pair (W 20 L 0.5) on two 6.1 uA tails at tt. A triode nfet (W 1.8 L 4) between the two sources, with its gate on V_TUNE, sets Gm = gm1/(2 + gm1 R). Two tails keep DC current out of the triode device, so it conducts only once V_TUNE exceeds the source voltage by a threshold, about 0.9 V. At lock it runs 0.26 to 0.49 V above that, and gm1 R stays between 2.8 and 4 at every corner and trim code, so the unit's own two-tone IM3 at 30 mV per tone is -53 dBc or better. The locked V_TUNE moves from about 1.15 V (slow_cold, code 0) to 1.44 V (fast_hot, code 15).
+The unit (cells/transconductor.spice) is a folded cascode with an NMOS input pair (W 20 L 0.5) on two 6.1 uA tails at tt. A triode nfet (W 1.8 L 4) between the two sources, with its gate on V_TUNE, sets Gm = gm1/(2 + gm1 R). Two tails keep DC current out of the triode device, so it conducts only once V_TUNE exceeds the source voltage by a threshold, about 0.9 V. At lock it runs 0.26 to 0.64 V above that at four corners and only 0.16 to 0.20 V at fast_cold, where gm1 R is 5.7 to 6.9, and gm1 R stays between 2.8 and 4 elsewhere at every trim code, so the unit's own two-tone IM3 at 30 mV per tone is -53 dBc or better. The locked V_TUNE moves from about 1.14 V (fast_cold, code 0) to 1.47 V (slow_hot, code 15). These figures are from `python3 bench/design/unit.py` on the circuits of this change.
 
 The folding branches carry 2.9 uA, enough for the 1.5 uA that a unit delivers at two 30 mV tones, and the unit draws 18.9 uA at tt. The current sources run long and at low gm/Id, because the sinks and tails dominate the output noise at fast_hot.
 
@@ -22,11 +22,13 @@ The master VCO (cells/master_vco.spice) repeats resonator 2: two 5-unit cross-co
 
 The trim is a binary array of MIM capacitors switched by nfets on both master nodes. Code k sets the master capacitance to (0.92 + 0.01 k) of nominal, and the locked filter's centre moves by the same ratio, from -8% to +7%.
 
-The slicer turns the master's I node into a square wave for a NAND-gate PFD, and an equal dummy of its input stage loads the Q node. The PFD's latches and the slicer's output stage are deliberately slow (long-channel gates with node time constants of several nanoseconds), because ngspice steps over fast latch edges at the benches' 2 ns step and lands them in wrong states (doc/notes/pfd-slow-latches.md). The charge pump's current is the gate-source voltage of an nfet over a res_high_po resistor of the loop R's type, about 1 uA each way, so the pump's I R follows that Vgs over the corners and the crossover spreads 1.8 to 1 where K_vco spreads 2.3 to 1. The loop filter is 250 kohm and 40 pF, with the master's triode gates as C2; the loop crosses over at 56 to 100 kHz with at least 57 degrees of margin, the PFD's sampling lag counted (doc/loop.md, doc/kvco.md). V_TUNE drives the master directly and reaches the filter through a 600 kohm ripple branch into 4 pF and the filter's gates. The pump's down side stops at a floor above the triode turn-on, so the master keeps running when the reference stops. While en is low the loop is precharged to 0.72 VDD.
+The slicer turns the master's I node into a square wave for a NAND-gate PFD, and an equal dummy of its input stage loads the Q node. The PFD's latches and the slicer's output stage are deliberately slow (long-channel gates with node time constants of several nanoseconds), because ngspice steps over fast latch edges at the benches' 2 ns step and lands them in wrong states (doc/notes/pfd-slow-latches.md). The charge pump's current is the gate-source voltage of an nfet over a res_high_po resistor of the loop R's type, about 1 uA each way, so the pump's I R follows that Vgs over the corners and the crossover spreads 1.8 to 1 where K_vco spreads 2.3 to 1. The loop filter is 250 kohm and 40 pF, with the master's triode gates as C2; the loop crosses over at 56 to 100 kHz with at least 57 degrees of margin, the PFD's sampling lag counted (doc/loop.md, doc/kvco.md). V_TUNE drives the master directly and reaches the filter through a 600 kohm ripple branch into 4 pF and the filter's gates. The pump's down side stops at a floor above the triode turn-on, so the master keeps running when the reference stops. While en is low the loop is precharged to 0.75 VDD, between the lowest lock (0.61 VDD at fast_cold) and the highest (0.83 VDD at slow_hot).
 
-The nonlinear conductance's cross-coupled pair takes its tail from vbn, which tracks the diode pair that it works against, and the master settles at 32 to 41 mV peak differential at every corner and trim code (doc/notes/master-amplitude-bias-change.md).
+The nonlinear conductance's cross-coupled pair takes its tail from vbn, which tracks the diode pair that it works against, and the master settles at 31.9 to 42.5 mV peak differential at code 8 over the five corners, but at 29.1 mV at slow_cold code 0 and 46.2 mV at slow_hot code 15, outside the design's 30 to 45 mV window (`signoff sim` of bench/design/master_window.toml at the five corners without mismatch, outside CI; listed in signoff/pending; doc/notes/master-amplitude-bias-change.md).
 
-The bias block keeps a constant-gm core with its start-up circuit, and a separate Vgs/R reference sets the tails, which then move by only -4% to +6% from slow_cold to fast_hot. The loop holds Gm, so the bias need not, and a tail that holds at slow_cold keeps gm1 R and the IM3 there. It also gives vcm (0.53 VDD) and the precharge level from a res_high_po divider.
+The bias block keeps a constant-gm core with its start-up circuit, and a separate Vgs/R reference sets the tails: with V_TUNE at 1.3 V the bias bench reads 6.12, 6.18 and 6.43 uA at slow_cold, tt and fast_hot, 7.61 uA at fast_cold with its low resistors, and 5.60 uA at slow_hot, where the boost below has begun. The loop holds Gm, so the bias need not, and a tail that holds at slow_cold keeps gm1 R and the IM3 there. It also gives vcm (0.53 VDD) and the precharge level from a res_high_po divider.
+
+The Vgs/R reference falls with temperature and with the high resistor corner, and the input pair's gm/Id falls with temperature, so at slow_hot (ss, 85 C, high passives) the tails drop to 5.1 uA and gm1 R to 1.5, and the master would need 1.74 V of V_TUNE, above the supply. Because gm1 R at lock is gm1/Gm - 2 whatever the triode device's size, a wider triode device would not restore it. The bias therefore has a tail boost: a differential pair compares V_TUNE on the pump node with 14/17 of VDD and adds up to a copy of the constant-gm current to the reference's diode, so every bias line rises together once V_TUNE nears the top of the pump's range. Only slow_hot locks that high. There the tails reach about 8.5 uA and code 8 locks near 1.43 V with gm1 R near 3.4. At the other corners V_TUNE stays 0.14 V or more under the level, and the pair takes less than 2% of its current. The boost raises the master's Gm as V_TUNE rises, as the triode device does, so it adds to K_vco at slow_hot. The master's nonlinear conductance runs from vbn too, and its tail takes a share from a local Vgs/R branch that the boost does not reach, so the master's amplitude at code 8 stays in its window at slow_hot (doc/notes/slow-hot-tuning-range.md).
 
 ## Control logic
 
@@ -48,7 +50,7 @@ The model has no noise, and one tanh cannot follow both the unit's nearly linear
 
 | Bench | Kind | What it does |
 |---|---|---|
-| top | deck | whole circuit from a 1 us supply ramp, micora_ctrl included; en at 2 us; lock with no tone, a quiet window from 44 us, then +2 MHz and -2 MHz tones of 50 mV, ending at 66 us |
+| top | deck | whole circuit from a 1 us supply ramp, micora_ctrl included; en at 2 us; lock with no tone until 60 us, a quiet window from 54 us, then +2 MHz and -2 MHz tones of 50 mV, ending at 76 us |
 | cmfb | deck | the whole filter and master with every CMFB loop of nodes 1, 2, 3 and the master's I node broken in turn, worst margin |
 | bias | deck | start-up of the bias currents into their windows after supply ramps of 1 us and 1 ms |
 | noise | command | .noise of the filter at the V_TUNE of the master's staircase (its .noise deck on Sparse 1.3, which ngspice needs for .noise) |

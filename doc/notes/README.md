@@ -43,6 +43,7 @@ out of date.
 | [resonator-two-wiring-allowance](resonator-two-wiring-allowance.md) | Resonator 2 slowed by the core's wiring | second cut; resolved, the allowances take the extracted wiring |
 | [ripple-excess-phase](ripple-excess-phase.md) | Passband ripple of 1.5 to 2.0 dB from the cells' excess phase | first cut |
 | [slicer-miller](slicer-miller.md) | Slicer loaded the master's I node through the Miller effect | first cut |
+| [slow-hot-tuning-range](slow-hot-tuning-range.md) | No lock at slow_hot: the master needed V_TUNE above the supply | second cut; tail boost in the bias |
 | [sparse-solver](sparse-solver.md) | Runs too slow for the CI budget, and .noise under KLU | second cut |
 | [top-cosim-cpu](top-cosim-cpu.md) | micora_ctrl under d_cosim nearly doubles the top bench's CPU | micora_ctrl; kept |
 | [transconductor-output-clipping](transconductor-output-clipping.md) | Transconductor output clipped at half the tail current | first cut; the second-cut unit runs 2.9 uA branches on 6.1 uA tails, sized for the 30 mV two-tone swing |

@@ -32,3 +32,23 @@ starts near zero phase error and the run is 16 us again. In `signoff sim signoff
 -0.264 mV from the staircase's estimate at tt and -0.506 to 0.065 mV over the eight mismatch
 samples, with the master within 0.03% of 2 MHz and V_TUNE moving 0.021 to 0.515 mV over the last
 5 us; the trim run cost 221 to 330 CPU seconds.
+
+## Short kick (mismatch sample 6)
+
+In the sign-off run that first held the tail boost, mismatch sample 6 at tt counted one illegal PFD
+transition. Its I node sat a few millivolts positive at the operating point, so the slicer began to
+raise fb at the first step, and the 48 ns kick pulled the node negative only after fb had risen:
+fb gave a 28 ns runt that the slow latches did not resolve. Starting the I node 10 mV negative by
+.ic (v(vco_ip) and v(vco_in) about vcm) removed the runt, but it forced the master's common mode at
+the operating point, and the master then ran about 5% slow for its first 4 us; at tt and in seven of
+eight samples the loop had not settled at 16 us (master up to 0.19% fast, V_TUNE moving up to 1.9 mV
+over the last 5 us). The kick now carries the same 312 fC in 5.3 ns (65 uA), which overcomes the
+offset before the slicer can follow it. The same closed-loop decks, rerun by hand from the
+`signoff sim signoff/micora.toml trim --corner tt` folders with the short kick and the reference's
+first edge still at 173 ns, gave no illegal transition and a locked master at tt and samples 1, 2
+and 6 (2.00020, 1.99980, 2.00026 and 2.00034 MHz, V_TUNE moving at most 0.55 mV); sample 6 with the
+old kick counted the illegal transition again. The first fb edge came near 192 ns in every run,
+about 60 ns after the master's zero crossing, through the slicer's delay. With the reference's
+first edge moved to a quarter period after the short kick's end (131 ns), fb lagged it by 61 ns,
+the first up pulses lifted V_TUNE by about 12 mV, and sample 1 still moved 1.07 mV over the last
+5 us; so the edge stays at a quarter period plus 48 ns, 20 ns before the first fb edge.
