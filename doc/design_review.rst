@@ -4,10 +4,10 @@ Design review
 The plan was reviewed before design work began (findings 1 to 11). The first cut was then
 measured at every corner (C1 to C13), the second cut's plan was read again (P1 to P5), and a
 second reading of the plan worked three more cases through it (R1 to R3); R4 came with the
-slow_hot corner. Each finding gives the failing case that showed it, its severity, the fix (or the
-reason for none) and the test or run that covers it. Design-bench results name the run and commit
-that made them. The sign-off figures of every row are given once, in the README's results table,
-with the CI run that made them.
+slow_hot corner and R5 from a run of the lock pin at slow_cold. Each finding gives the failing case
+that showed it, its severity, the fix (or the reason for none) and the test or run that covers it.
+Design-bench results name the run and commit that made them. The sign-off figures of every row
+are given once, in the README's results table, with the CI run that made them.
 
 Plan review
 -----------
@@ -324,3 +324,7 @@ Second review of the plan
      - high
      - The bias boosts every tail as V_TUNE nears 14/17 VDD.
      - top and trim at slow_hot in the README's CI run; doc/notes/slow-hot-tuning-range.md.
+   * - R5. The documents put the lock pin on the 51st edge everywhere; a slow_cold run saw the 35th.
+     - medium
+     - The datasheet, README and design.md give both cases.
+     - Documents only, no run made for it; top's lock_pin_us in the README.

@@ -26,7 +26,7 @@ Every figure below comes from the sign-off run that `.ci/run` made on a clean cl
 | Image rejection, whole circuit locked (top, transient) | at least 30 dB | 36.69 | 36.69 | 36.61 | extracted core | met |
 | Lock from power-up (top) | at most 60 us | 6.63 | 3.13 | 7.63 | extracted core | met |
 | VCO start-up (top) | at most 20 us | 6.04 | 5.67 | 5.72 | extracted core | met |
-| Lock pin's rise from power-up (top, micora_ctrl under d_cosim, reported) | | 27.0 | 27.0 | 27.0 | extracted core and logic | reported |
+| Lock pin's rise from power-up (top, micora_ctrl under d_cosim, reported; the pin can rise one window, 8 us, earlier) | | 27.0 | 27.0 | 27.0 | extracted core and logic | reported |
 | Settled master amplitude at code 8 (top, reported) | 30 to 45 mV | 33.99 | 39.43 | 40.56 | extracted core | met |
 | Supply current (top) | at most 3 mA at tt | | 2.70 | | extracted core | met |
 | Reference spur (top, stretch) | at most -50 dBc | -70.0 | -67.9 | -66.8 | extracted core | met |

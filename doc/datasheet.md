@@ -28,7 +28,7 @@ Micora is a hard macro on SKY130 for the low-IF receiver of a 2.4 GHz IEEE 802.1
 
 ## Operation
 
-At power-up en is held low. The loop filter is precharged inside the tuning window, the PFD and micora_ctrl are held in reset, and the trim register follows the trim pins on every reference edge. When en rises the master starts from its kick, the loop locks V_TUNE, and micora_ctrl counts the master's edges over windows of 16 reference cycles. The lock pin rises after two good windows in a row, which with the master already locked is the 51st reference edge after en.
+At power-up en is held low. The loop filter is precharged inside the tuning window, the PFD and micora_ctrl are held in reset, and the trim register follows the trim pins on every reference edge. When en rises the master starts from its kick, the loop locks V_TUNE, and micora_ctrl counts the master's edges over windows of 16 reference cycles. The lock pin rises after two good windows in a row: on the 51st reference edge after en when the first window after the release reads short, or one window (16 edges) earlier when the master already runs within one count in it. While the loop is still settling it rises later: at fast_cold, where V_TUNE comes within 1% of its final value at 28.1 us, it rose on the 67th edge, at 35.0 us from power-up (`signoff sim signoff/micora.toml top --corner fast_cold` on commit 3960c74).
 
 A part is trimmed once, at 27 C and 1.8 V. The tester applies positive-frequency quadrature tones at 0.5 and 3.5 MHz, compares the two output amplitudes, and searches the code by successive approximation. Every code change is followed by a pulse of en and a wait for lock, because the register loads only while en is low. The search ends by comparing its code with the next one up and keeping the one whose tones are closer to balance. The part then keeps its code over the whole temperature and supply range.
 
@@ -52,7 +52,7 @@ Every figure in this section comes from the sign-off run that `.ci/run` made on 
 | IM3, quadrature tones at 1.9 and 2.1 MHz, 30 mV peak each | at most -40 dBc | -43.1 | -46.9 | -50.9 | extracted core |
 | Lock from power-up, V_TUNE within 1% of its final value | at most 60 us | 6.63 | 3.13 | 7.63 | extracted core |
 | Master start-up from power-up | at most 20 us | 6.04 | 5.67 | 5.72 | extracted core |
-| Lock pin's rise from power-up (en at 2 us) | reported | 27.0 | 27.0 | 27.0 | extracted core, micora_ctrl under d_cosim |
+| Lock pin's rise from power-up (en at 2 us); the pin can rise one window (8 us) earlier | reported | 27.0 | 27.0 | 27.0 | extracted core, micora_ctrl under d_cosim |
 | Master's settled amplitude at code 8 | 30 to 45 mV | 33.99 | 39.43 | 40.56 | extracted core |
 | Supply current after lock | at most 3 mA at tt | 2.62 | 2.70 | 2.83 | extracted core |
 | Reference spur at the output (stretch) | at most -50 dBc | -70.0 | -67.9 | -66.8 | extracted core |

@@ -34,7 +34,7 @@ The Vgs/R reference falls with temperature and with the high resistor corner, an
 
 micora_ctrl (rtl/micora_ctrl.sv) is synthesisable SystemVerilog placed beside the analog blocks. It has three jobs. It holds the trim code: while en is low the register loads the trim pins on every reference edge, and from the synchronised release of en it keeps that code, so a tester that changes the code pulses en low and waits for lock. It raises lock: the VCO domain counts the master's edges in a Gray counter, the reference domain samples that count through a two-flop synchroniser, and every window of 16 reference cycles takes the number of edges in it. Two windows in a row within one count of 16 raise lock, and a window outside that drops it. It clears lock when the reference stops: the reference toggles a flop on its falling edge, the toggle crosses into the VCO domain through two flops, and eight VCO edges without a new toggle clear lock and hold the reference domain's detector in reset until the reference returns. The toggle moves on the falling edge because the PFD lines up the rising edges of ref and fb once the loop is locked.
 
-With the master already at 2 MHz, lock rises on the 51st reference edge after en (25 us after en in the top bench, where en rises at 2 us and the pin at 27.0 us), because the first window after the release reads short. When the reference stops, lock falls on the tenth VCO edge after its last edge, since the synchroniser adds two edges to the eight (doc/notes/lock-clear-time.md).
+With the master already at 2 MHz, lock rises on the 51st reference edge after en (25 us after en in the top bench, where en rises at 2 us and the pin at 27.0 us), when the first window after the release reads short, or one window (16 edges) earlier when the master already runs within one count in it. Whether the first window reads short depends on when the master's count starts and how fast the master runs in that window; a master still settling raises it later. When the reference stops, lock falls on the tenth VCO edge after its last edge, since the synchroniser adds two edges to the eight (doc/notes/lock-clear-time.md).
 
 In the whole-circuit bench the logic runs under Icarus inside ngspice through d_cosim, with one input vector ({trim3..trim0, fb, ref, en}) and one output vector ({code3..code0, lock}) (rtl/micora_ctrl_cosim.sv). Bridges at half the supply stand for the logic's input and output cells, and the master's clock reaches it through two inverters, as it reaches the PFD (doc/notes/logic-vco-input-slew.md). The flow bench takes the block through the kit's OpenROAD flow on sky130hd and times the routed result in OpenSTA at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, the nearest beyond the macro's own range, with a 5% derate. The reference is timed at 500 ns and the VCO domain at 200 ns, faster than the master can run with V_TUNE at the top of the pump's range.
 
