@@ -27,7 +27,7 @@ PERIOD = 0.5e-6
 STEP = 0.02
 CELLS_USED = ("transconductor", "nonlinear_conductance", "inverter", "slicer", "bias", "master_vco")
 # first guesses of the 2 MHz point
-GUESS = {"tt": 1.32, "slow_cold": 1.21, "fast_hot": 1.33}
+GUESS = {"tt": 1.32, "slow_cold": 1.21, "fast_hot": 1.33, "slow_hot": 1.43, "fast_cold": 1.16}
 
 
 

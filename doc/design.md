@@ -22,7 +22,7 @@ The master VCO (cells/master_vco.spice) repeats resonator 2: two 5-unit cross-co
 
 The trim is a binary array of MIM capacitors switched by nfets on both master nodes. Code k sets the master capacitance to (0.92 + 0.01 k) of nominal, and the locked filter's centre moves by the same ratio, from -8% to +7%.
 
-The slicer turns the master's I node into a square wave for a NAND-gate PFD, and an equal dummy of its input stage loads the Q node. The PFD's latches and the slicer's output stage are deliberately slow (long-channel gates with node time constants of several nanoseconds), because ngspice steps over fast latch edges at the benches' 2 ns step and lands them in wrong states (doc/notes/pfd-slow-latches.md). The charge pump's current is the gate-source voltage of an nfet over a res_high_po resistor of the loop R's type, about 1 uA each way, so the pump's I R follows that Vgs over the corners and the crossover spreads 1.8 to 1 where K_vco spreads 2.3 to 1. The loop filter is 250 kohm and 40 pF, with the master's triode gates as C2; the loop crosses over at 56 to 100 kHz with at least 57 degrees of margin, the PFD's sampling lag counted (doc/loop.md, doc/kvco.md). V_TUNE drives the master directly and reaches the filter through a 600 kohm ripple branch into 4 pF and the filter's gates. The pump's down side stops at a floor above the triode turn-on, so the master keeps running when the reference stops. While en is low the loop is precharged to 0.75 VDD, between the lowest lock (0.61 VDD at fast_cold) and the highest (0.83 VDD at slow_hot).
+The slicer turns the master's I node into a square wave for a NAND-gate PFD, and an equal dummy of its input stage loads the Q node. The PFD's latches and the slicer's output stage are deliberately slow (long-channel gates with node time constants of several nanoseconds), because ngspice steps over fast latch edges at the benches' 2 ns step and lands them in wrong states (doc/notes/pfd-slow-latches.md). The charge pump's current is the gate-source voltage of an nfet over a res_high_po resistor of the loop R's type, about 1 uA each way, so the pump's I R follows that Vgs over the corners and the crossover spreads 1.8 to 1 where K_vco spreads 2.3 to 1. The loop filter is 250 kohm and 40 pF, with the master's triode gates as C2; the loop crosses over at 56 to 100 kHz with at least 57 degrees of margin, the PFD's sampling lag counted, at slow_cold, tt and fast_hot on the cells of commit df776c0 (doc/loop.md, doc/kvco.md). Those design benches run the master's schematic, which leaves out the drawn core's wiring; run at the five corners on commit 83966a3 they read 46.8 to 58.1 degrees, under the architecture's 55 at seven of ten points, lowest at fast_cold, with a crossover spread of 2.05 to 1 (listed in signoff/pending). V_TUNE drives the master directly and reaches the filter through a 600 kohm ripple branch into 4 pF and the filter's gates. The pump's down side stops at a floor above the triode turn-on, so the master keeps running when the reference stops. While en is low the loop is precharged to 0.75 VDD, between the lowest lock (0.61 VDD at fast_cold) and the highest (0.83 VDD at slow_hot).
 
 The nonlinear conductance's cross-coupled pair takes its tail from vbn, which tracks the diode pair that it works against, and the master settles at 31.9 to 42.5 mV peak differential at code 8 over the five corners, but at 29.1 mV at slow_cold code 0 and 46.2 mV at slow_hot code 15, outside the design's 30 to 45 mV window (`signoff sim` of bench/design/master_window.toml at the five corners without mismatch, outside CI; listed in signoff/pending; doc/notes/master-amplitude-bias-change.md).
 
