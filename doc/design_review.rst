@@ -262,8 +262,8 @@ Review of the second cut's plan
      - high
      - top ends at 66 us; staircases for the trim search; the closed-loop check only in the
        trim bench.
-     - Met; see C11 and the README's CPU table (CI run of commit 4484546, 109 CPU minutes with
-       the model, dies, logic and flow benches and micora_ctrl in the top bench).
+     - Met at three corners (CI run of commit 4484546, 109 CPU minutes, C11); at the five
+       corners open: 253 CPU minutes in the README's CPU table (run_cost in signoff/pending).
    * - P3. 55 degrees from the impedance alone still let the loop ring.
      - medium
      - The sampling lag is counted inside the margin and the crossover spreads at most 2 to 1.

@@ -20,10 +20,10 @@ specification.loader.exec_module(plots)
 NAMES = ("response_corners", "top_tt", "im3_spectrum", "noise_density", "dies_centre")
 
 # known answers per corner
-POSITIVE_DB = {"tt": -1.0, "slow_cold": -2.0, "fast_hot": -3.0}
-NEGATIVE_DB = {"tt": -40.0, "slow_cold": -35.0, "fast_hot": -30.0}
-PORT_NV = {"tt": 5.75, "slow_cold": 8.0, "fast_hot": 12.0}
-IM3_DBC = {"tt": -50.0, "slow_cold": -43.0, "fast_hot": -47.0}
+POSITIVE_DB = {"tt": -1.0, "slow_cold": -2.0, "slow_hot": -2.5, "fast_cold": -1.5, "fast_hot": -3.0}
+NEGATIVE_DB = {"tt": -40.0, "slow_cold": -35.0, "slow_hot": -33.0, "fast_cold": -38.0, "fast_hot": -30.0}
+PORT_NV = {"tt": 5.75, "slow_cold": 8.0, "slow_hot": 9.0, "fast_cold": 10.0, "fast_hot": 12.0}
+IM3_DBC = {"tt": -50.0, "slow_cold": -43.0, "slow_hot": -48.0, "fast_cold": -49.0, "fast_hot": -47.0}
 TONES_V = (0.1, 0.08)
 DIES = 200
 
@@ -134,8 +134,8 @@ def test_top_draws_the_lock_pin(run):
 
 
 @pytest.mark.parametrize("worst, figures", [
-    ("slow_cold", {"tt": -50.0, "slow_cold": -43.0, "fast_hot": -47.0}),
-    ("fast_hot", {"tt": -50.0, "slow_cold": -47.0, "fast_hot": -43.0})])
+    ("slow_cold", {"tt": -50.0, "slow_cold": -43.0, "slow_hot": -48.0, "fast_cold": -49.0, "fast_hot": -47.0}),
+    ("fast_hot", {"tt": -50.0, "slow_cold": -47.0, "slow_hot": -48.0, "fast_cold": -49.0, "fast_hot": -43.0})])
 def test_im3_spectrum_at_the_worst_corner(tmp_path, worst, figures):
     folder = write_run(tmp_path, figures)
     axis = plots.im3_spectrum(str(folder), "test run").axes[0]

@@ -27,8 +27,9 @@ from micora import measure
 from micora.errors import MeasurementError
 from micora.spice import read_measures, read_wrdata, require
 
-CORNERS = ("tt", "slow_cold", "fast_hot")
-COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
+COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "slow_hot": "tab:orange", "fast_cold": "tab:purple",
+           "fast_hot": "tab:red"}
 SIZE = (6.4, 3.6)
 DPI = 100
 TITLE_SIZE = 9

@@ -10,7 +10,7 @@ Every transconductor is a whole number of unit cells of about 23 uS, and every n
 
 ## Unit transconductor
 
-The unit (cells/transconductor.spice) is a folded cascode with an NMOS input pair (W 20 L 0.5) on two 6.1 uA tails at tt. A triode nfet (W 1.8 L 4) between the two sources, with its gate on V_TUNE, sets Gm = gm1/(2 + gm1 R). Two tails keep DC current out of the triode device, so it conducts only once V_TUNE exceeds the source voltage by a threshold, about 0.9 V. At lock it runs 0.26 to 0.64 V above that at four corners and only 0.16 to 0.20 V at fast_cold, where gm1 R is 5.7 to 6.9, and gm1 R stays between 2.8 and 4 elsewhere at every trim code, so the unit's own two-tone IM3 at 30 mV per tone is -53 dBc or better. The locked V_TUNE moves from about 1.14 V (fast_cold, code 0) to 1.47 V (slow_hot, code 15). These figures are from `python3 bench/design/unit.py` on the circuits of this change.
+The unit (cells/transconductor.spice) is a folded cascode with an NMOS input pair (W 20 L 0.5) on two 6.1 uA tails at tt. A triode nfet (W 1.8 L 4) between the two sources, with its gate on V_TUNE, sets Gm = gm1/(2 + gm1 R). Two tails keep DC current out of the triode device, so it conducts only once V_TUNE exceeds the source voltage by a threshold, about 0.9 V. At lock it runs 0.26 to 0.64 V above that at four corners and only 0.16 to 0.20 V at fast_cold, where gm1 R is 5.7 to 6.9, and gm1 R stays between 2.8 and 4 elsewhere at every trim code, so the unit's own two-tone IM3 at 30 mV per tone is -53 dBc or better. The locked V_TUNE moves from about 1.14 V (fast_cold, code 0) to 1.47 V (slow_hot, code 15). These figures are from `python3 bench/design/unit.py` on the circuits of commit 3960c74.
 
 The folding branches carry 2.9 uA, enough for the 1.5 uA that a unit delivers at two 30 mV tones, and the unit draws 18.9 uA at tt. The current sources run long and at low gm/Id, because the sinks and tails dominate the output noise at fast_hot.
 

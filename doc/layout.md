@@ -4,7 +4,7 @@ The core (micora_core) is the master VCO drawn beside resonator 2, so that the m
 
 ![Core layout](micora_core.png)
 
-The figure is made by layout/plot.py from that GDS (the present one from the GDS that the CI run of commit 4484546 drew) (`klayout -zz -r layout/plot.py -rd gds=build/layout/micora_core.gds -rd png=doc/micora_core.png -rd size=1000`). The unit rows are at the bottom, the capacitor array at the top left and the trunks at the left edge.
+The figure is made by layout/plot.py from that GDS (the present one from the GDS that the CI run of commit 83966a3 drew) (`klayout -zz -r layout/plot.py -rd gds=build/layout/micora_core.gds -rd png=doc/micora_core.png -rd size=1000`). The unit rows are at the bottom, the capacitor array at the top left and the trunks at the left edge.
 
 ## Rows
 

@@ -65,3 +65,12 @@ Three more changes came from the whole-circuit runs at slow_hot (`signoff sim ..
   and 0.069% slow at fast_cold.
 - The top bench's lock window ends at 60 us, the lock row's limit, in place of 50 us, and its quiet
   and tone windows follow it.
+
+## Result
+
+In the CI run of commit 83966a3 (five corners, SIGNOFF PASS) slow_hot locked from power-up in
+22.6 us with the master 0.045% from 2 MHz at 60 us, image rejection 36.55 dB in the top bench and
+36.45 dB after trim, ripple 1.18 dB, IM3 -48.9 dBc and noise 144.2 uVrms. fast_cold kept its rows:
+lock 28.1 us, ripple 1.44 dB, noise 173.3 uVrms, centre error after trim 2.77%, IM3 -49.0 dBc.
+The supply current reads 3.55 mA at slow_hot (the specification states it at tt only, where it
+is 2.73 mA), and the CI run's CPU rose to 253 minutes, over the project's 200 (signoff/pending).
